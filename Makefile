@@ -1,0 +1,31 @@
+RTL := rtl/whinchat_ctrl.sv rtl/whinchat_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all cosim test record sizing clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after the first .v source it is given. With only
+# .sv sources it writes .so and _obj_dir, so the library is renamed here.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module whinchat_cosim $(abspath $(RTL))
+	mv $(COSIM_DIR)/.so $@
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+record: $(COSIM_LIB)
+	signoff sim signoff/whinchat.toml record --corner $(CORNER)
+
+sizing:
+	$(PYTHON) -m whinchat.sizing
+
+clean:
+	rm -rf build

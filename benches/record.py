@@ -1,0 +1,181 @@
+import argparse
+import math
+import os
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from whinchat import measure, sizing, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "build" / "cosim" / "whinchat_cosim.so"
+CORE = ROOT / "cells" / "whinchat_core.spice"
+
+PERIOD = 1 / 48e6
+CYCLES = 24
+CONVERSIONS = 4
+AMPLITUDE = sizing.FULL_SCALE / 2 * 10 ** (-1 / 20)  # differential peak, -1 dBFS
+RAMP = 200e-9
+SETTLE = 1e-6
+CLOCK_START = 1.1e-6  # the clock starts shortly before reset ends, so the settling microsecond costs no steps
+TRIM = 8
+
+OUTPUTS = ["sample", "comp_en", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)],
+           *[f"dout{bit}" for bit in range(9, -1, -1)], "dvalid", "fallback"]
+TO_CORE = ["sample", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)]]
+EXTREMES = ["topp", "topn", "xarray.bridgep", "xarray.bridgen"]
+SAVED = ["clk", "core_sample", "dvalid", "fallback", *[f"dout{bit}" for bit in range(10)], "vinp", "vinn",
+         "vdd", "vrefp", "vrefn", "i(vsupply)", "i(vreference_p)", "i(vreference_n)"]
+
+
+def timing():
+    """Reset, the first conversion's track edge and the end of the run."""
+    reset = CLOCK_START + math.ceil((RAMP + SETTLE - CLOCK_START) / PERIOD) * PERIOD + PERIOD / 2
+    first_edge = reset + PERIOD / 2
+    end = first_edge + CONVERSIONS * CYCLES * PERIOD + 10e-9
+    return reset, first_edge, end
+
+
+def deck(setting, vdd, frequency, first_phase):
+    reset, first_edge, end = timing()
+    sampling = first_edge + 5 * PERIOD
+    phase = first_phase - 360 * frequency * sampling
+    lines = [
+        f"* whinchat record at {setting.corner}",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        f".include {CORE}",
+        "",
+        "* SUPPLIES, RAMPED WITH RESET LOW",
+        f"vsupply supply 0 pwl(0 0 10n 0 {10e-9 + RAMP:.4g} {{vdd}})",
+        "rsupply supply supply_l 10",
+        "lsupply supply_l vdd 1n",
+        f"vdigital digital 0 pwl(0 0 10n 0 {10e-9 + RAMP:.4g} {{vdd}})",
+        "rdigital digital digital_l 10",
+        "ldigital digital_l vdd_dig 1n",
+        f"vreference_p reference_p 0 pwl(0 0 10n 0 {10e-9 + RAMP:.4g} {{vref}})",
+        "rreference_p reference_p reference_p_l 10",
+        "lreference_p reference_p_l vrefp 1n",
+        "vreference_n reference_n 0 0",
+        "rreference_n reference_n reference_n_l 10",
+        "lreference_n reference_n_l vrefn 1n",
+        "",
+        "* INPUT AT -1 DBFS",
+        f"vsine_p sine_p 0 sin(0.8 {AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})",
+        f"vsine_n sine_n 0 sin(0.8 {-AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})",
+        "rsine_p sine_p vinp 50",
+        "rsine_n sine_n vinn 50",
+        "",
+        "* CLOCK AND RESET",
+        f"vclock clock_s 0 pulse(0 {{vdd}} {CLOCK_START - 0.1e-9:.6g} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.6g} {PERIOD:.6g})",
+        "rclock clock_s clock_in 50",
+        "xclock_buffer clock_in 0 0 vdd_dig vdd_dig clk sky130_fd_sc_hd__clkbuf_4",
+        "xclock_inverter clk 0 0 vdd_dig vdd_dig clk_b sky130_fd_sc_hd__clkinv_2",
+        f"vreset reset_s 0 pwl(0 0 {reset:.6g} 0 {reset + 0.2e-9:.6g} {{vdd}})",
+        "rreset reset_s rst_n 50",
+        f"vtrim trim_s 0 {{vdd}}",
+        "rtrim trim_s trim_high 50",
+        "",
+        "* CONTROL IN VERILATOR",
+        f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=100p t_fall=100p)",
+        ".model control d_cosim(simulation=\"./whinchat_cosim.so\" delay=300p)",
+        "abridge_clk [clk] [d_clk] to_logic",
+        "abridge_reset [rst_n] [d_rst_n] to_logic",
+        "abridge_decision [decision] [d_decision] to_logic",
+        "acontrol [d_clk d_rst_n d_decision] [" + " ".join(f"d_{name}" for name in OUTPUTS) + "] null control",
+    ]
+    lines += [f"abridge_{name} [d_{name}] [{name}] from_logic" for name in OUTPUTS]
+    lines += ["", "* INTERFACE CELLS ON VDD_DIG"]
+    lines += [f"xbuffer_{name} {name} 0 0 vdd_dig vdd_dig core_{name} sky130_fd_sc_hd__buf_2" for name in TO_CORE]
+    lines += [
+        "xbuffer_comp_en comp_en 0 0 vdd_dig vdd_dig core_comp_en sky130_fd_sc_hd__buf_2",
+        "xclock_gate clk_b core_comp_en 0 0 vdd_dig vdd_dig comp_clk sky130_fd_sc_hd__dlclkp_1",
+        "xbuffer_decision core_dec 0 0 vdd_dig vdd_dig decision sky130_fd_sc_hd__buf_1",
+        "",
+        "* CORE",
+        "xcore vinp vinn vrefp vrefn vdd 0 core_sample comp_clk " + " ".join(f"core_{name}" for name in TO_CORE[1:])
+        + " " + " ".join("trim_high" if TRIM >> bit & 1 else "0" for bit in range(3, -1, -1)) + " core_dec whinchat_core",
+        "",
+        ".control",
+        "save " + " ".join(SAVED) + " " + " ".join(f"xcore.{node}" for node in EXTREMES),
+        f"tran 0.5n {end:.6g}",
+        *[f"meas tran {kind}_{node.replace('.', '_')} {kind} v(xcore.{node}) from={sampling:.6g} to={end:.6g}"
+          for node in EXTREMES for kind in ("min", "max")],
+        "set wr_singlescale",
+        "wrdata record.dat " + " ".join(SAVED),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def results(data, vdd):
+    time, half = data["time"], vdd / 2
+    track_starts = measure.crossings(time, data["core_sample"], half, True)
+    track_ends = measure.crossings(time, data["core_sample"], half, False)
+    valid = measure.crossings(time, data["dvalid"], half, True)
+    if len(track_starts) < CONVERSIONS or len(track_ends) < CONVERSIONS or len(valid) < CONVERSIONS:
+        raise spice.SimulationError(f"{len(track_starts)} tracks, {len(track_ends)} samples and {len(valid)} codes, "
+                                    f"not {CONVERSIONS} of each")
+    edges = measure.crossings(time, data["clk"], half, True)
+    start = edges[edges < track_starts[0]][-1]
+    stop = start + CONVERSIONS * CYCLES * PERIOD
+
+    instants = track_ends[:CONVERSIONS]
+    inputs = np.interp(instants, time, data["vinp"] - data["vinn"])
+    reads = valid[:CONVERSIONS] + PERIOD / 2
+    codes = [sum(int(np.interp(read, time, data[f"dout{bit}"]) > half) << bit for bit in range(10)) for read in reads]
+    fallback = [int(np.interp(read, time, data["fallback"]) > half) for read in reads]
+
+    power = 0.0
+    for pin, source in (("vdd", "i(vsupply)"), ("vrefp", "i(vreference_p)"), ("vrefn", "i(vreference_n)")):
+        power += measure.average_power(time, data[pin], -data[source], start, stop)
+    gain = np.polyfit(inputs, codes, 1)[0]
+    return {
+        "codes": codes,
+        "fallback": fallback,
+        "code_error_lsb": measure.code_error(inputs, codes),
+        "analog_power_uw": power * 1e6,
+        "attenuation": sizing.CODES / sizing.FULL_SCALE / gain,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--frequency", type=float, default=60e3)
+    parser.add_argument("--phase", type=float, default=27.5, help="input phase at the first sample, degrees")
+    arguments = parser.parse_args()
+    setting = spice.Setting()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise spice.SimulationError("SIGNOFF_VDD is not set")
+    if not LIBRARY.is_file():
+        raise spice.SimulationError(f"{LIBRARY} is missing; run make cosim")
+    link = setting.folder / LIBRARY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBRARY)
+
+    output = spice.run(setting.folder, "record", deck(setting, vdd, arguments.frequency, arguments.phase))
+    names = [f"{kind}_{node.replace('.', '_')}" for node in EXTREMES for kind in ("min", "max")]
+    extremes = spice.values(output, names)
+    found = results(spice.table(setting.folder / "record.dat", SAVED), vdd)
+
+    for index, (code, fallback) in enumerate(zip(found["codes"], found["fallback"]), 1):
+        print(f"code{index} = {code}")
+        print(f"fallback{index} = {fallback}")
+    print(f"fallbacks_after_prediction = {sum(found['fallback'][2:])}")
+    print(f"code_error_lsb = {found['code_error_lsb']:.4f}")
+    print(f"analog_power_uw = {found['analog_power_uw']:.3f}")
+    print(f"attenuation = {found['attenuation']:.4f}")
+    print(f"top_lowest_v = {min(extremes['min_topp'], extremes['min_topn']):.4f}")
+    print(f"top_highest_v = {max(extremes['max_topp'], extremes['max_topn']):.4f}")
+    print(f"bridge_lowest_v = {min(extremes['min_xarray_bridgep'], extremes['min_xarray_bridgen']):.4f}")
+    print(f"bridge_highest_v = {max(extremes['max_xarray_bridgep'], extremes['max_xarray_bridgen']):.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    spice.command(main, "record bench")

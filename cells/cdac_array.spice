@@ -1,0 +1,136 @@
+.subckt cdac_array topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 ep5 ep4 ep3 ep2 ep1 ep0
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 en5 en4 en3 en2 en1 en0 sample trim3 trim2 trim1 trim0 vrefp vdd vss
+
+* Unit Cu is 1.2 x 1.2 um (3.65 fF at tt): the smallest 0.1 um step that keeps a at 0.91 or more at cap low
+* with 140 fF of other top-plate capacitance, and unit sigma 0.35% for 0.17 mV of mismatch error.
+* Every group carries m and mult alike, so one draw has the sigma of the group's whole area.
+
+* P SIDE SUBTRACTION ARRAY
+xsp9 topp bp9 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=512 mult=512
+xsp8 topp bp8 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=256 mult=256
+xsp7 topp bp7 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=128 mult=128
+xsp6 topp bp6 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64
+xsp5 topp bp5 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32
+xsp4 topp bp4 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=16 mult=16
+xsp3 topp bp3 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8 mult=8
+xsp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4
+xsp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=2 mult=2
+xsp0 topp bp0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=1 mult=1
+xspd topp vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=1 mult=1 $ terminating unit, 1024 in all
+
+* P SIDE ERROR ARRAY, L = 4
+xep5 bridgep ep5 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64 $ 16 L
+xep4 bridgep ep4 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32 $ 8 L
+xep3 bridgep ep3 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32 $ 8 L, the redundant element
+xep2 bridgep ep2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=16 mult=16 $ 4 L
+xep1 bridgep ep1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8 mult=8 $ 2 L
+xep0 bridgep ep0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4 $ 1 L
+
+* P SIDE BRIDGE
+* Cb = (Cp + Cee + Ctrim) / (L - 1) with Ctrim at code 7.5 and Cp about 3 Cu, so gamma = 1 at code 8.
+* Its bottom plate faces the top plate, where 140 fF of parasitics are allowed, not the bridge node.
+xcbp bridgep topp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=57 mult=57
+
+* The p bridge node sits at vrefp in track because error trials pull its plates down from vrefp: a node
+* reset to vss would go 1 V below ground and its off switches would conduct.
+xinvs sampleb sample vdd vss cdac_inv
+xmrp bridgep sampleb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 kohm, 30 tau in track
+
+* P SIDE TRIM, 0.55% of gamma a step
+xtp0 bridgep tp0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=1 mult=1 $ 5.1 fF
+xtp1 bridgep tp1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2 mult=2
+xtp2 bridgep tp2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=4 mult=4
+xtp3 bridgep tp3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=8 mult=8
+xinvt0 trimb0 trim0 vdd vss cdac_inv
+xinvt1 trimb1 trim1 vdd vss cdac_inv
+xinvt2 trimb2 trim2 vdd vss cdac_inv
+xinvt3 trimb3 trim3 vdd vss cdac_inv
+xmtp0 tp0 trimb0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least junction when off
+xmtp1 tp1 trimb1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp2 tp2 trimb2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp3 tp3 trimb3 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* N SIDE SUBTRACTION ARRAY
+xsn9 topn bn9 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=512 mult=512
+xsn8 topn bn8 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=256 mult=256
+xsn7 topn bn7 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=128 mult=128
+xsn6 topn bn6 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64
+xsn5 topn bn5 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32
+xsn4 topn bn4 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=16 mult=16
+xsn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8 mult=8
+xsn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4
+xsn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=2 mult=2
+xsn0 topn bn0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=1 mult=1
+xsnd topn vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=1 mult=1
+
+* N SIDE ERROR ARRAY
+xen5 bridgen en5 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64
+xen4 bridgen en4 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32
+xen3 bridgen en3 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=32 mult=32
+xen2 bridgen en2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=16 mult=16
+xen1 bridgen en1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8 mult=8
+xen0 bridgen en0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4
+
+* N SIDE BRIDGE
+xcbn bridgen topn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=57 mult=57
+xmrn bridgen sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 3 kohm at ss_cold
+
+* N SIDE TRIM
+xtn0 bridgen tn0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=1 mult=1
+xtn1 bridgen tn1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2 mult=2
+xtn2 bridgen tn2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=4 mult=4
+xtn3 bridgen tn3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=8 mult=8
+xmtn0 tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DUMMY RING
+* Both plates on vss, so it loads nothing; it is listed because the drawn halves will carry it.
+xringp vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=148 mult=148
+xringn vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=148 mult=148
+
+* ESTIMATED WIRE LOADS
+* Top plates run on met4 and met5 over a 36 x 36 unit half; bit lines reach every unit of their group.
+cw_topp topp vss 60f
+cw_topn topn vss 60f
+cw_bridgep bridgep vss 10f
+cw_bridgen bridgen vss 10f
+cw_bp9 bp9 vss 82f
+cw_bp8 bp8 vss 43f
+cw_bp7 bp7 vss 24f
+cw_bp6 bp6 vss 15f
+cw_bp5 bp5 vss 10f
+cw_bp4 bp4 vss 7f
+cw_bp3 bp3 vss 6f
+cw_bp2 bp2 vss 6f
+cw_bp1 bp1 vss 5f
+cw_bp0 bp0 vss 5f
+cw_ep5 ep5 vss 15f
+cw_ep4 ep4 vss 10f
+cw_ep3 ep3 vss 10f
+cw_ep2 ep2 vss 7f
+cw_ep1 ep1 vss 6f
+cw_ep0 ep0 vss 6f
+cw_bn9 bn9 vss 82f
+cw_bn8 bn8 vss 43f
+cw_bn7 bn7 vss 24f
+cw_bn6 bn6 vss 15f
+cw_bn5 bn5 vss 10f
+cw_bn4 bn4 vss 7f
+cw_bn3 bn3 vss 6f
+cw_bn2 bn2 vss 6f
+cw_bn1 bn1 vss 5f
+cw_bn0 bn0 vss 5f
+cw_en5 en5 vss 15f
+cw_en4 en4 vss 10f
+cw_en3 en3 vss 10f
+cw_en2 en2 vss 7f
+cw_en1 en1 vss 6f
+cw_en0 en0 vss 6f
+.ends cdac_array
+
+.subckt cdac_inv y a vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cdac_inv

@@ -1,0 +1,56 @@
+.subckt sampling_switch vin top sample vdd vss
+
+* SWITCH
+* The drain is the shared middle diffusion of two fingers, so the top plate sees about 5 fF.
+xswitch top gate vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 80 ohm at ss_cold, 1.6 V in
+
+* BOOST CAPACITOR
+* The bottom plate faces the substrate, so it goes on the node that the input drives.
+xboost boost bottom sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 m=4 mult=4 $ 0.5 pF keeps Vgs at 0.93 vdd in track
+
+* CHARGE IN HOLD
+* The bottom plate is released as soon as sample rises, but grounded again only once sample_late_b is
+* high. Grounding it while xinput still conducts would draw a current from vin, through the source
+* impedance, just as the switch opens, and that current grows with vin.
+xcharge boost gate vdd boost sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also clamps boost to vdd at turn-off
+xbottom bottom sample_b bottom_series vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharge in a few ns
+xbottom_late bottom_series sample_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbottom
+
+* BOOST IN TRACK
+xtop gate control boost boost sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate up in 1 ns
+xinput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtop
+
+* BOOST PMOS CONTROL
+* xhold keeps control on the bottom plate through track, so xtop never sees more than vdd. At turn-off
+* xrelease lifts control to vdd at once, so xtop lets go before the pull-down drains the capacitor.
+xkick control sample bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the boost
+xhold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, it fights xrelease
+xrelease control sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than xhold
+
+* GATE PULL-DOWN
+* Double cascode for a gate at vin + vdd. The upper gate rides on boost, so in track each device holds
+* only part of the gate voltage.
+xcascode_upper gate boost cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate down in 0.5 ns
+xcascode_lower cascode vdd pulldown vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xpulldown pulldown sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+
+* SAMPLE INVERTER
+xinvp sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 fF of load
+xinvn sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2.16 ps=2.16
+
+* BOTTOM PLATE DELAY
+* A weak pull-up into a capacitor holds sample_late_b below 0.5 V for 1.4 ns (ff_cold) to 4 ns (ss_cold)
+* after sample falls. Long-channel inverters alone would couple their input edge onto this lightly loaded
+* node, well past the rails.
+xdelayp sample_late_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+xdelayn sample_late_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelaycap sample_late_b vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1 mult=1 $ 50 fF
+
+* ESTIMATED WIRE LOADS
+cw_top top vss 1f
+cw_gate gate vss 2f
+cw_boost boost vss 3f $ with the n-well of the three boost PMOS
+cw_bottom bottom vss 3f
+cw_control control vss 1f
+cw_sample_b sample_b vss 2f
+.ends sampling_switch

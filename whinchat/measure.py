@@ -1,0 +1,90 @@
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(values, name, least=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise MeasurementError(f"{name} needs {least} or more values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def endpoint_nonlinearity(inputs, outputs):
+    """Largest distance of outputs from the straight line through the first and last points, in output units."""
+    x = _series(inputs, "inputs", 3)
+    y = _series(outputs, "outputs", 3)
+    if x.size != y.size:
+        raise MeasurementError(f"{x.size} inputs against {y.size} outputs")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x[-1] == x[0]:
+        raise MeasurementError("the inputs span no range")
+    line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
+    return float(np.max(np.abs(y - line)))
+
+
+def code_error(inputs, codes):
+    """Largest distance of the codes from their least-squares line against the inputs: offset and gain removed."""
+    x = _series(inputs, "inputs", 3)
+    y = _series(codes, "codes", 3)
+    if x.size != y.size:
+        raise MeasurementError(f"{x.size} inputs against {y.size} codes")
+    if np.ptp(x) == 0:
+        raise MeasurementError("the inputs span no range")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (gain * x + offset))))
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of voltage times current over [start, stop], the ends interpolated. Current flows into the pin."""
+    t = _series(time, "time")
+    v = _series(voltage, "voltage")
+    i = _series(current, "current")
+    if not t.size == v.size == i.size:
+        raise MeasurementError("time, voltage and current differ in length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time runs backwards")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the run, {t[0]:g} to {t[-1]:g} s")
+    power = v * i
+    energy = np.concatenate(([0.0], np.cumsum(np.diff(t) * (power[1:] + power[:-1]) / 2)))
+    return float((_energy_at(t, power, energy, stop) - _energy_at(t, power, energy, start)) / (stop - start))
+
+
+def _energy_at(t, power, energy, x):
+    """Energy from t[0] to x, with the power linear within each step."""
+    k = min(max(int(np.searchsorted(t, x, side="right")) - 1, 0), t.size - 2)
+    width = t[k + 1] - t[k]
+    if width == 0:
+        return energy[k]
+    at_x = power[k] + (power[k + 1] - power[k]) * (x - t[k]) / width
+    return energy[k] + (x - t[k]) * (power[k] + at_x) / 2
+
+
+def gamma_from_steps(before, after_subtraction, after_error, subtraction_weight, error_weight):
+    """Bridge ratio: the top-plate step per unit weight of the error array over that of the subtraction array."""
+    for name, value in (("subtraction_weight", subtraction_weight), ("error_weight", error_weight)):
+        if not value > 0:
+            raise MeasurementError(f"{name} must be positive")
+    levels = _series([before, after_subtraction, after_error], "levels", 3)
+    subtraction = (levels[1] - levels[0]) / subtraction_weight
+    if subtraction == 0:
+        raise MeasurementError("the subtraction step is zero")
+    return float((levels[2] - levels[1]) / error_weight / subtraction)
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal passes the level, rising or falling, interpolated between samples."""
+    t = _series(time, "time")
+    y = _series(signal, "signal")
+    if t.size != y.size:
+        raise MeasurementError("time and signal differ in length")
+    above = y > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - y[index]) * (t[index + 1] - t[index]) / (y[index + 1] - y[index])

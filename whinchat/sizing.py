@@ -1,0 +1,243 @@
+import dataclasses
+import math
+
+BOLTZMANN = 1.380649e-23
+
+# KIT FACTS (cap_mim_m3_1 in the combined sky130 models)
+MIM_AREA_F = {"low": 1.78e-15, "typ": 2.00e-15, "high": 2.23e-15}  # per um2
+MIM_EDGE_UM = {"low": 0.055, "typ": 0.15, "high": 0.245}  # added to w and l
+MIM_MISMATCH_UM = 0.0047  # sigma of C / C times sqrt(area in um2)
+MIM_LEAST_WIDTH_UM = 1.0
+
+# CONVERTER
+BITS = 10
+CODES = 2 ** BITS
+VREF = 1.6
+FULL_SCALE = 2 * VREF  # differential, peak to peak
+LSB = FULL_SCALE / CODES
+ERROR_WEIGHTS = (16, 8, 8, 4, 2, 1)
+SNDR_DB = 57.0
+HOT_K = 273.15 + 85
+
+# BUDGETS (differential rms at the input)
+BUDGET = {
+    "kT/C": 0.05e-3,
+    "comparator noise": 0.35e-3,
+    "unit mismatch": 0.20e-3,
+    "switch nonlinearity": 0.25e-3,
+    "settling": 0.40e-3,
+    "gamma after trim": 0.30e-3,
+}
+TOP_PARASITIC_MAX = 140e-15  # non-MIM capacitance of a top plate
+ATTENUATION_MIN = 0.91
+BRIDGE_PARASITIC_MAX_UNITS = 20
+TRIM_BITS = 4
+TRIM_STEP = 0.0055  # effective, on minus off, as a share of gamma
+TRIM_CENTRE_CODE = 7.5
+
+# COMPARATOR NOISE
+# Input-referred rms, differential. These are estimates from .noise of the latch linearised at the start of
+# its evaluation (bench comparator_noise), not periodic noise, which ngspice cannot simulate.
+COMPARATOR_NOISE_ESTIMATE = {"tt": 319e-6, "ss_cold": 219e-6, "ff_hot": 432e-6}
+TRACK_TIME = 5 / 48e6
+
+# ESTIMATES (schematic wire loads and junctions, until the array is drawn)
+TOP_WIRE = 60e-15
+SWITCH_DRAIN = 6e-15
+COMPARATOR_GATE = 4e-15
+BRIDGE_WIRE = 10e-15
+RESET_JUNCTION = 0.6e-15
+TRIM_OFF = 0.6e-15  # an open trim switch's junction, in series with its capacitor
+
+
+def unit_capacitance(width_um, corner="typ"):
+    side = width_um + MIM_EDGE_UM[corner]
+    return MIM_AREA_F[corner] * side * side
+
+
+def unit_sigma(width_um):
+    side = width_um + MIM_EDGE_UM["typ"]
+    return MIM_MISMATCH_UM / side
+
+
+def capacitance_for(value_f, corner="typ"):
+    """Side of a square MIM capacitor of this value."""
+    side = math.sqrt(value_f / MIM_AREA_F[corner])
+    return side - MIM_EDGE_UM[corner]
+
+
+def quantisation_rms():
+    return LSB / math.sqrt(12)
+
+
+def noise_allowance():
+    """What a 57 dB SNDR leaves beside quantisation, rms."""
+    amplitude = FULL_SCALE / 2 * 10 ** (-1 / 20)
+    total = amplitude / math.sqrt(2) / 10 ** (SNDR_DB / 20)
+    return math.sqrt(total ** 2 - quantisation_rms() ** 2)
+
+
+def mismatch_rms(width_um):
+    """Input-referred rms error of random unit mismatch over a full-scale sine, both sides.
+
+    Code D switches about D units of the array, so the error at D has a variance of D units; averaged over a
+    sine's codes that is CODES / 2 units a side, and the two sides average.
+    """
+    return unit_sigma(width_um) * math.sqrt(CODES / 2) / math.sqrt(2) * LSB
+
+
+@dataclasses.dataclass
+class Array:
+    unit_um: float
+    enlargement: int
+    bridge_units: int
+    trim_unit_f: float
+    bridge_parasitic_f: float
+
+    @property
+    def error_units(self):
+        return sum(ERROR_WEIGHTS) * self.enlargement
+
+    def trim_on(self, code, corner="typ"):
+        """Trim capacitance that code adds to the bridge node."""
+        scale = MIM_AREA_F[corner] / MIM_AREA_F["typ"]
+        total = 0.0
+        for bit in range(TRIM_BITS):
+            part = (2 ** bit) * self.trim_unit_f * scale
+            total += part if code >> bit & 1 else part * TRIM_OFF / (part + TRIM_OFF)
+        return total
+
+    def gamma(self, code=8, corner="typ"):
+        unit = unit_capacitance(self.unit_um, corner)
+        bridge = self.bridge_units * unit
+        node = bridge + self.bridge_parasitic_f + self.error_units * unit + self.trim_on(code, corner)
+        return self.enlargement * bridge / node
+
+    def top_capacitance(self, corner="typ"):
+        """Subtraction array, bridge branch and estimated parasitics on one top plate."""
+        unit = unit_capacitance(self.unit_um, corner)
+        bridge = self.bridge_units * unit
+        rest = self.bridge_parasitic_f + self.error_units * unit + self.trim_on(8, corner)
+        branch = bridge * rest / (bridge + rest)
+        return CODES * unit + branch + TOP_WIRE + SWITCH_DRAIN + COMPARATOR_GATE
+
+    def attenuation(self, corner="typ"):
+        return CODES * unit_capacitance(self.unit_um, corner) / self.top_capacitance(corner)
+
+
+def choose_unit():
+    """Smallest unit on a 0.1 um grid that meets the mismatch line and keeps a at 0.91 at cap low."""
+    for step in range(10, 30):
+        width = step * 0.1
+        if width < MIM_LEAST_WIDTH_UM or mismatch_rms(width) > BUDGET["unit mismatch"]:
+            continue
+        unit = unit_capacitance(width, "low")
+        branch = 45 * unit  # about (Cee + Cp + Ctrim) / L, refined once the bridge is chosen
+        if CODES * unit / (CODES * unit + branch + TOP_PARASITIC_MAX) >= ATTENUATION_MIN:
+            return round(width, 2)
+    raise ValueError("no unit up to 3 um meets both lines")
+
+
+def ktc_rms(capacitance, temperature=HOT_K):
+    """Differential kT/C noise of two sampled top plates."""
+    return math.sqrt(2 * BOLTZMANN * temperature / capacitance)
+
+
+def bridge_parasitic():
+    return BRIDGE_WIRE + RESET_JUNCTION
+
+
+def choose_bridge(unit_um, enlargement):
+    """Bridge units that put gamma = 1 between trim codes 7 and 8, midway between the cap corners.
+
+    gamma = L Cb / (Cb + Cp + Cee + Ctrim), so Cb = (Cp + Cee + Ctrim) / (L - 1). Cp does not follow
+    the MIM corners, so it is taken at the mean of its share at cap low and cap high.
+    """
+    unit = unit_capacitance(unit_um)
+    trim_unit = TRIM_STEP * 4 * ((sum(ERROR_WEIGHTS) * enlargement) / (enlargement - 1)) * unit
+    array = Array(unit_um, enlargement, 0, trim_unit, bridge_parasitic())
+    best = None
+    for units in range(1, 400):
+        array.bridge_units = units
+        array.trim_unit_f = trim_unit_for(array)
+        low = (array.gamma(7, "low") + array.gamma(8, "low")) / 2
+        high = (array.gamma(7, "high") + array.gamma(8, "high")) / 2
+        centre = (low + high) / 2
+        if best is None or abs(centre - 1) < abs(best[1] - 1):
+            best = (units, centre)
+    array.bridge_units = best[0]
+    array.trim_unit_f = trim_unit_for(array)
+    return array
+
+
+def trim_unit_for(array):
+    """Trim LSB whose on-minus-off step is TRIM_STEP of gamma at tt."""
+    unit = unit_capacitance(array.unit_um)
+    node = array.bridge_units * unit * array.enlargement
+    wanted = TRIM_STEP * node
+    # step = C - C Coff / (C + Coff) = C^2 / (C + Coff)
+    return (wanted + math.sqrt(wanted ** 2 + 4 * wanted * TRIM_OFF)) / 2
+
+
+def integration_product(noise_rms, temperature=HOT_K, gamma_noise=1.0):
+    """Least gm T of the comparator's input pair for this noise.
+
+    The pair's current noise, 4 k T gamma gm a device, integrates onto the output nodes for T while the
+    signal gives gm V T / C, so C cancels and the input-referred variance is 4 k T gamma / (gm T).
+    """
+    return 4 * BOLTZMANN * temperature * gamma_noise / noise_rms ** 2
+
+
+def switch_resistance(top_f, settle_lsb=0.1):
+    """Largest on-resistance that tracks a full-scale step to settle_lsb within the track time."""
+    return TRACK_TIME / (top_f * math.log(FULL_SCALE / 2 / (settle_lsb * LSB)))
+
+
+def driver_resistance(weight, unit_um, corner="high", tau_s=1.1e-9):
+    """Largest on-resistance that settles a bit line of this weight with time constant tau_s."""
+    unit = unit_capacitance(unit_um, corner)
+    bit = weight * unit
+    total = CODES * unit
+    return tau_s / (bit * (total - bit) / total)
+
+
+def report():
+    unit_um = choose_unit()
+    array = choose_bridge(unit_um, 4)
+    lines = [
+        f"noise allowance beside quantisation  {noise_allowance() * 1e3:.2f} mV rms",
+        f"budget total                         {math.sqrt(sum(v * v for v in BUDGET.values())) * 1e3:.2f} mV rms",
+        f"unit                                 {unit_um:.2f} um square, "
+        + ", ".join(f"{unit_capacitance(unit_um, c) * 1e15:.2f} fF at {c}" for c in ("low", "typ", "high")),
+        f"unit sigma                           {unit_sigma(unit_um) * 100:.3f} %",
+        f"mismatch rms at the input            {mismatch_rms(unit_um) * 1e3:.3f} mV",
+        f"enlargement L                        {array.enlargement}",
+        f"error array                          {array.error_units} units",
+        f"bridge                               {array.bridge_units} units",
+        f"bridge parasitic Cp                  {array.bridge_parasitic_f * 1e15:.2f} fF "
+        f"({array.bridge_parasitic_f / unit_capacitance(unit_um):.1f} units at tt)",
+        f"trim unit                            {array.trim_unit_f * 1e15:.3f} fF, "
+        f"{capacitance_for(array.trim_unit_f):.3f} um square",
+    ]
+    for corner in ("low", "typ", "high"):
+        lines.append(f"gamma at cap {corner:<5}                  code 0 {array.gamma(0, corner):.4f}  code 8 "
+                     f"{array.gamma(8, corner):.4f}  code 15 {array.gamma(15, corner):.4f}")
+    for corner in ("low", "typ", "high"):
+        lines.append(f"attenuation a at cap {corner:<5}          {array.attenuation(corner):.4f}, "
+                     f"top plate {array.top_capacitance(corner) * 1e12:.3f} pF")
+    lines.append(f"kT/C at 85 C, cap low                {ktc_rms(array.top_capacitance('low')) * 1e3:.3f} mV")
+    peak = CODES / 2 + FULL_SCALE / 2 * 10 ** (-1 / 20) / LSB / array.attenuation("low")
+    lines.append(f"peak code of -1 dBFS at cap low      {peak:.1f}")
+    for weight in (512, 256, 128, 64, 32):
+        lines.append(f"driver Ron for weight {weight:<4}           {driver_resistance(weight, unit_um):.0f} ohm or less")
+    lines.append(f"switch Ron for 0.1 LSB in track       {switch_resistance(array.top_capacitance('high')):.0f} ohm or less")
+    lines.append(f"comparator gm T for its budget line   {integration_product(BUDGET['comparator noise']):.3g} S s or more")
+    lines.append("comparator noise, estimate from .noise " + ", ".join(
+        f"{value * 1e3:.3f} mV at {corner}" for corner, value in COMPARATOR_NOISE_ESTIMATE.items()))
+    worst = dict(BUDGET, **{"comparator noise": max(COMPARATOR_NOISE_ESTIMATE.values())})
+    lines.append(f"budget total with the worst estimate  {math.sqrt(sum(v * v for v in worst.values())) * 1e3:.2f} mV rms")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(report())
