@@ -90,7 +90,8 @@ built yet says so.
      - minor
      - The record runs 3.2 us with the clock started shortly before reset ends, and the planted switch
        fault aims at the short switch bench.
-     - The record's CPU time is printed with every run (cpu_s) and stated in the README.
+     - The record's CPU time is printed with every run (cpu_s): 198 to 237 s a corner in a run of CI
+       from a clean clone, as the README states.
    * - S1
      - Error trials pull the topp-side error plates down from vrefp. A bridge node reset to vss went to
        about -1 V at E = 39, where its off switches conduct and codes are lost.

@@ -38,7 +38,7 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | Trimmed gamma, model SNDR and SFDR, model agreement | see the specification | not built | | pending |
 | Control bench, reset test and flow slack | see the specification | not built | | pending |
 
-The record's four codes at tt are 735, 811, 877 and 930 (fallback on the first two), and a, the ratio of the subtraction array to the whole top plate, is 0.944 there (0.940 to 0.950 over the corners). The top plates stay between 0.12 and 1.51 V in the 60 kHz record at every corner, and between 0.06 and 1.65 V in the fallback record. These come from `signoff run signoff/whinchat.toml`, whose table is in build/signoff/whinchat/spec/table.md.
+The record's four codes at tt are 735, 811, 877 and 930 (fallback on the first two), and a, the ratio of the subtraction array to the whole top plate read from the record's gain, is 0.944 there (0.940 to 0.950 over the corners). The top plates stay between 0.12 and 1.51 V in the 60 kHz record at every corner, and between 0.06 and 1.65 V in the fallback record. These come from `signoff run signoff/whinchat.toml` in a run of `bash .ci/run` from a clean clone, whose table is in build/signoff/whinchat/spec/table.md.
 
 Block figures from `signoff sim signoff/whinchat.toml BENCH --corner CORNER` on the schematic:
 
@@ -96,7 +96,7 @@ Run the tests of the product code (the command that .ci/run calls before `signof
 
 ## Run time
 
-The record runs 3.2 us of the whole core with the control in Verilator. In the full sign-off run above it took 244 to 339 s of CPU a run on one thread (the figure cpu_s, 310 s at tt), with eight runs side by side on 8 cores, against an aim of 5 minutes. The whole `signoff run` took 11 minutes on 8 cores (69 CPU-minutes). These are benchmarks, not timed tests.
+The record runs 3.2 us of the whole core with the control in Verilator. In a run of `bash .ci/run` from a clean clone it took 198 to 237 s of CPU a corner on one thread (the figure cpu_s, 212 s at tt), with the runs side by side on 8 cores, against an aim of 5 minutes. The whole of CI took 9.5 minutes there (56 CPU-minutes). These are benchmarks, not timed tests.
 
 ## Documents
 
