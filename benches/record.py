@@ -115,13 +115,11 @@ def deck(setting, vdd, frequency, first_phase):
 def results(data, vdd):
     time, half = data["time"], vdd / 2
     track_starts = measure.crossings(time, data["core_sample"], half, True)
-    if len(track_starts):
-        track_ends = measure.crossings(time, data["core_sample"], half, False)
-        track_ends = track_ends[track_ends > track_starts[0]]
-        valid = measure.crossings(time, data["dvalid"], half, True)
-        valid = valid[valid > track_starts[0]]
-    else:
-        track_ends = valid = []
+    first = track_starts[0] if len(track_starts) else np.inf
+    track_ends = measure.crossings(time, data["core_sample"], half, False)
+    track_ends = track_ends[track_ends > first]
+    valid = measure.crossings(time, data["dvalid"], half, True)
+    valid = valid[valid > first]
     if len(track_starts) < CONVERSIONS or len(track_ends) < CONVERSIONS or len(valid) < CONVERSIONS:
         raise spice.SimulationError(f"{len(track_starts)} tracks, {len(track_ends)} samples and {len(valid)} codes, "
                                     f"not {CONVERSIONS} of each")
