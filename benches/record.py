@@ -137,12 +137,14 @@ def results(data, vdd):
     for pin, source in (("vdd", "i(vsupply)"), ("vrefp", "i(vreference_p)"), ("vrefn", "i(vreference_n)")):
         power += measure.average_power(time, data[pin], -data[source], start, stop)
     gain = np.polyfit(inputs, codes, 1)[0]
+    window = (time >= start) & (time <= stop)
     return {
         "codes": codes,
         "fallback": fallback,
         "code_error_lsb": measure.code_error(inputs, codes),
         "analog_power_uw": power * 1e6,
         "attenuation": sizing.CODES / sizing.FULL_SCALE / gain,
+        "vdd_lowest_v": float(np.min(data["vdd"][window])),
     }
 
 
@@ -173,6 +175,8 @@ def main():
     print(f"code_error_lsb = {found['code_error_lsb']:.4f}")
     print(f"analog_power_uw = {found['analog_power_uw']:.3f}")
     print(f"attenuation = {found['attenuation']:.4f}")
+    print(f"clip_vpp = {found['attenuation'] * sizing.FULL_SCALE:.4f}")
+    print(f"vdd_lowest_v = {found['vdd_lowest_v']:.4f}")
     print(f"top_lowest_v = {min(extremes['min_topp'], extremes['min_topn']):.4f}")
     print(f"top_highest_v = {max(extremes['max_topp'], extremes['max_topn']):.4f}")
     print(f"bridge_lowest_v = {min(extremes['min_xarray_bridgep'], extremes['min_xarray_bridgen']):.4f}")

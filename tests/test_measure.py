@@ -137,5 +137,58 @@ class Crossings(unittest.TestCase):
                 measure.crossings(*args)
 
 
+class BitWeights(unittest.TestCase):
+    lsb = 2.9e-3
+    subtraction = np.array(measure.SUBTRACTION_WEIGHTS, dtype=float)
+    error = np.array(measure.ERROR_WEIGHTS, dtype=float)
+
+    def test_binary_steps_have_no_deviation(self):
+        found = measure.bit_weights(self.lsb * self.subtraction, 1.02 * self.lsb * self.error)
+        self.assertAlmostEqual(found["lsb_v"], self.lsb)
+        self.assertAlmostEqual(found["gamma"], 1.02)
+        self.assertAlmostEqual(found["largest_deviation_lsb"], 0.0)
+
+    def test_heavy_msb_of_known_size(self):
+        # bit 9 0.8 LSB heavy: the LSB grows by 0.8/1023, so bit 9 reads 0.8 - 512 * 0.8 / 1023.8 high
+        steps = self.subtraction.copy()
+        steps[0] += 0.8
+        found = measure.bit_weights(self.lsb * steps, self.lsb * self.error)
+        expected = 512.8 * 1023 / 1023.8 - 512
+        self.assertAlmostEqual(found["deviation_lsb"][0], expected, places=9)
+        self.assertAlmostEqual(found["largest_deviation_lsb"], expected, places=9)
+
+    def test_twice_the_error_gives_twice_the_figure(self):
+        small, large = self.error.copy(), self.error.copy()
+        small[2] += 0.1
+        large[2] += 0.2
+        first = measure.bit_weights(self.subtraction, small)["largest_deviation_lsb"]
+        second = measure.bit_weights(self.subtraction, large)["largest_deviation_lsb"]
+        self.assertAlmostEqual(second / first, 2.0)
+
+    def test_unequal_errors_in_both_orders(self):
+        # both add 0.2 LSB to the sum, so the LSB is the same and the 0.3 LSB bit is the worst in either order
+        shift = 0.2 / 1023
+        for heavy, light in ((4, 6), (6, 4)):
+            steps = self.subtraction.copy()
+            steps[heavy] += 0.3
+            steps[light] -= 0.1
+            found = measure.bit_weights(steps, self.error)
+            expected = (self.subtraction[heavy] + 0.3) / (1 + shift) - self.subtraction[heavy]
+            self.assertEqual(int(np.argmax(np.abs(found["deviation_lsb"]))), heavy)
+            self.assertAlmostEqual(found["largest_deviation_lsb"], expected, places=9)
+
+    def test_swapped_lines_are_caught(self):
+        steps = self.subtraction.copy()
+        steps[[1, 2]] = steps[[2, 1]]
+        self.assertGreater(measure.bit_weights(steps, self.error)["largest_deviation_lsb"], 100)
+
+    def test_missing_and_garbled_input_fail(self):
+        for subtraction, error in ((self.subtraction[:9], self.error), (self.subtraction, self.error[:5]),
+                                   (-self.subtraction, self.error), (self.subtraction, [np.nan, 8, 8, 4, 2, 1]),
+                                   (list(self.subtraction) + [1.0], self.error)):
+            with self.assertRaises(MeasurementError):
+                measure.bit_weights(subtraction, error)
+
+
 if __name__ == "__main__":
     unittest.main()

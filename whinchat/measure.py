@@ -88,3 +88,37 @@ def crossings(time, signal, level, rising):
     index = np.nonzero(above[1:] != above[:-1])[0]
     index = index[above[index + 1] == rising]
     return t[index] + (level - y[index]) * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+
+
+SUBTRACTION_WEIGHTS = (512, 256, 128, 64, 32, 16, 8, 4, 2, 1)
+ERROR_WEIGHTS = (16, 8, 8, 4, 2, 1)
+
+
+def bit_weights(subtraction_steps, error_steps):
+    """Each bit's top-plate step in LSB, gamma, and each step's distance from its nominal weight in LSB.
+
+    LSB = sum(subtraction steps) / 1023, the mean unit of the subtraction array.
+    gamma = sum(error steps) / (39 LSB); an error element's nominal weight is gamma w, because the bridge
+    ratio is set apart by the trim.
+    """
+    subtraction = _series(subtraction_steps, "subtraction steps", len(SUBTRACTION_WEIGHTS))
+    error = _series(error_steps, "error steps", len(ERROR_WEIGHTS))
+    if subtraction.size != len(SUBTRACTION_WEIGHTS) or error.size != len(ERROR_WEIGHTS):
+        raise MeasurementError(f"{subtraction.size} subtraction and {error.size} error steps, "
+                               f"not {len(SUBTRACTION_WEIGHTS)} and {len(ERROR_WEIGHTS)}")
+    lsb = subtraction.sum() / sum(SUBTRACTION_WEIGHTS)
+    if not lsb > 0:
+        raise MeasurementError("the subtraction steps do not add up to a positive LSB")
+    subtraction_lsb = subtraction / lsb
+    error_lsb = error / lsb
+    gamma = error_lsb.sum() / sum(ERROR_WEIGHTS)
+    deviation = np.concatenate((subtraction_lsb - np.array(SUBTRACTION_WEIGHTS),
+                                error_lsb - gamma * np.array(ERROR_WEIGHTS)))
+    return {
+        "lsb_v": float(lsb),
+        "subtraction_lsb": subtraction_lsb,
+        "error_lsb": error_lsb,
+        "gamma": float(gamma),
+        "deviation_lsb": deviation,
+        "largest_deviation_lsb": float(np.max(np.abs(deviation))),
+    }
