@@ -3,8 +3,10 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
 PYTHON ?= python3
 CORNER ?= tt
+LAYOUT_DIR := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim test record sizing clean
+.PHONY: all cosim test record sizing drivers_layout clean
 
 all: cosim
 
@@ -26,6 +28,13 @@ record: $(COSIM_LIB)
 
 sizing:
 	$(PYTHON) -m whinchat.sizing
+
+drivers_layout: $(LAYOUT_DIR)/dac_drivers.gds
+
+$(LAYOUT_DIR)/dac_drivers.gds: layout/cdac_drivers.tcl layout/drivers_main.tcl
+	rm -f $@
+	$(MAGIC) layout/drivers_main.tcl < /dev/null
+	test -s $@
 
 clean:
 	rm -rf build

@@ -28,7 +28,13 @@ xe0 err0 ep0 en0 vrefp vrefn vdd vss dac_bit wp=0.42 wn=0.42 wpp=0.84 wnp=0.42
 
 * REFERENCE DECOUPLING
 * 40 pF holds the reference within 50 mV of an MSB step, and 10 ohm and 1 nH outside restore it within 3 ns.
-xcref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 mult=22
+xcref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=32 m=21 mult=21
+
+* SUPPLY DECOUPLING
+* Every chain switching at once (the return to mid code) draws 0.2 pC from vdd, and a comparator decision
+* about 240 fJ, or 0.13 pC. The 11 pF here holds either within 20 mV, where the bench's 10 ohm and 1 nH
+* alone let vdd fall 84 mV, and with them it rings at 1.5 GHz with a damping ratio of 0.5.
+xcvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
 .ends dac_drivers
 
 * One bit line of both sides. The p plate is the complement of the bit, so a raised bit pulls topp down.
