@@ -4,9 +4,9 @@ COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all cosim test record sizing clean
+.PHONY: all cosim layout test record sizing clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIB)
 
@@ -17,6 +17,12 @@ $(COSIM_LIB): $(RTL)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module whinchat_cosim $(abspath $(RTL))
 	mv $(COSIM_DIR)/.so $@
+
+layout: build/layout/cdac_array.gds
+
+build/layout/cdac_array.gds: layout/cdac.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl </dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	test -s $@
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -85,49 +85,13 @@ xmtn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xmtn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* DUMMY RING
-* Both plates on vss, so it loads nothing; it is listed because the drawn halves will carry it.
-xringp vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=148 mult=148
-xringn vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=148 mult=148
+* DUMMIES
+* Both plates on vss, so they load nothing; the counts are those drawn in each half.
+xringp vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=158 mult=158
+xringn vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=158 mult=158
+xbesidep vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64 $ a column each side of the bridge
+xbesiden vss vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=64 mult=64
 
-* ESTIMATED WIRE LOADS
-* Top plates run on met4 and met5 over a 36 x 36 unit half; bit lines reach every unit of their group.
-cw_topp topp vss 60f
-cw_topn topn vss 60f
-cw_bridgep bridgep vss 10f
-cw_bridgen bridgen vss 10f
-cw_bp9 bp9 vss 82f
-cw_bp8 bp8 vss 43f
-cw_bp7 bp7 vss 24f
-cw_bp6 bp6 vss 15f
-cw_bp5 bp5 vss 10f
-cw_bp4 bp4 vss 7f
-cw_bp3 bp3 vss 6f
-cw_bp2 bp2 vss 6f
-cw_bp1 bp1 vss 5f
-cw_bp0 bp0 vss 5f
-cw_ep5 ep5 vss 15f
-cw_ep4 ep4 vss 10f
-cw_ep3 ep3 vss 10f
-cw_ep2 ep2 vss 7f
-cw_ep1 ep1 vss 6f
-cw_ep0 ep0 vss 6f
-cw_bn9 bn9 vss 82f
-cw_bn8 bn8 vss 43f
-cw_bn7 bn7 vss 24f
-cw_bn6 bn6 vss 15f
-cw_bn5 bn5 vss 10f
-cw_bn4 bn4 vss 7f
-cw_bn3 bn3 vss 6f
-cw_bn2 bn2 vss 6f
-cw_bn1 bn1 vss 5f
-cw_bn0 bn0 vss 5f
-cw_en5 en5 vss 15f
-cw_en4 en4 vss 10f
-cw_en3 en3 vss 10f
-cw_en2 en2 vss 7f
-cw_en1 en1 vss 6f
-cw_en0 en0 vss 6f
 .ends cdac_array
 
 .subckt cdac_inv y a vdd vss

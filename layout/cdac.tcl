@@ -1,0 +1,478 @@
+# TABLE
+set bridge_units 57          ;# re-chosen by whinchat/sizing.py from the extracted Cp and Cx
+set trim_side 1.45           ;# trim capacitor side in um, re-chosen with the bridge
+
+set unit_side 1.2
+set strip_pitch 2.04         ;# units on one met3 plate, capm.2a
+set net_pitch 2.68           ;# plates of different nets, capm.2b and capm.11
+set mim_clearance 1.34       ;# capm.11
+set rows 32
+set ring_pitch 2.07          ;# 37 ring units up each side
+set ring_row 37.26
+
+# Subtraction columns from the half's outer side; the mixed column's channel faces the axis.
+set outer_columns {9 8 9 7 9 8 9 6 9 8 9 7 9 8 9}
+set mixed_pieces {4 8 3 4 2 2 1 1 0 1 d 1 1 1 2 2 3 4 4 8}
+set error_columns {5 4 3 5}
+set error_pieces {0 4 1 8 2 16}
+set trim_pieces {2 4 0 1 3 8 1 2}
+set trim_exit {2 0 0 0 3 4 1 0}   ;# unit of each trim piece that its switch line leaves from
+set shield_width 3.0
+set track_pitch 0.5
+
+set bus_top -39.6
+set bus_pitch 0.9
+set rail_top -49.0
+set reset_row -28.0
+
+# PAINT
+proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
+proc um {value} { return [format %.3fum [grid $value]] }
+
+proc rect {layer u0 y0 u1 y1} {
+    global side
+    set x0 [expr {$side * $u0}]
+    set x1 [expr {$side * $u1}]
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc square {layer u y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
+}
+
+# Contacts are painted after all metal, so that no later wire paints over a cut.
+proc contact {layer u y size} {
+    global side contacts
+    lappend contacts [list $side $layer $u $y $size]
+}
+
+proc paint_contacts {} {
+    global side contacts
+    foreach item $contacts {
+        lassign $item side layer u y size
+        square $layer $u $y $size
+    }
+    set contacts {}
+}
+
+proc via1 {u y} { square m1 $u $y 0.32; square m2 $u $y 0.32; contact via1 $u $y 0.26 }
+proc via2 {u y} { square m2 $u $y 0.38; square m3 $u $y 0.38; contact via2 $u $y 0.28 }
+proc via3 {u y} { square m3 $u $y 0.38; square m4 $u $y 0.38; contact via3 $u $y 0.32 }
+
+proc pin {name layer u y} {
+    global side
+    box [um [expr {$side * $u}]] [um $y] [um [expr {$side * $u}]] [um $y]
+    label $name c $layer
+    port make
+}
+
+# MIM UNITS
+# The unit is drawn here, not by the kit's generator, which would raise it to 2 um and add a met4 pad.
+proc unit {u y size} {
+    global drawn_units
+    set half [expr {$size / 2.0}]
+    rect mimcap [expr {$u - $half}] $y [expr {$u + $half}] [expr {$y + $size}]
+    contact mimcc $u [expr {$y + $half}] [expr {$size - 0.4}]
+    lappend drawn_units [list $u $y $size]
+}
+
+proc plate {u y0 y1 size} {
+    set half [expr {$size / 2.0 + 0.14}]
+    rect m3 [expr {$u - $half}] [expr {$y0 - 0.14}] [expr {$u + $half}] [expr {$y1 + 0.14}]
+}
+
+# One plate of count units from y upwards; returns the top of the last unit.
+proc strip {u y count size} {
+    set pitch [expr {$size + 0.84}]
+    for {set i 0} {$i < $count} {incr i} { unit $u [expr {$y + $i * $pitch}] $size }
+    set top [expr {$y + ($count - 1) * $pitch + $size}]
+    plate $u $y $top $size
+    return $top
+}
+
+proc check_units {} {
+    global drawn_units side
+    set checked {}
+    foreach item $drawn_units {
+        lassign $item u y size
+        if {[lsearch $checked $size] >= 0} continue
+        lappend checked $size
+        set side 1
+        box [um [expr {$u - $size}]] [um [expr {$y - 0.4}]] [um [expr {$u + $size}]] [um [expr {$y + $size + 0.4}]]
+        select area mimcap
+        lassign [select bbox] x0 y0 x1 y1
+        select clear
+        foreach extent [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] {
+            if {abs($extent * 0.005 - $size) > 0.001} { error "a MIM unit is [expr {$extent * 0.005}] um, not $size um" }
+        }
+    }
+}
+
+# DEVICES
+# The generator's cell becomes the edit cell in batch mode, so the array cell is loaded again after each one.
+proc device {name model width u y} {
+    global side
+    box 0 0 0 0
+    magic::gencell sky130::$model $name w $width l 0.15 nf 1 viagl 100 viagr 100
+    load cdac_array
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [um [expr {$side * $u - ($x1 - $x0) * 0.0025}]] [um [expr {$y - ($y1 - $y0) * 0.0025}]]
+    select clear
+    gate_pads $model $width $u $y
+}
+
+proc gate_pad {model width} {
+    if {[string match *nfet* $model]} { return [expr {$width / 2.0 + 0.16}] }
+    return [expr {$width / 2.0 + 0.205}]
+}
+
+proc guard_half {model width} {
+    if {[string match *nfet* $model]} { return [expr {$width / 2.0 + 0.76}] }
+    return [expr {$width / 2.0 + 0.805}]
+}
+
+# Source and drain pads are 0.21 um apart, so their vias take narrow landings.
+proc source_drain {u y} {
+    rect m1 [expr {$u - 0.13}] [expr {$y - 0.21}] [expr {$u + 0.13}] [expr {$y + 0.21}]
+    rect m2 [expr {$u - 0.13}] [expr {$y - 0.16}] [expr {$u + 0.13}] [expr {$y + 0.16}]
+    contact via1 $u $y 0.26
+}
+
+# The generator's gate pads are under met1's minimum area, so both are lengthened outwards.
+proc gate_pads {model width u y} {
+    set pad [gate_pad $model $width]
+    rect m1 [expr {$u - 0.145}] [expr {$y + $pad}] [expr {$u + 0.145}] [expr {$y + $pad + 0.32}]
+    rect m1 [expr {$u - 0.145}] [expr {$y - $pad - 0.32}] [expr {$u + 0.145}] [expr {$y - $pad}]
+}
+
+# One switch a line: the p side's PMOS to vrefp with its own inverter, the n side's NMOS to vss.
+proc slice {name y line_u input rail_u p_side switch_width} {
+    set u 0
+    global slice_u
+    set u $slice_u
+    set pad [gate_pad pfet $switch_width]
+    if {$p_side} {
+        device ${name}_switch sky130_fd_pr__pfet_01v8 $switch_width $u $y
+        device ${name}_invp sky130_fd_pr__pfet_01v8 0.84 [expr {$u + 3.0}] $y
+        device ${name}_invn sky130_fd_pr__nfet_01v8 0.42 [expr {$u + 6.0}] $y
+        set well [expr {min([guard_half pfet $switch_width], [guard_half pfet 0.84]) + 0.29}]
+        rect nwell [expr {$u + 0.9}] [expr {$y - $well}] [expr {$u + 2.1}] [expr {$y + $well}]
+
+        # line to the switch
+        rect m2 $line_u [expr {$y - 0.13}] [expr {$u - 0.22}] [expr {$y + 0.13}]
+        source_drain [expr {$u - 0.22}] $y
+
+        # vrefp
+        source_drain [expr {$u + 0.22}] $y
+        rect m2 [expr {$u + 0.09}] $y [expr {$u + 0.35}] [expr {$y + 2.63}]
+        rect m2 [expr {$u + 0.09}] [expr {$y + 2.37}] [lindex $rail_u 0] [expr {$y + 2.63}]
+
+        # vdd to wells and the inverter's source
+        rect m1 [expr {$u + 0.905}] [expr {$y - 0.16}] [expr {$u + 2.095}] [expr {$y + 0.16}]
+        rect m1 [expr {$u + 2.325}] [expr {$y - 0.13}] [expr {$u + 2.665}] [expr {$y + 0.13}]
+        via1 [expr {$u + 1.5}] $y
+        rect m2 [expr {$u + 1.37}] $y [expr {$u + 1.63}] [expr {$y + 1.93}]
+        rect m2 [expr {$u + 1.37}] [expr {$y + 1.67}] [expr {$u + 8.0}] [expr {$y + 1.93}]
+        via1 [expr {$u + 8.0}] [expr {$y + 1.8}]
+        rect m1 [expr {$u + 8.0}] [expr {$y + 1.685}] [lindex $rail_u 1] [expr {$y + 1.915}]
+        via1 [lindex $rail_u 1] [expr {$y + 1.8}]
+
+        # inverter output to the switch gate
+        source_drain [expr {$u + 3.22}] $y
+        source_drain [expr {$u + 5.78}] $y
+        rect m2 [expr {$u + 3.09}] [expr {$y - 0.13}] [expr {$u + 5.91}] [expr {$y + 0.13}]
+        rect m1 [expr {$u - 0.115}] [expr {$y + $pad + 0.05}] [expr {$u + 0.115}] [expr {$y + 2.315}]
+        rect m1 [expr {$u - 0.115}] [expr {$y + 2.085}] [expr {$u + 4.615}] [expr {$y + 2.315}]
+        rect m1 [expr {$u + 4.385}] $y [expr {$u + 4.615}] [expr {$y + 2.315}]
+        via1 [expr {$u + 4.5}] $y
+
+        # inverter input
+        set low [expr {$y - 2.2}]
+        rect m1 [expr {$u + 2.885}] [expr {$y - [gate_pad pfet 0.84] - 0.05}] [expr {$u + 3.115}] [expr {$low - 0.115}]
+        rect m1 [expr {$u + 5.885}] [expr {$y - [gate_pad nfet 0.42] - 0.05}] [expr {$u + 6.115}] [expr {$low - 0.115}]
+        rect m1 [expr {$u + 2.885}] [expr {$low - 0.115}] $input [expr {$low + 0.115}]
+        via1 $input $low
+
+        # vss to the inverter's source and substrate
+        rect m1 [expr {$u + 6.335}] [expr {$y - 0.13}] [expr {$u + 6.675}] [expr {$y + 0.13}]
+        rect m1 [expr {$u + 6.905}] [expr {$y - 0.115}] [lindex $rail_u 2] [expr {$y + 0.115}]
+        via1 [lindex $rail_u 2] $y
+    } else {
+        device ${name}_switch sky130_fd_pr__nfet_01v8 0.42 $u $y
+        rect m2 $line_u [expr {$y - 0.13}] [expr {$u - 0.22}] [expr {$y + 0.13}]
+        source_drain [expr {$u - 0.22}] $y
+        rect m1 [expr {$u + 0.335}] [expr {$y - 0.13}] [expr {$u + 0.675}] [expr {$y + 0.13}]
+        rect m1 [expr {$u + 0.905}] [expr {$y - 0.115}] [lindex $rail_u 2] [expr {$y + 0.115}]
+        via1 [lindex $rail_u 2] $y
+        set high [expr {$y + 2.2}]
+        rect m1 [expr {$u - 0.115}] [expr {$y + [gate_pad nfet 0.42] + 0.05}] [expr {$u + 0.115}] [expr {$high + 0.115}]
+        rect m1 [expr {$u - 0.115}] [expr {$high - 0.115}] $input [expr {$high + 0.115}]
+        via1 $input $high
+    }
+}
+
+# HALF OF THE ARRAY
+# Drawn in (u, y) with u measured from the axis outwards; the p half lies at x = -u and the n half at x = u.
+proc draw_half {p_side} {
+    global side bridge_units trim_side unit_side strip_pitch net_pitch mim_clearance rows ring_pitch ring_row
+    global outer_columns mixed_pieces error_columns error_pieces trim_pieces trim_exit shield_width track_pitch
+    global bus_top bus_pitch rail_top reset_row slice_u
+    if {$p_side} {
+        set side -1; set s p; set top topp; set bridge bridgep
+    } else {
+        set side 1; set s n; set top topn; set bridge bridgen
+    }
+    set bit b$s
+    set error e$s
+    set half_unit [expr {$unit_side / 2.0}]
+    set column_bottom [expr {-(($rows - 1) * $strip_pitch + $unit_side) / 2.0}]
+    set exit_y [expr {$column_bottom + $unit_side + 0.42}]
+    set lines {}
+
+    # column positions
+    set ring_in 1.02
+    set u [expr {$ring_in + $net_pitch}]
+    set columns {}
+    foreach b [lreverse $outer_columns] { lappend columns [list $b $u]; set u [expr {$u + $net_pitch}] }
+    set shield_in [expr {$u - $net_pitch + $half_unit + $mim_clearance}]
+    set shield_out [expr {$shield_in + $shield_width}]
+    set mixed_u [expr {$shield_out + $mim_clearance + $half_unit}]
+    set u [expr {$mixed_u + $net_pitch}]
+    lappend columns [list 5 $u]
+    foreach b $outer_columns { set u [expr {$u + $net_pitch}]; lappend columns [list $b $u] }
+    set first_u [lindex $columns 0 1]
+    set last_u $u
+    set dummy_in [expr {$u + $net_pitch}]
+    set bridge_a [expr {$dummy_in + $net_pitch}]
+    set bridge_b [expr {$bridge_a + $net_pitch}]
+    set dummy_out [expr {$bridge_b + $net_pitch}]
+    set u $dummy_out
+    set error_u {}
+    foreach e [concat $error_columns mixed] { set u [expr {$u + $net_pitch}]; lappend error_u $u }
+    set error_last $u
+    set trim_u [expr {$u + $half_unit + 1.48 + $trim_side / 2.0}]
+    set trim_edge [expr {$trim_u + $trim_side / 2.0}]
+    set ring_out [expr {$trim_edge + 2.0 + $half_unit}]
+
+    # SUBTRACTION ARRAY
+    foreach column $columns {
+        lassign $column b u
+        strip $u $column_bottom $rows $unit_side
+        via2 $u $exit_y
+        lappend lines [list $bit$b $u $exit_y]
+    }
+
+    # mixed column, small bits about its middle row, channel and shield towards the axis
+    set height [expr {$unit_side - $strip_pitch}]
+    set previous ""
+    foreach {b count} $mixed_pieces {
+        if {$previous ne ""} { set height [expr {$height + $net_pitch - $strip_pitch}] }
+        set height [expr {$height + $count * $strip_pitch}]
+        set previous $b
+    }
+    set y [expr {-$height / 2.0}]
+    set mixed_bottom $y
+    set tab [expr {$mixed_u - $half_unit - 0.5}]
+    set track_top {}
+    set first 1
+    foreach {b count} $mixed_pieces {
+        set low $y
+        set y [expr {[strip $mixed_u $y $count $unit_side] + $net_pitch - $unit_side}]
+        set high [expr {$y - $net_pitch + $unit_side}]
+        set stub [expr {$low + $half_unit}]
+        if {$b eq "d"} {
+            rect m3 $tab [expr {$low - 0.14}] [expr {$mixed_u - $half_unit}] [expr {$high + 0.14}]
+        } elseif {!$first} {
+            rect m3 $tab [expr {$stub - 0.3}] [expr {$mixed_u - $half_unit}] [expr {$stub + 0.3}]
+        }
+        if {$first} {
+            set exit [expr {$low + $unit_side + 0.42}]
+            via2 $mixed_u $exit
+            lappend lines [list ${bit}4 $mixed_u $exit]
+        } elseif {$b eq "d"} {
+            rect m3 [expr {$shield_out - 0.06}] $low [expr {$tab + 0.05}] [expr {$low + $unit_side}]
+        } else {
+            set track [expr {$shield_out - 0.5 - $b * $track_pitch}]
+            via2 [expr {$mixed_u - $half_unit - 0.3}] $stub
+            rect m2 [expr {$mixed_u - $half_unit - 1.11}] [expr {$stub - 0.16}] [expr {$mixed_u - $half_unit - 0.3}] [expr {$stub + 0.16}]
+            via1 [expr {$mixed_u - $half_unit - 0.95}] $stub
+            rect m1 [expr {$track - 0.1}] [expr {$stub - 0.115}] [expr {$mixed_u - $half_unit - 0.95}] [expr {$stub + 0.115}]
+            via1 $track $stub
+            if {![dict exists $track_top $b] || [dict get $track_top $b] < $stub} { dict set track_top $b $stub }
+        }
+        set first 0
+    }
+    dict for {b stub} $track_top {
+        set track [expr {$shield_out - 0.5 - $b * $track_pitch}]
+        rect m2 [expr {$track - 0.1}] -38.6 [expr {$track + 0.1}] $stub
+        lappend lines [list $bit$b $track -38.6 transfer]
+    }
+    rect m3 $shield_in [expr {-$ring_row + 0.74}] $shield_out [expr {$ring_row - 0.74}]
+
+    # DUMMY COLUMNS BESIDE THE BRIDGE
+    foreach {u end} [list $dummy_in -$ring_row $dummy_out $ring_row] {
+        strip $u $column_bottom $rows $unit_side
+        rect m4 [expr {$u - 0.405}] [expr {min($end, $column_bottom + $half_unit)}] [expr {$u + 0.405}] [expr {max($end, -$column_bottom - $half_unit)}]
+        via3 $u [expr {$column_bottom + 16 * $strip_pitch - 0.42}]
+    }
+
+    # BRIDGE
+    # Its plates are the top plate and leave the array upwards, where the top plate's met4 reaches them.
+    set count_a [expr {($bridge_units + 1) / 2}]
+    set bridge_top [strip $bridge_a $column_bottom $count_a $unit_side]
+    strip $bridge_b $column_bottom [expr {$bridge_units / 2}] $unit_side
+    set joint [expr {-$column_bottom + 2.92}]
+    foreach u [list $bridge_a $bridge_b] {
+        rect m3 [expr {$u - 0.74}] $column_bottom [expr {$u + 0.74}] [expr {$joint + 0.1}]
+        via3 $u [expr {$joint - 0.62}]
+        via3 $u [expr {$joint - 0.12}]
+    }
+
+    # ERROR ARRAY
+    foreach e $error_columns u [lrange $error_u 0 end-1] {
+        strip $u $column_bottom $rows $unit_side
+        via2 $u $exit_y
+        lappend lines [list $error$e $u $exit_y]
+    }
+    set u [lindex $error_u end]
+    set y $column_bottom
+    set offset 0.5
+    foreach {e count} $error_pieces {
+        set low $y
+        set y [expr {[strip $u $y $count $unit_side] + $net_pitch - $unit_side}]
+        via2 [expr {$u + $offset}] [expr {$low + $unit_side + 0.42}]
+        lappend lines [list $error$e [expr {$u + $offset}] [expr {$low + $unit_side + 0.42}]]
+        set offset [expr {$offset - 0.5}]
+    }
+
+    # TRIM CAPACITORS
+    set pitch [expr {$trim_side + 0.84}]
+    set y [grid [expr {-(11 * $pitch + 3 * ($trim_side + 1.48) + $trim_side) / 2.0}]]
+    set trim_rows {}
+    set trim_top [expr {-$y}]
+    foreach {k count} $trim_pieces {
+        set low $y
+        set y [expr {[strip $trim_u $y $count $trim_side] + $trim_side + 1.48 - $trim_side}]
+        rect m3 [expr {$trim_edge + 0.1}] [expr {$low - 0.14}] [expr {$trim_edge + 0.5}] [expr {$y - 1.34}]
+        set row [expr {$low + [dict get $trim_exit $k] * $pitch + $trim_side / 2.0}]
+        via2 [expr {$trim_edge + 0.3}] $row
+        dict set trim_rows $k $row
+    }
+
+    # DUMMY RING
+    set ring_units {}
+    foreach column $columns { lappend ring_units [lindex $column 1] }
+    lappend ring_units $mixed_u $dummy_in $bridge_a $bridge_b $dummy_out {*}$error_u $trim_u
+    foreach y [list -$ring_row $ring_row] {
+        foreach u $ring_units { unit $u [expr {$y - $half_unit}] $unit_side }
+        rect m3 0 [expr {$y - 0.74}] [expr {$ring_out + 0.74}] [expr {$y + 0.74}]
+        rect m4 $ring_in [expr {$y - 0.405}] $ring_out [expr {$y + 0.405}]
+        foreach u [list [expr {$ring_in + $net_pitch / 2.0}] [expr {$ring_out - 1.34}]] { via3 $u $y }
+    }
+    foreach u [list $ring_in $ring_out] {
+        for {set i 0} {$i <= 36} {incr i} { unit $u [expr {-$ring_row + $i * $ring_pitch - $half_unit}] $unit_side }
+        rect m3 [expr {$u - 0.74}] [expr {-$ring_row - 0.74}] [expr {$u + 0.74}] [expr {$ring_row + 0.74}]
+        rect m4 [expr {$u - 0.405}] [expr {-$ring_row}] [expr {$u + 0.405}] $ring_row
+    }
+    rect m3 0 [expr {-$ring_row - 0.74}] [expr {$ring_in}] [expr {$ring_row + 0.74}]
+    set ground_u [expr {($trim_u + $ring_out) / 2.0}]
+    via2 $ground_u [expr {-$ring_row + 0.3}]
+    rect m2 [expr {$ground_u - 0.19}] [expr {-$ring_row - 0.45}] [expr {$ground_u + 0.19}] [expr {-$ring_row + 0.3}]
+    via1 $ground_u [expr {-$ring_row - 0.45}]
+    rect m1 [expr {$ground_u - 0.15}] $rail_top [expr {$ground_u + 0.15}] [expr {-$ring_row - 0.45}]
+    via1 $ground_u $rail_top
+
+    # TOP PLATES
+    # One met4 sheet a node: rows this close merge, and a sheet has far less edge than rows to couple to the substrate.
+    # The sheet overhangs the outer plates by a micron, so that they see the same fringe as the inner ones.
+    set mixed_top [expr {-$mixed_bottom + 0.14}]
+    rect m4 [expr {$first_u - 1.74}] [expr {-$mixed_top - 0.6}] [expr {$last_u + 1.74}] [expr {$mixed_top + 0.6}]
+    rect m4 [expr {$last_u}] [expr {$joint - 1.14}] [expr {$bridge_b + 0.74}] [expr {$joint + 0.5}]
+    pin $top m4 [expr {$first_u}] 0
+
+    rect m4 [expr {$bridge_a - 0.74}] [expr {-$mixed_top}] [expr {$bridge_b + 0.74}] [expr {$bridge_top + 0.14}]
+    rect m4 [expr {[lindex $error_u 0] - 0.74}] [expr {-$mixed_top}] [expr {$error_last + 0.74}] [expr {-$column_bottom + 0.14}]
+    rect m4 [expr {$error_last}] [expr {$reset_row - 0.2}] [expr {$trim_edge + 0.14}] [expr {$trim_top + 0.14}]
+    rect m4 [expr {$bridge_b}] [expr {-$mixed_top}] [lindex $error_u 0] [expr {-$mixed_top + 1.84}]
+    pin $bridge m4 [lindex $error_u 0] 0
+    rect m3 [expr {$trim_u - 0.3}] [expr {$reset_row - 0.35}] [expr {$trim_u + 0.3}] [expr {$reset_row + 0.65}]
+    via3 $trim_u [expr {$reset_row + 0.3}]
+    via2 $trim_u $reset_row
+
+    # BIT LINES
+    set bus_rows {}
+    for {set b 9} {$b >= 0} {incr b -1} { lappend bus_rows $bit$b }
+    foreach e {5 4 3 2 1 0} { lappend bus_rows $error$e }
+    set span {}
+    foreach line $lines {
+        lassign $line net u y
+        if {[llength $line] < 4} { rect m2 [expr {$u - 0.1}] -38.6 [expr {$u + 0.1}] $y }
+        set k [expr {[lsearch $bus_rows $net] % 10}]
+        set bus_y [expr {$bus_top - $k * $bus_pitch}]
+        via1 $u -38.6
+        rect m1 [expr {$u - 0.1}] $bus_y [expr {$u + 0.1}] -38.6
+        via1 $u $bus_y
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $u)}] [expr {max($high, $u)}] $bus_y]
+        } else {
+            dict set span $net [list $u $u $bus_y]
+        }
+    }
+    dict for {net extent} $span {
+        lassign $extent low high bus_y
+        rect m2 [expr {$low - 0.3}] [expr {$bus_y - 0.225}] [expr {$high + 0.3}] [expr {$bus_y + 0.225}]
+        pin $net m2 [expr {$low - 0.2}] $bus_y
+    }
+
+    # SWITCHES AND RAILS
+    set slice_u [expr {$ring_out + 3.3}]
+    set rail_u {}
+    for {set i 0} {$i < 8} {incr i} { lappend rail_u [expr {$slice_u + 9.0 + $i}] }
+    set slices [list reset $reset_row $trim_u sample 1.0]
+    foreach k {0 1 2 3} { lappend slices trim$k [dict get $trim_rows $k] [expr {$trim_edge + 0.3}] trim$k 0.42 }
+    set highest -1000
+    foreach {name y line_u input width} $slices {
+        set input_u [lindex $rail_u [expr {$input eq "sample" ? 3 : 4 + [string index $input end]}]]
+        slice ${s}_$name $y $line_u $input_u $rail_u $p_side $width
+        set highest [expr {max($highest, $y)}]
+    }
+    set rail_names {vrefp vdd vss sample trim0 trim1 trim2 trim3}
+    for {set i [expr {$p_side ? 0 : 2}]} {$i < 8} {incr i} {
+        set u [lindex $rail_u $i]
+        set bottom [expr {$i < 2 ? $reset_row - 1.0 : $rail_top - ($i - 2)}]
+        rect m2 [expr {$u - 0.25}] [expr {$bottom - 0.25}] [expr {$u + 0.25}] [expr {$highest + 3.0}]
+        if {$i < 2} { pin [lindex $rail_names $i] m2 $u [expr {$highest + 2.8}] }
+    }
+    paint_contacts
+    return [lindex $rail_u end]
+}
+
+# CELL
+proc draw_cdac_array {} {
+    global side rail_top contacts drawn_units
+    set contacts {}
+    set drawn_units {}
+    load cdac_array
+    draw_half 1
+    set rail_u [draw_half 0]
+    set side 1
+    set names {vss sample trim0 trim1 trim2 trim3}
+    for {set i 0} {$i < 6} {incr i} {
+        set u [expr {$rail_u - 5 + $i}]
+        set y [expr {$rail_top - $i}]
+        rect m2 -$u [expr {$y - 0.25}] $u [expr {$y + 0.25}]
+        pin [lindex $names $i] m2 0 $y
+    }
+    check_units
+}
+
+draw_cdac_array
+file mkdir build/layout
+gds write build/layout/cdac_array.gds
+quit -noprompt
