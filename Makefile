@@ -2,6 +2,7 @@ RTL := rtl/whinchat_ctrl.sv rtl/whinchat_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 
 .PHONY: all cosim layout test record sizing clean
@@ -21,6 +22,7 @@ $(COSIM_LIB): $(RTL)
 layout: build/layout/cdac_array.gds
 
 build/layout/cdac_array.gds: layout/cdac.tcl
+	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl </dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s $@
 
