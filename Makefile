@@ -2,13 +2,14 @@ RTL := rtl/whinchat_ctrl.sv rtl/whinchat_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LAYOUT_DIR := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim test record sizing drivers_layout clean
+.PHONY: all cosim layout test record sizing clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIB)
 
@@ -20,6 +21,16 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module whinchat_cosim $(abspath $(RTL))
 	mv $(COSIM_DIR)/.so $@
 
+layout: $(LAYOUT_DIR)/cdac_array.gds
+
+# Magic exits 0 when it cannot load the tech file, so the GDS files are removed first and looked for after.
+$(LAYOUT_DIR)/cdac_array.gds: layout/cdac.tcl
+	rm -f $(LAYOUT_DIR)/cdac_array.gds $(LAYOUT_DIR)/dac_drivers.gds
+	mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) layout/cdac.tcl </dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	test -s $(LAYOUT_DIR)/cdac_array.gds
+	test -s $(LAYOUT_DIR)/dac_drivers.gds
+
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
@@ -28,13 +39,6 @@ record: $(COSIM_LIB)
 
 sizing:
 	$(PYTHON) -m whinchat.sizing
-
-drivers_layout: $(LAYOUT_DIR)/dac_drivers.gds
-
-$(LAYOUT_DIR)/dac_drivers.gds: layout/cdac_drivers.tcl layout/drivers_main.tcl
-	rm -f $@
-	$(MAGIC) layout/drivers_main.tcl < /dev/null
-	test -s $@
 
 clean:
 	rm -rf build
