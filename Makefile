@@ -37,8 +37,10 @@ test:
 record: $(COSIM_LIB)
 	signoff sim signoff/whinchat.toml record --corner $(CORNER)
 
-sizing:
-	$(PYTHON) -m whinchat.sizing
+# Cp and Cx come from the drawn array's C-only extraction.
+sizing: layout
+	signoff extract signoff/cdac.toml cdac_array
+	$(PYTHON) -m whinchat.sizing --extracted build/extracted/cdac_array.spice
 
 clean:
 	rm -rf build

@@ -39,30 +39,33 @@ class Number(unittest.TestCase):
                 extracted.number(text)
 
 
-class Parasitics(unittest.TestCase):
+class Couplings(unittest.TestCase):
     def test_known_node(self):
-        # 4.5 + 0.8 + 1.2 fF on bridgep, 0.8 fF of it to topp; the MIM units do not count
-        total, coupling = extracted.parasitics(write(NETLIST), "bridgep", "topp")
-        self.assertAlmostEqual(total, 6.5e-15)
-        self.assertAlmostEqual(coupling, 0.8e-15)
+        # 4.5 fF to vss, 0.8 to topp and 1.2 to ep5 on bridgep; the MIM units do not count
+        found = extracted.couplings(write(NETLIST), "bridgep")
+        self.assertEqual(sorted(found), ["ep5", "topp", "vss"])
+        self.assertAlmostEqual(found["vss"], 4.5e-15)
+        self.assertAlmostEqual(found["topp"], 0.8e-15)
+        self.assertAlmostEqual(found["ep5"], 1.2e-15)
 
     def test_coupling_in_either_order(self):
         swapped = NETLIST.replace("C1 topp bridgep", "C1 bridgep topp")
-        self.assertEqual(extracted.parasitics(write(swapped), "bridgep", "topp"),
-                         extracted.parasitics(write(NETLIST), "bridgep", "topp"))
+        self.assertEqual(extracted.couplings(write(swapped), "bridgep"), extracted.couplings(write(NETLIST), "bridgep"))
+
+    def test_capacitors_between_one_pair_add_up(self):
+        doubled = NETLIST.replace(".ends", "C5 vss bridgep 1.5f\n.ends")
+        self.assertAlmostEqual(extracted.couplings(write(doubled), "bridgep")["vss"], 6e-15)
 
     def test_other_node_is_apart(self):
-        total, coupling = extracted.parasitics(write(NETLIST), "bridgen", "topn")
-        self.assertAlmostEqual(total, 2e-15)
-        self.assertEqual(coupling, 0)
+        self.assertEqual(list(extracted.couplings(write(NETLIST), "bridgen")), ["vss"])
 
     def test_missing_and_garbled_netlists_fail(self):
         for text in (NETLIST.replace("4.5f", "x"), NETLIST.replace("bridgep", "bp"), "* empty\n",
                      NETLIST.replace("C2 bridgen vss 2e-15", "C2 bridgen")):
             with self.assertRaises(ExtractionError):
-                extracted.parasitics(write(text), "bridgep", "topp")
+                extracted.couplings(write(text), "bridgep")
         with self.assertRaises(ExtractionError):
-            extracted.parasitics(Path(tempfile.mkdtemp()) / "absent.spice", "bridgep", "topp")
+            extracted.couplings(Path(tempfile.mkdtemp()) / "absent.spice", "bridgep")
 
 
 if __name__ == "__main__":

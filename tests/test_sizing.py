@@ -1,5 +1,7 @@
 import math
+import tempfile
 import unittest
+from pathlib import Path
 
 from whinchat import sizing
 
@@ -44,6 +46,29 @@ class Sizing(unittest.TestCase):
         # 4 k T / (gm T) = (0.35 mV)^2 at 85 C
         self.assertAlmostEqual(sizing.integration_product(0.35e-3), 4 * 1.380649e-23 * 358.15 / 0.35e-3 ** 2)
         self.assertTrue(math.isclose(sizing.integration_product(0.7e-3) * 4, sizing.integration_product(0.35e-3)))
+
+    def test_parasitics_read_from_an_extraction(self):
+        # bridge node: 5 fF to vss, 2 to topp, 3.9 to the error lines (156 units), 1.5 to the trim plates
+        # (15 units); top plate: 1023 fF to its bit lines, 39 of them on bits 5, 2, 1 and 0, 90 to vss
+        lines = ["* extracted", "C1 bridgep vss 5f", "C2 bridgep topp 2f", "C3 ep5 bridgep 3.9f", "C4 bridgep tp3 1.5f",
+                 "C5 topp bp9 984f", "C6 topp bp5 32f", "C7 topp bp0 7f", "C8 topp vss 90f", "C9 bridgen vss 1f"]
+        path = Path(tempfile.mkdtemp()) / "cdac_array.spice"
+        path.write_text("\n".join(lines) + "\n")
+        found = sizing.read_parasitics(path, "p")
+        self.assertAlmostEqual(found.bridge_f, 5e-15)
+        self.assertAlmostEqual(found.coupling_f, 2e-15)
+        self.assertAlmostEqual(found.error_overlap_f, 3.9e-15 / 156)
+        self.assertAlmostEqual(found.trim_overlap_f, 0.1e-15)
+        self.assertAlmostEqual(found.subtraction_overlap_f, 1e-15)
+        self.assertAlmostEqual(found.reference_overlap_f, 1e-15)
+        self.assertAlmostEqual(found.top_f, 90e-15)
+
+    def test_coupling_raises_gamma_and_parasitic_lowers_it(self):
+        plain = sizing.Array(1.2, 4, 59, 5.2e-15)
+        coupled = sizing.Array(1.2, 4, 59, 5.2e-15, sizing.Parasitics(coupling_f=10e-15))
+        loaded = sizing.Array(1.2, 4, 59, 5.2e-15, sizing.Parasitics(bridge_f=30e-15))
+        self.assertGreater(coupled.gamma(), plain.gamma())
+        self.assertLess(loaded.gamma(), plain.gamma())
 
 
 if __name__ == "__main__":

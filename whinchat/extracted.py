@@ -36,8 +36,8 @@ def capacitors(text):
     return found
 
 
-def parasitics(path, node, neighbour):
-    """Non-MIM capacitance of node: (all of it, the part that couples it to neighbour).
+def couplings(path, node):
+    """Non-MIM capacitance of node to each other net of a flat extracted netlist, in farad.
 
     MIM units are subcircuit instances, so only the extraction's plain capacitors count here.
     """
@@ -47,9 +47,11 @@ def parasitics(path, node, neighbour):
     found = capacitors(path.read_text())
     if not found:
         raise ExtractionError(f"{path} holds no capacitor")
-    nodes = {name for first, second, _ in found for name in (first, second)}
-    if node not in nodes:
+    result = {}
+    for first, second, value in found:
+        if node in (first, second) and first != second:
+            other = second if first == node else first
+            result[other] = result.get(other, 0.0) + value
+    if not result:
         raise ExtractionError(f"{path} has no capacitor on {node}")
-    total = sum(value for first, second, value in found if node in (first, second) and first != second)
-    coupling = sum(value for first, second, value in found if {first, second} == {node, neighbour})
-    return total, coupling
+    return result

@@ -1,5 +1,10 @@
+import argparse
 import dataclasses
 import math
+import re
+import sys
+
+from whinchat import extracted
 
 BOLTZMANN = 1.380649e-23
 
@@ -30,7 +35,8 @@ BUDGET = {
 }
 TOP_PARASITIC_MAX = 140e-15  # non-MIM capacitance of a top plate
 ATTENUATION_MIN = 0.91
-BRIDGE_PARASITIC_MAX_UNITS = 20
+BRIDGE_PARASITIC_MAX_UNITS = 6  # Cp once drawn
+BRIDGE_COUPLING_MAX = 3e-15  # Cx once drawn
 TRIM_BITS = 4
 TRIM_STEP = 0.0055  # effective, on minus off, as a share of gamma
 TRIM_CENTRE_CODE = 7.5
@@ -87,42 +93,88 @@ def mismatch_rms(width_um):
 
 
 @dataclasses.dataclass
+class Parasitics:
+    """Non-MIM capacitance around the bridge and the top plate, per side.
+
+    The defaults are the schematic's estimates. From an extraction, each overlap is the coupling of a
+    group's top to its own bottom plate outside the MIM, which adds to every unit of that group alike.
+    """
+    bridge_f: float = BRIDGE_WIRE  # Cp, to everything but the top plate, the error lines and trim plates
+    coupling_f: float = 0.0  # Cx, bridge node to top plate
+    subtraction_overlap_f: float = 0.0  # per unit
+    reference_overlap_f: float = 0.0  # per unit of bits 5, 2, 1 and 0, which the gamma bench steps
+    error_overlap_f: float = 0.0  # per unit
+    trim_overlap_f: float = 0.0  # per trim unit
+    top_f: float = TOP_WIRE  # top plate to vss and unrelated nets
+
+
+@dataclasses.dataclass
 class Array:
     unit_um: float
     enlargement: int
     bridge_units: int
     trim_unit_f: float
-    bridge_parasitic_f: float
+    parasitics: Parasitics = dataclasses.field(default_factory=Parasitics)
 
     @property
     def error_units(self):
         return sum(ERROR_WEIGHTS) * self.enlargement
+
+    @property
+    def bridge_parasitic_f(self):
+        return self.parasitics.bridge_f + RESET_JUNCTION
 
     def trim_on(self, code, corner="typ"):
         """Trim capacitance that code adds to the bridge node."""
         scale = MIM_AREA_F[corner] / MIM_AREA_F["typ"]
         total = 0.0
         for bit in range(TRIM_BITS):
-            part = (2 ** bit) * self.trim_unit_f * scale
+            part = (2 ** bit) * (self.trim_unit_f * scale + self.parasitics.trim_overlap_f)
             total += part if code >> bit & 1 else part * TRIM_OFF / (part + TRIM_OFF)
         return total
 
     def gamma(self, code=8, corner="typ"):
+        """gamma = L (Cu + Co,err) / (Cu + Co,ref) (Cb + Cx) / (Cb + Cx + Cp + Cee + Ctrim)."""
         unit = unit_capacitance(self.unit_um, corner)
-        bridge = self.bridge_units * unit
-        node = bridge + self.bridge_parasitic_f + self.error_units * unit + self.trim_on(code, corner)
-        return self.enlargement * bridge / node
+        extra = self.parasitics
+        error_unit = unit + extra.error_overlap_f
+        bridge = self.bridge_units * unit + extra.coupling_f
+        node = bridge + self.bridge_parasitic_f + self.error_units * error_unit + self.trim_on(code, corner)
+        return self.enlargement * error_unit / (unit + extra.reference_overlap_f) * bridge / node
 
     def top_capacitance(self, corner="typ"):
-        """Subtraction array, bridge branch and estimated parasitics on one top plate."""
+        """Subtraction array, bridge branch and parasitics on one top plate."""
         unit = unit_capacitance(self.unit_um, corner)
-        bridge = self.bridge_units * unit
-        rest = self.bridge_parasitic_f + self.error_units * unit + self.trim_on(8, corner)
+        extra = self.parasitics
+        bridge = self.bridge_units * unit + extra.coupling_f
+        rest = self.bridge_parasitic_f + self.error_units * (unit + extra.error_overlap_f) + self.trim_on(8, corner)
         branch = bridge * rest / (bridge + rest)
-        return CODES * unit + branch + TOP_WIRE + SWITCH_DRAIN + COMPARATOR_GATE
+        array = CODES * (unit + extra.subtraction_overlap_f)
+        return array + branch + extra.top_f + SWITCH_DRAIN + COMPARATOR_GATE
 
     def attenuation(self, corner="typ"):
-        return CODES * unit_capacitance(self.unit_um, corner) / self.top_capacitance(corner)
+        unit = unit_capacitance(self.unit_um, corner) + self.parasitics.subtraction_overlap_f
+        return CODES * unit / self.top_capacitance(corner)
+
+
+def read_parasitics(path, side="p"):
+    """Parasitics of one side of the array from its C-only extraction, as flat net names."""
+    bridge = extracted.couplings(path, f"bridge{side}")
+    top = extracted.couplings(path, f"top{side}")
+    error = sum(value for name, value in bridge.items() if re.fullmatch(f"e{side}[0-5]", name))
+    trim = sum(value for name, value in bridge.items() if re.fullmatch(f"t{side}[0-3]", name))
+    coupling = bridge.get(f"top{side}", 0.0)
+    lines = sum(value for name, value in top.items() if re.fullmatch(f"b{side}[0-9]", name))
+    reference = sum(top.get(f"b{side}{bit}", 0.0) for bit in (5, 2, 1, 0))
+    return Parasitics(
+        bridge_f=sum(bridge.values()) - error - trim - coupling,
+        coupling_f=coupling,
+        subtraction_overlap_f=lines / (CODES - 1),
+        reference_overlap_f=reference / 39,
+        error_overlap_f=error / (sum(ERROR_WEIGHTS) * 4),
+        trim_overlap_f=trim / (2 ** TRIM_BITS - 1),
+        top_f=sum(top.values()) - lines - coupling,
+    )
 
 
 def choose_unit():
@@ -143,40 +195,36 @@ def ktc_rms(capacitance, temperature=HOT_K):
     return math.sqrt(2 * BOLTZMANN * temperature / capacitance)
 
 
-def bridge_parasitic():
-    return BRIDGE_WIRE + RESET_JUNCTION
-
-
-def choose_bridge(unit_um, enlargement):
+def choose_bridge(unit_um, enlargement, sides=None):
     """Bridge units that put gamma = 1 between trim codes 7 and 8, midway between the cap corners.
 
-    gamma = L Cb / (Cb + Cp + Cee + Ctrim), so Cb = (Cp + Cee + Ctrim) / (L - 1). Cp does not follow
-    the MIM corners, so it is taken at the mean of its share at cap low and cap high.
+    gamma = L Cb / (Cb + Cp + Cee + Ctrim), so Cb = (Cp + Cee + Ctrim) / (L - 1). Cp and Cx do not
+    follow the MIM corners, so the bridge is chosen on the mean of gamma at cap low and cap high. The
+    converter sees the mean of its two sides, each with its own parasitics.
     """
-    unit = unit_capacitance(unit_um)
-    trim_unit = TRIM_STEP * 4 * ((sum(ERROR_WEIGHTS) * enlargement) / (enlargement - 1)) * unit
-    array = Array(unit_um, enlargement, 0, trim_unit, bridge_parasitic())
-    best = None
-    for units in range(1, 400):
-        array.bridge_units = units
-        array.trim_unit_f = trim_unit_for(array)
-        low = (array.gamma(7, "low") + array.gamma(8, "low")) / 2
-        high = (array.gamma(7, "high") + array.gamma(8, "high")) / 2
-        centre = (low + high) / 2
-        if best is None or abs(centre - 1) < abs(best[1] - 1):
-            best = (units, centre)
-    array.bridge_units = best[0]
-    array.trim_unit_f = trim_unit_for(array)
+    arrays = [Array(unit_um, enlargement, 0, 0.0, parasitics) for parasitics in (sides or [Parasitics()])]
+
+    def centre(units):
+        for array in arrays:
+            array.bridge_units = units
+            array.trim_unit_f = trim_unit_for(array)
+        return sum(array.gamma(code, corner) for array in arrays for code in (7, 8) for corner in ("low", "high")) / (
+            4 * len(arrays))
+
+    units = min(range(1, 400), key=lambda count: abs(centre(count) - 1))
+    centre(units)
+    array = arrays[0]
+    array.trim_unit_f = sum(each.trim_unit_f for each in arrays) / len(arrays)
     return array
 
 
 def trim_unit_for(array):
     """Trim LSB whose on-minus-off step is TRIM_STEP of gamma at tt."""
     unit = unit_capacitance(array.unit_um)
-    node = array.bridge_units * unit * array.enlargement
+    node = (array.bridge_units * unit + array.parasitics.coupling_f) * array.enlargement
     wanted = TRIM_STEP * node
-    # step = C - C Coff / (C + Coff) = C^2 / (C + Coff)
-    return (wanted + math.sqrt(wanted ** 2 + 4 * wanted * TRIM_OFF)) / 2
+    # step = C - C Coff / (C + Coff) = C^2 / (C + Coff), and C holds the trim plate's own overlap
+    return (wanted + math.sqrt(wanted ** 2 + 4 * wanted * TRIM_OFF)) / 2 - array.parasitics.trim_overlap_f
 
 
 def integration_product(noise_rms, temperature=HOT_K, gamma_noise=1.0):
@@ -201,9 +249,10 @@ def driver_resistance(weight, unit_um, corner="high", tau_s=1.1e-9):
     return tau_s / (bit * (total - bit) / total)
 
 
-def report():
+def report(extraction=None):
     unit_um = choose_unit()
-    array = choose_bridge(unit_um, 4)
+    sides = [read_parasitics(extraction, side) for side in "pn"] if extraction else None
+    array = choose_bridge(unit_um, 4, sides)
     lines = [
         f"noise allowance beside quantisation  {noise_allowance() * 1e3:.2f} mV rms",
         f"budget total                         {math.sqrt(sum(v * v for v in BUDGET.values())) * 1e3:.2f} mV rms",
@@ -215,10 +264,24 @@ def report():
         f"error array                          {array.error_units} units",
         f"bridge                               {array.bridge_units} units",
         f"bridge parasitic Cp                  {array.bridge_parasitic_f * 1e15:.2f} fF "
-        f"({array.bridge_parasitic_f / unit_capacitance(unit_um):.1f} units at tt)",
+        f"({array.bridge_parasitic_f / unit_capacitance(unit_um):.1f} units at tt)"
+        + (" from the estimates" if sides is None else ""),
         f"trim unit                            {array.trim_unit_f * 1e15:.3f} fF, "
-        f"{capacitance_for(array.trim_unit_f):.3f} um square",
+        f"{capacitance_for(array.trim_unit_f):.3f} um square, drawn at {round(capacitance_for(array.trim_unit_f), 2):.2f} um",
     ]
+    for side, parasitics in zip("pn", sides or []):
+        limit = BRIDGE_PARASITIC_MAX_UNITS * unit_capacitance(unit_um)
+        cp = parasitics.bridge_f + RESET_JUNCTION
+        lines += [
+            f"extracted Cp, {side} side                {cp * 1e15:.2f} fF against {limit * 1e15:.2f} fF, "
+            + ("within" if cp <= limit else "over"),
+            f"extracted Cx, {side} side                {parasitics.coupling_f * 1e15:.2f} fF against "
+            f"{BRIDGE_COUPLING_MAX * 1e15:.0f} fF, " + ("within" if parasitics.coupling_f <= BRIDGE_COUPLING_MAX else "over"),
+            f"overlap a unit, {side} side              subtraction {parasitics.subtraction_overlap_f * 1e15:.3f} fF, "
+            f"gamma reference {parasitics.reference_overlap_f * 1e15:.3f} fF, error {parasitics.error_overlap_f * 1e15:.3f} fF",
+            f"top plate non-MIM, {side} side           {(parasitics.top_f + SWITCH_DRAIN + COMPARATOR_GATE) * 1e15:.1f} fF "
+            f"against {TOP_PARASITIC_MAX * 1e15:.0f} fF with the switch and comparator estimates",
+        ]
     for corner in ("low", "typ", "high"):
         lines.append(f"gamma at cap {corner:<5}                  code 0 {array.gamma(0, corner):.4f}  code 8 "
                      f"{array.gamma(8, corner):.4f}  code 15 {array.gamma(15, corner):.4f}")
@@ -240,4 +303,10 @@ def report():
 
 
 if __name__ == "__main__":
-    print(report())
+    arguments = argparse.ArgumentParser(description="whinchat sizing from kT/C, mismatch, gamma and noise")
+    arguments.add_argument("--extracted", help="C-only extraction of cdac_array, for Cp, Cx and the bridge")
+    try:
+        print(report(arguments.parse_args().extracted))
+    except extracted.ExtractionError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        sys.exit(1)
