@@ -26,7 +26,7 @@ def deck(setting):
     end = FIRST + len(LINES) * WINDOW
     lines = [f"* bit weights of cdac_array at {setting.corner}", f".include {setting.header}",
              f".include {setting.netlist}", fixture.circuit(nets), "* CODE AND TRIM INPUTS", sources,
-             ".option reltol=1e-5", ".control", f"tran 0.05n {end:.4g}", "let difference = v(topp) - v(topn)"]
+             ".option reltol=1e-5", ".control", f"tran 0.5n {end:.4g}", "let difference = v(topp) - v(topn)"]
     # Each step is read 1 ns before the move, at its end, and at the end of the return, so that slow
     # leakage of the held top plates cancels between the two edges.
     for index, name in enumerate(LINES):

@@ -27,7 +27,7 @@ def deck(setting):
              fixture.circuit(nets), "* CODE AND TRIM INPUTS", sources, ".option reltol=1e-5", ".control"]
     for code in CODES:
         lines += [f"alterparam t{bit}={code >> bit & 1}" for bit in range(4)]
-        lines += ["reset", "tran 0.05n 350n", "let difference = v(topp) - v(topn)"]
+        lines += ["reset", "tran 0.5n 350n", "let difference = v(topp) - v(topn)"]
         lines += [f"meas tran {name}_{code} find difference at={time}" for name, time in TIMES.items()]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
