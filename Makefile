@@ -5,9 +5,10 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LAYOUT_DIR := build/layout
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout test record sizing clean
+.PHONY: all cosim layout picture test record sizing clean
 
 all: cosim layout
 
@@ -30,6 +31,10 @@ $(LAYOUT_DIR)/cdac_array.gds: layout/cdac.tcl
 	$(MAGIC) layout/cdac.tcl </dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s $(LAYOUT_DIR)/cdac_array.gds
 	test -s $(LAYOUT_DIR)/dac_drivers.gds
+
+# The picture is committed, so it is remade by hand after the drawing changes.
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT_DIR) doc/cdac_layout.png
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
