@@ -17,8 +17,10 @@ set error_columns {5 4 3 5}
 set error_pieces {0 4 1 8 2 16}
 set trim_pieces {2 4 0 1 3 8 1 2}
 set trim_exit {2 0 0 0 3 4 1 0}   ;# unit of each trim piece that its switch line leaves from
-set shield_width 3.0
+set shield_width 3.4
+set guard_width 0.4
 set track_pitch 0.5
+set slot_overhang 0.15       ;# top-plate met4 kept over each end of a split, tuned on the extraction
 
 set bus_top -39.6
 set bus_pitch 0.9
@@ -29,14 +31,14 @@ set reset_row -28.0
 proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
 proc um {value} { return [format %.3fum [grid $value]] }
 
-proc rect {layer u0 y0 u1 y1} {
+proc rect {layer u0 y0 u1 y1 {action paint}} {
     global side
     set x0 [expr {$side * $u0}]
     set x1 [expr {$side * $u1}]
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
+    $action $layer
 }
 
 proc square {layer u y size} {
@@ -220,7 +222,8 @@ proc slice {name y line_u input rail_u p_side switch_width} {
 # Drawn in (u, y) with u measured from the axis outwards; the p half lies at x = -u and the n half at x = u.
 proc draw_half {p_side} {
     global side bridge_units trim_side unit_side strip_pitch net_pitch mim_clearance rows ring_pitch ring_row
-    global outer_columns mixed_pieces error_columns error_pieces trim_pieces trim_exit shield_width track_pitch
+    global outer_columns mixed_pieces error_columns error_pieces trim_pieces trim_exit shield_width guard_width
+    global track_pitch slot_overhang
     global bus_top bus_pitch rail_top reset_row slice_u
     if {$p_side} {
         set side -1; set s p; set top topp; set bridge bridgep
@@ -278,7 +281,9 @@ proc draw_half {p_side} {
     set y [expr {-$height / 2.0}]
     set mixed_bottom $y
     set tab [expr {$mixed_u - $half_unit - 0.5}]
+    set track_base [expr {$shield_in + $guard_width + 0.3 + 4 * $track_pitch}]
     set track_top {}
+    set splits {}
     set first 1
     foreach {b count} $mixed_pieces {
         set low $y
@@ -297,7 +302,7 @@ proc draw_half {p_side} {
         } elseif {$b eq "d"} {
             rect m3 [expr {$shield_out - 0.06}] $low [expr {$tab + 0.05}] [expr {$low + $unit_side}]
         } else {
-            set track [expr {$shield_out - 0.5 - $b * $track_pitch}]
+            set track [expr {$track_base - $b * $track_pitch}]
             via2 [expr {$mixed_u - $half_unit - 0.3}] $stub
             rect m2 [expr {$mixed_u - $half_unit - 1.11}] [expr {$stub - 0.16}] [expr {$mixed_u - $half_unit - 0.3}] [expr {$stub + 0.16}]
             via1 [expr {$mixed_u - $half_unit - 0.95}] $stub
@@ -305,14 +310,23 @@ proc draw_half {p_side} {
             via1 $track $stub
             if {![dict exists $track_top $b] || [dict get $track_top $b] < $stub} { dict set track_top $b $stub }
         }
+        if {!$first} { lappend splits [list [expr {$previous_high + 0.14}] [expr {$low - 0.14}]] }
+        set previous_high $high
         set first 0
     }
     dict for {b stub} $track_top {
-        set track [expr {$shield_out - 0.5 - $b * $track_pitch}]
+        set track [expr {$track_base - $b * $track_pitch}]
         rect m2 [expr {$track - 0.1}] -38.6 [expr {$track + 0.1}] $stub
         lappend lines [list $bit$b $track -38.6 transfer]
     }
     rect m3 $shield_in [expr {-$ring_row + 0.74}] $shield_out [expr {$ring_row - 0.74}]
+
+    # vss guards beside the tracks
+    # Without them a track's edge couples to the top plate's met4 past the shield's edge, about 0.3 fF on bit 0.
+    foreach u [list $shield_in [expr {$shield_out - $guard_width}]] {
+        rect m2 $u -38.3 [expr {$u + $guard_width}] [expr {$ring_row - 0.74}]
+        foreach y {-36.0 36.0} { via2 [expr {$u + $guard_width / 2.0}] $y }
+    }
 
     # DUMMY COLUMNS BESIDE THE BRIDGE
     foreach {u end} [list $dummy_in -$ring_row $dummy_out $ring_row] {
@@ -394,6 +408,14 @@ proc draw_half {p_side} {
     rect m4 [expr {$first_u - 1.74}] [expr {-$mixed_top - 0.6}] [expr {$last_u + 1.74}] [expr {$mixed_top + 0.6}]
     rect m4 [expr {$last_u}] [expr {$joint - 1.14}] [expr {$bridge_b + 0.74}] [expr {$joint + 0.5}]
     pin $top m4 [expr {$first_u}] 0
+
+    # openings over the mixed column's splits
+    # Every piece of the mixed column has a tab and a stub that a strip lacks. The openings take about as much
+    # coupling off the pieces' ends, so a unit of a small bit sees the top plate as a strip's unit does.
+    foreach split $splits {
+        lassign $split low high
+        rect m4 [expr {$mixed_u - $half_unit - 0.14}] [expr {$low + $slot_overhang}] [expr {$mixed_u + $half_unit + 0.14}] [expr {$high - $slot_overhang}] erase
+    }
 
     rect m4 [expr {$bridge_a - 0.74}] [expr {-$mixed_top}] [expr {$bridge_b + 0.74}] [expr {$bridge_top + 0.14}]
     rect m4 [expr {[lindex $error_u 0] - 0.74}] [expr {-$mixed_top}] [expr {$error_last + 0.74}] [expr {-$column_bottom + 0.14}]
