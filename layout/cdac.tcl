@@ -1,6 +1,6 @@
 # TABLE
-set bridge_units 59          ;# re-chosen by whinchat/sizing.py from the extracted Cp and Cx
-set trim_side 1.47          ;# trim capacitor side in um, re-chosen with the bridge
+set bridge_units 58          ;# re-chosen by whinchat/sizing.py from the extracted Cp and Cx
+set trim_side 1.45           ;# trim capacitor side in um, re-chosen with the bridge
 
 set unit_side 1.2
 set strip_pitch 2.04         ;# units on one met3 plate, capm.2a
