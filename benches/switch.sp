@@ -1,13 +1,5 @@
 whinchat sampling switch linearity
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/sampling_switch.spice
-.include ../cells/cdac_array.spice
-.include ../cells/dac_drivers.spice
-.include ../cells/comparator.spice
-.param vdd=1.8 vref=1.6
-
 * SUPPLIES
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd_wire 10
@@ -60,43 +52,44 @@ xcomparator topp topn 0 decision vdd 0 comparator
 
 .control
 save topp topn vinp vinn sample vdd
-+ xswitchp.gate xswitchp.boost xswitchp.bottom xswitchp.bottom_series xswitchp.control xswitchp.cascode xswitchp.pulldown
++ xswitchp.gate xswitchp.boost xswitchp.bottom xswitchp.control xswitchp.cascode xswitchp.pulldown
 + xswitchp.sample_b xswitchp.sample_late_b
-+ xswitchn.gate xswitchn.boost xswitchn.bottom xswitchn.bottom_series xswitchn.control xswitchn.cascode xswitchn.pulldown
++ xswitchn.gate xswitchn.boost xswitchn.bottom xswitchn.control xswitchn.cascode xswitchn.pulldown
 + xswitchn.sample_b xswitchn.sample_late_b
 tran 100p 8.7u 0 2n
 
 * DEVICE STRESS
-* Drain, gate and source of every device of both cells, in netlist order. The first 5 ns of each track are
-* left out, because the top plate still holds the last level while the gate is already boosted.
+* Drain, gate and source of every device of both cells, in netlist order, over the whole run with both
+* edges of every track.
 let vss = 0 * time
-let phase = time - 200n - 500n * floor((time - 200n) / 500n)
-let counted = 1 - (phase ge 0) * (phase lt 5n)
-set drains = ( topp xswitchp.boost xswitchp.bottom xswitchp.bottom_series xswitchp.gate xswitchp.bottom xswitchp.control xswitchp.control xswitchp.control xswitchp.gate xswitchp.cascode xswitchp.pulldown xswitchp.sample_b xswitchp.sample_b xswitchp.sample_late_b xswitchp.sample_late_b
-+ topn xswitchn.boost xswitchn.bottom xswitchn.bottom_series xswitchn.gate xswitchn.bottom xswitchn.control xswitchn.control xswitchn.control xswitchn.gate xswitchn.cascode xswitchn.pulldown xswitchn.sample_b xswitchn.sample_b xswitchn.sample_late_b xswitchn.sample_late_b )
-set gates = ( xswitchp.gate xswitchp.gate xswitchp.sample_b xswitchp.sample_late_b xswitchp.control xswitchp.gate sample xswitchp.gate sample xswitchp.boost vdd xswitchp.sample_b sample sample sample sample
-+ xswitchn.gate xswitchn.gate xswitchn.sample_b xswitchn.sample_late_b xswitchn.control xswitchn.gate sample xswitchn.gate sample xswitchn.boost vdd xswitchn.sample_b sample sample sample sample )
-set sources = ( vinp vdd xswitchp.bottom_series vss xswitchp.boost vinp xswitchp.bottom xswitchp.bottom vdd xswitchp.cascode xswitchp.pulldown vss vdd vss vdd vss
-+ vinn vdd xswitchn.bottom_series vss xswitchn.boost vinn xswitchn.bottom xswitchn.bottom vdd xswitchn.cascode xswitchn.pulldown vss vdd vss vdd vss )
+set drains = ( topp xswitchp.boost xswitchp.bottom xswitchp.gate xswitchp.bottom xswitchp.control xswitchp.control xswitchp.control xswitchp.gate xswitchp.cascode xswitchp.pulldown xswitchp.sample_b xswitchp.sample_b xswitchp.sample_late_b xswitchp.sample_late_b
++ topn xswitchn.boost xswitchn.bottom xswitchn.gate xswitchn.bottom xswitchn.control xswitchn.control xswitchn.control xswitchn.gate xswitchn.cascode xswitchn.pulldown xswitchn.sample_b xswitchn.sample_b xswitchn.sample_late_b xswitchn.sample_late_b )
+set gates = ( xswitchp.gate xswitchp.gate xswitchp.sample_late_b xswitchp.control xswitchp.gate sample xswitchp.gate sample xswitchp.boost vdd xswitchp.sample_b sample sample sample sample
++ xswitchn.gate xswitchn.gate xswitchn.sample_late_b xswitchn.control xswitchn.gate sample xswitchn.gate sample xswitchn.boost vdd xswitchn.sample_b sample sample sample sample )
+set sources = ( vinp vdd vss xswitchp.boost vinp xswitchp.bottom xswitchp.bottom vdd xswitchp.cascode xswitchp.pulldown vss vdd vss vdd vss
++ vinn vdd vss xswitchn.boost vinn xswitchn.bottom xswitchn.bottom vdd xswitchn.cascode xswitchn.pulldown vss vdd vss vdd vss )
 let stress_vgs_v = 0
 let stress_vgd_v = 0
 let stress_vds_v = 0
 let device = 1
-while device le 32
+while device le 30
   set gate = $gates[$&device]
   set drain = $drains[$&device]
   set source = $sources[$&device]
-  let worst = vecmax(counted * abs(v($gate) - v($source)))
+  let worst = vecmax(abs(v($gate) - v($source)))
   let stress_vgs_v = stress_vgs_v + (worst - stress_vgs_v) * (worst gt stress_vgs_v)
-  let worst = vecmax(counted * abs(v($gate) - v($drain)))
+  let worst = vecmax(abs(v($gate) - v($drain)))
   let stress_vgd_v = stress_vgd_v + (worst - stress_vgd_v) * (worst gt stress_vgd_v)
-  let worst = vecmax(counted * abs(v($drain) - v($source)))
+  let worst = vecmax(abs(v($drain) - v($source)))
   let stress_vds_v = stress_vds_v + (worst - stress_vds_v) * (worst gt stress_vds_v)
   let device = device + 1
 end
+let stress_v = stress_vgs_v + (stress_vgd_v - stress_vgs_v) * (stress_vgd_v gt stress_vgs_v)
+let stress_v = stress_v + (stress_vds_v - stress_v) * (stress_vds_v gt stress_v)
 echo "stress_vgs_v = $&stress_vgs_v"
 echo "stress_vgd_v = $&stress_vgd_v"
 echo "stress_vds_v = $&stress_vds_v"
+echo "stress_v = $&stress_v"
 
 * HELD VALUES AND GATE DRIVE
 * Each level is read 10 ns before the next one is applied. The gate drive is taken from 10 ns after the
