@@ -8,7 +8,8 @@ class Sizing(unittest.TestCase):
     def test_unit_capacitance_follows_the_kit(self):
         # 2 fF/um2 on (1.2 + 0.15)^2 um2 at tt
         self.assertAlmostEqual(sizing.unit_capacitance(1.2) * 1e15, 3.645, places=3)
-        self.assertLess(sizing.unit_capacitance(1.2, "low"), sizing.unit_capacitance(1.2) < sizing.unit_capacitance(1.2, "high"))
+        self.assertLess(sizing.unit_capacitance(1.2, "low"), sizing.unit_capacitance(1.2))
+        self.assertLess(sizing.unit_capacitance(1.2), sizing.unit_capacitance(1.2, "high"))
 
     def test_noise_allowance_of_57_db(self):
         self.assertAlmostEqual(sizing.noise_allowance() * 1e3, 1.10, places=2)

@@ -20,6 +20,12 @@ class Values(unittest.TestCase):
         with self.assertRaises(SimulationError):
             spice.values("min_topp = failed\n", ["min_topp"])
 
+    def test_failed_rerun_does_not_keep_the_earlier_value(self):
+        with self.assertRaises(SimulationError):
+            spice.values("max_topp = 1.5\nmax_topp = failed\n", ["max_topp"])
+        with self.assertRaises(SimulationError):
+            spice.values("max_topp = 1.5\nmax_topp =\n", ["max_topp"])
+
 
 class Table(unittest.TestCase):
     def write(self, text):

@@ -64,12 +64,14 @@ def run(folder, name, text, minutes=30):
 
 
 def values(output, names):
-    """The last 'name = number' of each name, which must be there."""
+    """The last 'name = number' of each name, which must be there; a last line that reads failed fails."""
     found = {}
     for name in names:
-        matches = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*({NUMBER})", output)
+        matches = re.findall(rf"(?im)^{re.escape(name)}[ \t]*=[ \t]*(\S*)", output)
         if not matches:
             raise SimulationError(f"the log has no value for {name}")
+        if not re.fullmatch(NUMBER, matches[-1]):
+            raise SimulationError(f"the last value of {name} reads {matches[-1]!r}")
         found[name] = float(matches[-1])
     return found
 
