@@ -14,6 +14,14 @@ class Sizing(unittest.TestCase):
     def test_noise_allowance_of_57_db(self):
         self.assertAlmostEqual(sizing.noise_allowance() * 1e3, 1.10, places=2)
 
+    def test_budget_fits_the_allowance(self):
+        self.assertLessEqual(sizing.budget_total(), sizing.noise_allowance())
+        self.assertAlmostEqual(sizing.budget_total({"a": 3e-3, "b": 4e-3}), 5e-3)
+
+    def test_comparator_line_covers_every_estimate(self):
+        for corner, value in sizing.COMPARATOR_NOISE_ESTIMATE.items():
+            self.assertLessEqual(value, sizing.BUDGET["comparator noise"], corner)
+
     def test_unit_meets_mismatch_and_attenuation(self):
         width = sizing.choose_unit()
         self.assertAlmostEqual(width, 1.2)

@@ -22,7 +22,7 @@ HOT_K = 273.15 + 85
 # BUDGETS (differential rms at the input)
 BUDGET = {
     "kT/C": 0.05e-3,
-    "comparator noise": 0.35e-3,
+    "comparator noise": 0.45e-3,  # estimate from .noise, covers 0.432 mV at ff_hot
     "unit mismatch": 0.20e-3,
     "switch nonlinearity": 0.25e-3,
     "settling": 0.40e-3,
@@ -38,7 +38,11 @@ TRIM_CENTRE_CODE = 7.5
 # COMPARATOR NOISE
 # Input-referred rms, differential. These are estimates from .noise of the latch linearised at the start of
 # its evaluation (bench comparator_noise), not periodic noise, which ngspice cannot simulate.
-COMPARATOR_NOISE_ESTIMATE = {"tt": 319e-6, "ss_cold": 219e-6, "ff_hot": 432e-6}
+COMPARATOR_NOISE_ESTIMATE = {
+    "tt": 319e-6, "ss_cold": 219e-6, "ss_hot": 341e-6, "ff_cold": 286e-6, "ff_hot": 432e-6,
+    "ff_hot_low_supply": 419e-6, "ss_cold_high_supply": 220e-6, "ss_cold_passives_low": 246e-6,
+    "ff_hot_passives_high": 385e-6, "sf_cold": 250e-6, "fs_cold": 210e-6,
+}
 TRACK_TIME = 5 / 48e6
 
 # ESTIMATES (schematic wire loads and junctions, until the array is drawn)
@@ -68,6 +72,11 @@ def capacitance_for(value_f, corner="typ"):
 
 def quantisation_rms():
     return LSB / math.sqrt(12)
+
+
+def budget_total(budget=BUDGET):
+    """Root sum of squares of the noise and error lines."""
+    return math.sqrt(sum(value * value for value in budget.values()))
 
 
 def noise_allowance():
@@ -206,7 +215,7 @@ def report():
     array = choose_bridge(unit_um, 4)
     lines = [
         f"noise allowance beside quantisation  {noise_allowance() * 1e3:.2f} mV rms",
-        f"budget total                         {math.sqrt(sum(v * v for v in BUDGET.values())) * 1e3:.2f} mV rms",
+        f"budget total                         {budget_total() * 1e3:.2f} mV rms",
         f"unit                                 {unit_um:.2f} um square, "
         + ", ".join(f"{unit_capacitance(unit_um, c) * 1e15:.2f} fF at {c}" for c in ("low", "typ", "high")),
         f"unit sigma                           {unit_sigma(unit_um) * 100:.3f} %",
@@ -232,10 +241,10 @@ def report():
         lines.append(f"driver Ron for weight {weight:<4}           {driver_resistance(weight, unit_um):.0f} ohm or less")
     lines.append(f"switch Ron for 0.1 LSB in track       {switch_resistance(array.top_capacitance('high')):.0f} ohm or less")
     lines.append(f"comparator gm T for its budget line   {integration_product(BUDGET['comparator noise']):.3g} S s or more")
-    lines.append("comparator noise, estimate from .noise " + ", ".join(
-        f"{value * 1e3:.3f} mV at {corner}" for corner, value in COMPARATOR_NOISE_ESTIMATE.items()))
+    for corner, value in COMPARATOR_NOISE_ESTIMATE.items():
+        lines.append(f"comparator noise, estimate from .noise, {corner:<21} {value * 1e3:.3f} mV")
     worst = dict(BUDGET, **{"comparator noise": max(COMPARATOR_NOISE_ESTIMATE.values())})
-    lines.append(f"budget total with the worst estimate  {math.sqrt(sum(v * v for v in worst.values())) * 1e3:.2f} mV rms")
+    lines.append(f"budget total with the worst estimate  {budget_total(worst) * 1e3:.2f} mV rms")
     return "\n".join(lines)
 
 
