@@ -10,10 +10,19 @@ class Sizing(unittest.TestCase):
     def test_unit_capacitance_follows_the_kit(self):
         # 2 fF/um2 on (1.2 + 0.15)^2 um2 at tt
         self.assertAlmostEqual(sizing.unit_capacitance(1.2) * 1e15, 3.645, places=3)
-        self.assertLess(sizing.unit_capacitance(1.2, "low"), sizing.unit_capacitance(1.2) < sizing.unit_capacitance(1.2, "high"))
+        self.assertLess(sizing.unit_capacitance(1.2, "low"), sizing.unit_capacitance(1.2))
+        self.assertLess(sizing.unit_capacitance(1.2), sizing.unit_capacitance(1.2, "high"))
 
     def test_noise_allowance_of_57_db(self):
         self.assertAlmostEqual(sizing.noise_allowance() * 1e3, 1.10, places=2)
+
+    def test_budget_fits_the_allowance(self):
+        self.assertLessEqual(sizing.budget_total(), sizing.noise_allowance())
+        self.assertAlmostEqual(sizing.budget_total({"a": 3e-3, "b": 4e-3}), 5e-3)
+
+    def test_comparator_line_covers_every_estimate(self):
+        for corner, value in sizing.COMPARATOR_NOISE_ESTIMATE.items():
+            self.assertLessEqual(value, sizing.BUDGET["comparator noise"], corner)
 
     def test_unit_meets_mismatch_and_attenuation(self):
         width = sizing.choose_unit()
