@@ -28,3 +28,20 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 ## Record bench
 
 - **Twenty minutes for one corner.** The transient's step of 20 ps also capped the largest step at 20 ps, so ngspice took 186,000 points for 3.2 us. The step is now 0.5 ns, which leaves the largest step to the truncation-error control, and the run takes under six minutes with the same four codes.
+
+## DAC layout
+
+- **Devices drawn inside the last generated cell.** In batch mode `magic::gencell` leaves the new device cell as the edit cell, so the next device landed inside it. The script loads cdac_array again after each call.
+- **Metal shorts at the MOS terminals.** Via1 landings of 0.32 um on both pads of a minimum device were 0.12 um apart (met1.2, met2.2), and in the drivers the generator centres a device with one gate contact on its bounding box, so the pfet gate pads fell on the drain vias (168 KLayout and 1,512 Magic met1.2 errors). Landings are 0.26 um, and devices are placed with the generator's gate offsets.
+- **Gate pad under minimum area.** An unused gate pad from the generator was 0.067 um2 against the 0.083 um2 of met1. Both pads are lengthened outward.
+- **Bit 9 light by 0.9 LSB.** The top-plate met4 sheet ended at the edge of the outer plates, so the outer columns lost fringe. The sheet overhangs them by 1 um.
+- **Small bits heavy by 1.6 fF in all.** In the extraction, the met2 tracks of bits 0 to 4 coupled past the edges of their met3 shield to the top plate (bit 0 carried 0.76 fF a unit against 0.38 for a full column), and each split piece of the mixed column added about 0.065 fF through its tab, stub and link. This made bit 9 read 0.27 LSB light at ff_hot. A vss met2 guard on each side of the track bundle and openings in the top-plate met4 over the splits bring the excess to 0.06 fF.
+- **A trim side off the drawing grid.** A trim side of 1.465 um put half-grid edges into the trim column and LVS lost the trim switches. sizing.py now rounds the drawn side to 0.01 um.
+- **A layout folder that hid the target.** `make layout` did nothing once layout/ existed. The target is phony.
+- **Magic exits 0 after a script error.** A failed build looked like a success. The script catches its own errors and exits 1, and the Makefile removes the GDS files first and checks for them after.
+- **Reference decoupling that did not tile.** 22 plates of 30 x 30 um left a ragged last row. It is 21 plates of 30 x 32 um (40.7 pF at tt).
+
+## Benches on the extraction
+
+- **Gamma and bit-weight benches five times slower than needed.** A transient step of 50 ps also caps the largest step, and on the extracted array the gamma bench took 3.4 minutes at tt. With 0.5 ns the static levels that the benches read agree to 1 uV and the bench takes 40 s.
+- **One trim code a run.** ngspice's `alterparam` takes one parameter a call, and a new `tran` hides the vectors of the one before, so the array's gamma bench sets each trim bit on its own line and prints each run's figures at once.
