@@ -34,8 +34,8 @@ xrelease control sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * Double cascode for a gate at vin + vdd. The upper gate rides on boost, so in track each device holds
 * only part of the gate voltage.
 xcascode_upper gate boost cascode vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate down in 0.5 ns
-xcascode_lower cascode vdd pulldown vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xpulldown pulldown sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xcascode_lower cascode vdd pulldown vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the upper's width, so cascode follows pulldown down at turn-off
+xpulldown pulldown sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xcascode_upper
 
 * SAMPLE INVERTER
 xinvp sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 fF of load
