@@ -1,4 +1,4 @@
-whinchat sampling switch linearity
+whinchat sampling switch linearity and device stress
 
 * SUPPLIES
 vsupply vdd_source 0 {vdd}
