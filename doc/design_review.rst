@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it and who worked concrete cases through it. A second
-reading of the plan and the specification added case S1. Each row gives the failing case, its severity, the
-fix that the design carries, and the bench or run that covers it in this project. A row whose cover is not
-built yet says so.
+reading of the plan and the specification added case S1. The first landing was then read with its waveforms
+(cases V1 to V7), and the plan for the drawn core against the kit's rule decks and generators (cases W1 to
+W5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that
+covers it in this project. A row whose cover is not built yet says so. Figures are from one run of CI from a
+clean clone, on the extracted array and drivers unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +22,18 @@ built yet says so.
        against many.
      - critical
      - Every group in cells/cdac_array.spice carries m and mult alike.
-     - The gamma bench compares 39 subtraction units with 39 L error units and reads 1.003 at tt. The
-       record's codes follow the input with 0.25 LSB of error. LVS and the MSB's spread over mismatch
-       samples are pending with the layout and the model.
+     - LVS of cdac_array in signoff/cdac.toml matches the drawn units, each its own device, against the
+       cell's m and mult groups. The bit-weight bench reads every bit within 0.11 LSB of its weight at
+       every corner. The MSB's spread over mismatch samples is pending with the model.
    * - R2
      - MIM moves with the cap corner and wiring does not, so a and gamma move, and a -1 dBFS tone
        clipped at ff.
      - major
      - 1.2 um unit, Cb centred between cap low and cap high, non-MIM top-plate load held under 140 fF
        (about 70 fF estimated).
-     - The record prints a at every corner, and the gamma bench runs at every corner. The peak code of
-       the 95 kHz model record is pending with the model.
+     - The record prints a at every corner: 0.929 at ff to 0.939 at ss on the extraction, with 109 fF of
+       non-MIM top-plate capacitance a side. The gamma bench runs at every corner. The peak code of the
+       95 kHz model record is pending with the model.
    * - R3
      - The model needs a to 0.05%, and the netlist's capacitors omit device capacitance on the top
        plate.
@@ -42,9 +45,9 @@ built yet says so.
      - major
      - Supplies ramp with rst_n low and settle for 1 us, and the window is exactly 96 cycles from the
        edge that starts conversion 1's track.
-     - analog_power at tt (23.3 uW), and the tests of the power measurement on a known load. The
-       record's deck rerun once by hand at tt with the decoupling doubled to 80 pF gave 23.34 uW
-       against 23.32 uW.
+     - analog_power at tt (27.5 uW on the extraction), and the tests of the power measurement on a known
+       load. On the schematic, the record's deck rerun once by hand at tt with the decoupling doubled to
+       80 pF gave 23.34 uW against 23.32 uW.
    * - R5
      - After reset the preset is invalid and drives a top plate below ground, and a large step does the
        same.
@@ -58,22 +61,20 @@ built yet says so.
      - The bootstrap's gate pull-down sees more than 1.95 V at 1.6 V input.
      - major
      - Double-cascoded pull-down, and the rule restated for Vgs, Vgd and Vds of every device.
-     - The switch bench prints the largest Vgs, Vgd and Vds of the bootstrap at every corner with a
-       full-scale input: 1.93 V at worst (ff_cold). The first 5 ns of each track are left out of that
-       figure. There the bottom plate and the boost PMOS's control node dip to about -0.3 V, and two
-       devices reach 2.0 V gate-drain and 2.2 V drain-source at ff_cold. This is open and listed in
-       signoff/pending.
+     - The row switch_stress holds the largest Vgs, Vgd or Vds of every device over the whole run to
+       1.95 V: 1.919 V at worst (ff_cold), 1.927 V with mismatch, 1.933 V at the crossed corners (V1).
    * - R7
      - A bridge node touching only capacitor plates makes the operating point singular.
      - minor
      - A switch holds each bridge node during track (S1 sets which rail).
-     - The record, fallback and gamma benches run without a singular matrix at every corner.
+     - The record, fallback, gamma and bit-weight benches run without a singular matrix at every
+       corner.
    * - R8
      - An open trim switch still adds its junction, so the steps below code 8 shrink.
      - minor
      - The trim unit is sized for an on-minus-off step of 0.55% with a 0.6 fF junction.
-     - The gamma bench prints the step of each trim bit (0.61% for the LSB at tt). The run with Cb
-       altered for gamma of 0.96 and 1.04 is pending with the model's trim choice.
+     - The gamma bench prints the step of each trim bit (0.53% for the LSB at tt on the extraction). The
+       run with Cb altered for gamma of 0.96 and 1.04 is pending with the model's trim choice.
    * - R9
      - dvalid pulsed only when dout changed, so a DC input stopped the host's samples.
      - minor
@@ -84,14 +85,16 @@ built yet says so.
      - The layout fault could not fail LVS in a configuration of kind models.
      - minor
      - The drawn leaves get signoff/cdac.toml of kind analog.
-     - Pending with the layout.
+     - signoff/cdac.toml runs DRC, LVS and extraction of both drawn cells, and its fault entry, one trim
+       capacitor left unconnected by a patch to layout/cdac.tcl, fails LVS.
    * - R11
      - The whole run is long, and the record must stay near 5 minutes a corner.
      - minor
      - The record runs 3.2 us with the clock started shortly before reset ends, and the planted switch
        fault aims at the short switch bench.
-     - The record's CPU time is printed with every run (cpu_s): 198 to 237 s a corner in a run of CI
-       from a clean clone, as the README states.
+     - The record's CPU time is printed with every run (cpu_s). On the extraction it is 647 to 803 s a
+       corner in a run of CI with eight runs side by side, above the 5 minute aim, and the whole of CI
+       took 45 minutes on 8 cores, above its 30 minute aim. The README records both as benchmarks.
    * - S1
      - Error trials pull the topp-side error plates down from vrefp. A bridge node reset to vss went to
        about -1 V at E = 39, where its off switches conduct and codes are lost.
@@ -99,6 +102,97 @@ built yet says so.
      - The p bridge node is reset to vrefp through a PMOS and its trim capacitors switch to vrefp
        through PMOS, so the node swings between about 0.5 and 1.8 V.
      - The fallback record (rows fallback_record and fallback_exercised) runs two saturated predictions
-       with E = 39 and their full searches at every corner, with 0.52 LSB of code error at worst. It
-       prints the bridge nodes' extremes: 1.79 V at the top, and -0.18 V at the bottom, where the n
-       node is pulled down by a falling topn and its off reset switch starts to leak.
+       with E = 39 and their full searches at every corner, with 0.31 LSB of code error at worst. It
+       prints the bridge nodes' extremes: 1.83 V at the top, and -0.21 V at the bottom, where the n
+       node is pulled down by a falling topn (V5).
+   * - V1
+     - In the first ns of track the bootstrap's bottom plate and control node dipped to about -0.3 V,
+       and two devices reached 2.0 V gate-drain and 2.2 V drain-source at ff_cold. The stress figure
+       left the first 5 ns of each track out.
+     - major
+     - The bottom plate is held at vss by one NMOS on the delayed sample_late_b until about 1 ns into
+       track, so the gate charges from the boost capacitor first. A weak input NMOS lifts the bottom
+       plate over 1.5 ns, so the gate never leads the top plate by more than the boost voltage, and the
+       lower cascode is twice as wide.
+     - switch_stress and switch_stress_mismatch at every corner: 1.919 V, and 1.927 V with mismatch,
+       against 1.95 V. The same row at the crossed corners: 1.933 V (ff, 1.9 V, 85 C, passives high,
+       1.952 V before the cascode was widened). The margin is thin, and most of it goes to the bench's
+       own supply bounce.
+   * - V2
+     - The record's four codes all lie above mid code, where the DAC draws least, so the stated power
+       held for half of the range.
+     - major
+     - A record at the mirrored phase (phase plus 180 degrees) runs at tt, and the README states the
+       larger power.
+     - mirror_record 0.39 LSB and mirror_power 42.1 uW at tt (codes 287, 210, 144, 90), against 27.5 uW
+       above mid code. The stretch row of 30 uW is missed on the mirrored record.
+   * - V3
+     - The comparator benches had no row, and the noise estimate at ff_hot (432 uV) lay above the
+       budget's 350 uV line.
+     - minor
+     - The noise budget in whinchat/sizing.py gives the comparator 450 uV, and the total stays at
+       0.75 mV against 1.10 mV.
+     - comparator_decision (1.29 ns at ss_cold against 6 ns), comparator_wrong_decisions (0) and
+       comparator_noise, an estimate from .noise (432 uV at ff_hot against 450 uV), at every corner and
+       the crossed corners. The offset bench gives 22.1, 10.1 and -6.8 mV over three seeds at tt, held
+       to 30 mV by the range that it takes from the code. The pair's sizing for offset is not reviewed.
+   * - V4
+     - The core had no decoupling on vdd, and vdd fell to 1.706 V at tt while the comparator decided
+       and the drivers switched.
+     - minor
+     - dac_drivers carries 10.9 pF of MIM from vdd to vss, drawn with it.
+     - The record prints vdd's lowest value: 1.793 V at tt and 1.694 V at ss_cold.
+   * - V5
+     - The n bridge node rests at vss and falls to about -0.19 V when the codes lie near the bottom of
+       the range, so its off reset switch and its junction leak.
+     - minor
+     - The charge lost is bounded rather than the rest level lifted.
+     - The bridge_leak bench clears bit 9, which takes the n node to -0.18 V, holds it for the 400 ns of
+       a conversion and restores it: 0.008 LSB of top-plate error at ff_hot against the project's row of
+       0.1 LSB. It runs as a bench of its own, because the fallback record cannot separate a lost charge
+       from its codes' own error. The fallback record prints the bridge nodes' extremes.
+   * - V6
+     - A unit-capacitance test could not fail, spice.values returned an earlier number when a later
+       line of the same name read failed, and the switch bench named an absolute kit path.
+     - minor
+     - Each is mended.
+     - The unit tests, run by make test in CI.
+   * - V7
+     - With a = 0.944 the converter clipped at 3.02 Vpp while the README stated 3.2 Vpp full scale.
+     - minor
+     - The README states the clip level at each corner.
+     - The record prints a and clip_vpp at every corner: 2.97 Vpp at ff to 3.01 Vpp at ss.
+   * - W1
+     - A 2.1 um pitch broke the MIM and bottom-plate spacing rules at every column boundary.
+     - major
+     - 2.04 um along a shared strip, 2.68 um between columns of different nets and at the mixed
+       column's splits.
+     - DRC of cdac_array in signoff/cdac.toml: 0 errors in the KLayout deck and in Magic's full rules.
+   * - W2
+     - The kit's MIM generator raises a unit under 2 um to 2 um and adds a met4 pad beside it.
+     - major
+     - layout/cdac.tcl draws the 1.2 um unit and the trim capacitors itself and stops if their size is
+       wrong. The generator serves the MOS devices and the drivers' decoupling.
+     - LVS of cdac_array in signoff/cdac.toml.
+   * - W3
+     - Once the array is drawn, a fault patched into cells/cdac_array.spice is no longer simulated.
+     - major
+     - The redundant-element fault will patch layout/cdac.tcl and rebuild the GDS.
+     - Pending with the model, which the fault must move (model_sndr).
+   * - W4
+     - Cb was centred for about 3 Cu of bridge-node parasitics, and Cx had no budget.
+     - major
+     - whinchat/sizing.py reads Cp, Cx and every group's overlap from the C-only extraction (make sizing)
+       and re-chooses the bridge and the trim unit. It chose 58 units and a 1.45 um trim unit.
+     - Cp is 21.1 fF against 21.9 fF. Cx is 18.5 fF against 3 fF, over its line: it is met4 over met3
+       inside the bridge units (0.32 fF a unit), which the sizing counts in the bridge. gamma_untrimmed
+       reads 2.09% at worst (ff_hot) and 2.14% with mismatch. The extraction centres gamma at 0.989
+       where the sizing puts 0.996.
+   * - W5
+     - The bridge's met3 beside bit 9 made the MSB heavy, and a channel under the top plate made bits 0
+       to 4 heavy, while a model with nominal weights would pass.
+     - major
+     - A vss dummy column each side of the bridge, a vss shield and guards around the mixed column's
+       tracks, and openings in the top-plate met4 over its splits.
+     - bit_weight at every corner: 0.109 LSB at worst (ff_cold) against 0.25 LSB, from 0.27 LSB before
+       the guards. model_sfdr, which will read these weights, is pending with the model.

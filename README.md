@@ -24,43 +24,57 @@ The input is sampled on the top plates of a bridged charge-redistribution DAC. E
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by the run named beside it. The sign-off verdict is SIGNOFF OPEN: the rows in signoff/pending are not built yet.
+The DAC array and its drivers are drawn (layout/cdac.tcl) and every bench below simulates their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Every figure comes from one run of `bash .ci/run` in a clean clone, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml. Its verdicts were SIGNOFF PASS for the drawn cells (cdac) and the crossed corners (crossings), and SIGNOFF OPEN for whinchat, whose failing rows are all in signoff/pending because the error model, the control's bench and its flow are not built yet.
 
-| Figure | Limit | Value | Where | Run |
-|---|---|---|---|---|
-| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.25 LSB | tt | record |
-| Record code error (record_corners) | 4 LSB at most | 0.30 LSB worst | ss_hot, of 5 corners | record |
-| Analog power with reference current (analog_power) | 60 uW at most, 30 stretch | 23.3 uW | tt, 1.8 V | record |
-| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.027 LSB worst | ff_cold, of 5 corners | switch |
-| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 0.69% worst | ss_cold, of 5 corners | gamma |
-| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.52 LSB worst | ff_hot, of 5 corners | fallback |
-| Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback |
-| Trimmed gamma, model SNDR and SFDR, model agreement | see the specification | not built | | pending |
-| Control bench, reset test and flow slack | see the specification | not built | | pending |
+| Figure | Limit | Value | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.29 LSB | tt | record | extracted array and drivers |
+| Record code error (record_corners) | 4 LSB at most | 0.34 LSB worst | ff_hot, of 5 corners | record | extracted |
+| Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.39 LSB worst | tt, 3 seeds | record | extracted |
+| Mirrored record code error (mirror_record) | 2 LSB at most | 0.39 LSB | tt | record_mirror | extracted |
+| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 27.5 uW | tt, 1.8 V | record | extracted |
+| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 42.1 uW, stretch missed | tt, 1.8 V | record_mirror | extracted |
+| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.012 LSB worst | ff_cold, of 5 corners | switch | schematic |
+| Same with mismatch (switch_linearity_mismatch) | 0.15 LSB at most | 0.013 LSB worst | ff_cold, 3 seeds a corner | switch | schematic |
+| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.919 V, 1.927 V with mismatch | ff_cold | switch | schematic |
+| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.14% with mismatch | ff_hot | gamma | extracted |
+| Gamma of the array alone (gamma_array) | 4% at most | 2.10% worst | ff_hot, of 3 corners | array_gamma | extracted |
+| Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.109 LSB | ff_cold | bit_weight | extracted |
+| Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.008 LSB | ff_hot | bridge_leak | extracted |
+| MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extracted drivers |
+| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.31 LSB worst | tt, of 5 corners | fallback | extracted |
+| Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extracted |
+| Comparator decision for 0.3 mV (comparator_decision) | 6 ns at most | 1.29 ns | ss_cold | comparator | schematic |
+| Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 432 uV | ff_hot | comparator_noise | schematic |
+| Comparator offset with mismatch (comparator_offset) | 30 mV at most | 22.1, 10.1 and -6.8 mV | tt, 3 seeds | comparator_offset | schematic |
+| Trimmed gamma, model SNDR and SFDR, model agreement | see the specification | not built | | pending | |
+| Control bench, reset test and flow slack | see the specification | not built | | pending | |
 
-The record's four codes at tt are 735, 811, 877 and 930 (fallback on the first two), and a, the ratio of the subtraction array to the whole top plate read from the record's gain, is 0.944 there (0.940 to 0.950 over the corners). The top plates stay between 0.12 and 1.51 V in the 60 kHz record at every corner, and between 0.06 and 1.65 V in the fallback record. These come from `signoff run signoff/whinchat.toml` in a run of `bash .ci/run` from a clean clone, whose table is in build/signoff/whinchat/spec/table.md.
+The record's four codes at tt are 736, 813, 880 and 933 (fallback on the first two), and those of the mirrored record are 287, 210, 144 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
 
-Block figures from `signoff sim signoff/whinchat.toml BENCH --corner CORNER` on the schematic:
+The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row: switch stress 1.933 V at worst (ff at 1.9 V and 85 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.25 ns and noise estimate 419 uV.
 
-| Block | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| comparator | decision for 0.3 mV, ns | 0.87 | 1.29 | 0.63 |
-| comparator | energy per decision, fJ | 238 | 229 | 253 |
-| comparator | input-referred noise, estimate from .noise, uV rms | 319 | 219 | 432 |
-| sampling_switch | largest Vgs, Vgd or Vds in track and at turn-off, V | 1.85 | 1.80 | 1.92 |
+## Input range
 
-The comparator's noise estimate at ff_hot is above the plan's 0.35 mV budget line. With that figure the noise and error budget totals 0.74 mV against the 1.10 mV that 57 dB allows (`make sizing`), and the error model will carry the figure of each corner.
+The converter's own full scale is a x 3.2 Vpp, where a is the share of the top plate that the subtraction array holds. The record reads a from its gain at every corner, on the extracted array:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| a | 0.933 | 0.939 | 0.939 | 0.929 | 0.929 |
+| Clip level, differential | 2.99 Vpp | 3.01 Vpp | 3.01 Vpp | 2.97 Vpp | 2.97 Vpp |
+
+A -1 dBFS tone of the nominal 3.2 Vpp full scale peaks at about code 1003 at ff, so it stays within the codes. A larger input clips at the level above.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential full scale |
+| vinp, vinn | analog in | 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential nominal full scale; the converter clips at a x 3.2 Vpp (2.97 to 3.01 Vpp, see Input range) |
 | vrefp, vrefn | analog in | 1.6 V and 0 V references |
 | vdd, vss | supply | 1.7 to 1.9 V analog supply and ground |
 | clk | in | 48 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
-| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by about 0.6% |
+| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by about 0.53% (gamma bench at tt) |
 | dout[9:0] | out | offset-binary code |
 | dvalid | out | high for one cycle at the end of every conversion |
 | fallback | out | the code came from a full search |
@@ -71,18 +85,47 @@ A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, 
 
 | Block | File | Contents |
 |---|---|---|
-| sampling_switch | cells/sampling_switch.spice | bootstrapped NMOS switch (10/0.15 um) with a 0.5 pF boost capacitor and a double-cascoded gate pull-down |
-| cdac_array | cells/cdac_array.spice | both sides: 1024-unit subtraction arrays, 39 L error arrays (L = 4), 57-unit bridges, bridge-node reset switches, 4-bit trim, dummy ring |
-| dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40 pF reference decoupling |
+| sampling_switch | cells/sampling_switch.spice | bootstrapped NMOS switch (10/0.15 um) with a 0.5 pF boost capacitor, a double-cascoded gate pull-down, and a bottom plate held at vss into the first ns of track |
+| cdac_array | cells/cdac_array.spice | both sides: 1024-unit subtraction arrays, 39 L error arrays (L = 4), 58-unit bridges, bridge-node reset switches, 4-bit trim, dummy columns and ring; drawn |
+| dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40.7 pF of reference decoupling and 10.9 pF on vdd; drawn |
 | comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch |
 | whinchat_core | cells/whinchat_core.spice | wires the four blocks |
 | whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor and fallback |
 
-The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py (`make sizing` prints them). The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
+The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py. `make sizing` extracts the drawn array and prints them with the bridge node's parasitics. The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
+
+There is no feedback amplifier and no self-biased block in the design, so no stability or start-up row applies.
+
+## Layout
+
+![cdac_array above dac_drivers](doc/cdac_layout.png)
+
+One Magic script, layout/cdac.tcl, draws both cells from a table: `make layout` writes build/layout/cdac_array.gds and dac_drivers.gds, and `make picture` redraws the picture above with KLayout. Each half of the array is common-centroid, with the n half mirrored, and the bridge, error array and trim sit at the outer edge with a vss dummy column on each side of the bridge. The 1.2 um unit is drawn by the script, which checks its size, because the kit's generator raises a MIM under 2 um to 2 um. The drivers sit in one row a side, and both decoupling capacitors are MIM plates below the rows.
+
+| Figure | cdac_array | dac_drivers |
+|---|---|---|
+| Area (CELL.area_um2) | 26,048 um2 | 33,966 um2 |
+| DRC, KLayout deck and Magic full rules | 0 errors | 0 errors |
+| LVS | match | match |
+
+The reference decoupling (21 plates of 30 x 32 um) and the vdd decoupling (6 plates of 30 x 30 um) take about 80% of the drivers' area. From the C-only extraction, `make sizing` reads the following per side.
+
+| Parasitic | Extracted | Budget |
+|---|---|---|
+| Bridge node to everything but the top plate, error lines and trim plates (Cp) | 21.1 fF | 6 Cu, 21.9 fF |
+| Bridge node to the top plate outside the MIM (Cx) | 18.5 fF, over | 3 fF |
+| Top plate to vss and unrelated nets, with the switch and comparator estimates | 109 fF | 140 fF |
+| Top plate to a unit's own bit line, in parallel with every unit | 0.38 fF a unit | |
+
+Cx is met4 over met3 inside the bridge units themselves (0.32 fF a unit), which every unit of the array carries alike, and the sizing counts it in the bridge. With these figures the sizing chooses 58 bridge units and a 1.45 um trim unit (5.1 fF), and the drawing follows. As extracted, gamma at trim code 8 is 0.979 at ff_hot, 0.990 at tt and 0.999 at ss_cold, and codes 0 and 15 reach 1.026 and 0.944 at ff_hot, 1.038 and 0.954 at tt, and 1.046 and 0.962 at ss_cold (array_gamma bench in signoff/cdac.toml). The sizing equations put the centre of the cap corners at 0.996, while the extraction puts it at 0.989, so the sizing misses about 0.7% that the trim takes up.
 
 ## Using it
 
-The tools are the sky130A PDK under PDK_ROOT, ngspice 45 with d_cosim, Verilator, Python 3 with NumPy, GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
+The tools are the sky130A PDK under PDK_ROOT, ngspice 45 with d_cosim, Verilator, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy, GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+Build the control's co-simulation library and both layouts:
+
+    make all
 
 Run the 4-conversion record at the typical corner, which prints its four codes among its figures:
 
@@ -96,7 +139,7 @@ Run the tests of the product code (the command that .ci/run calls before `signof
 
 ## Run time
 
-The record runs 3.2 us of the whole core with the control in Verilator. In a run of `bash .ci/run` from a clean clone it took 198 to 237 s of CPU a corner on one thread (the figure cpu_s, 212 s at tt), with the runs side by side on 8 cores, against an aim of 5 minutes. The whole of CI took 9.5 minutes there (56 CPU-minutes). These are benchmarks, not timed tests.
+The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 647 to 803 s of CPU a corner on one thread in the CI run above (cpu_s), with eight runs side by side on 8 cores, against an aim of 5 minutes. The whole of CI took 45 minutes there (325 CPU-minutes), above the aim of 30 minutes, mostly in the fifteen record runs. These are benchmarks, not timed tests.
 
 ## Documents
 
