@@ -56,3 +56,4 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 
 - **Gamma and bit-weight benches five times slower than needed.** A transient step of 50 ps also caps the largest step, and on the extracted array the gamma bench took 3.4 minutes at tt. With 0.5 ns the static levels that the benches read agree to 1 uV and the bench takes 40 s.
 - **One trim code a run.** ngspice's `alterparam` takes one parameter a call, and a new `tran` hides the vectors of the one before, so the array's gamma bench sets each trim bit on its own line and prints each run's figures at once.
+- **CI at 45 minutes, above its 30 minute aim.** The record on the extracted array took 647 to 803 s of CPU a corner with eight runs side by side, against about 210 s on the schematic, and CI runs it fifteen times (five corners, three mismatch seeds at tt, the mirrored record and the fallback record at five corners). Putting the array's or the drivers' schematic back into one such deck, run by hand, took off 22% and 15% of its CPU time, so neither cell alone accounts for it. The figure stays recorded as a benchmark.
