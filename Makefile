@@ -2,7 +2,7 @@ RTL := rtl/whinchat_ctrl.sv rtl/whinchat_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/whinchat_cosim.so
 PYTHON ?= python3
-export PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CORNER ?= tt
 LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
