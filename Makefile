@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record sizing clean
+.PHONY: all cosim layout picture test record sizing trim-reach clean
 
 all: cosim layout
 
@@ -46,6 +46,28 @@ record: $(COSIM_LIB)
 sizing: layout
 	signoff extract signoff/cdac.toml cdac_array
 	$(PYTHON) -m whinchat.sizing --extracted build/extracted/cdac_array.spice
+
+# Design review R8: the array redrawn in a copy with Cb altered for gamma of about 0.96 (56 units) and 1.04
+# (62 units) at code 8, then the gamma bench with the model's trim choice at three corners. The results are
+# recorded in the datasheet.
+TRIM_REACH_UNITS := 56 62
+TRIM_REACH_CORNERS := tt ss_cold ff_hot
+TRIM_REACH_DIR := build/trim_reach
+
+trim-reach:
+	rm -rf $(TRIM_REACH_DIR)
+	set -e; for units in $(TRIM_REACH_UNITS); do \
+	  copy=$(TRIM_REACH_DIR)/bridge_$$units; \
+	  mkdir -p $$copy; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
+	  sed -i "s/^set bridge_units [0-9]*/set bridge_units $$units/" $$copy/layout/cdac.tcl; \
+	  grep -q "^set bridge_units $$units " $$copy/layout/cdac.tcl; \
+	  $(MAKE) -C $$copy layout; \
+	  for corner in $(TRIM_REACH_CORNERS); do \
+	    (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $$corner --samples 0) \
+	      | tee -a $(TRIM_REACH_DIR)/bridge_$$units.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,113 @@
+import csv
+import json
+import re
+import subprocess
+from pathlib import Path
+
+from whinchat.spice import NUMBER
+
+FIGURE = re.compile(rf"^(\w+) = ({NUMBER})$")
+COLUMNS = ["configuration", "bench", "where", "name", "value", "unit", "netlist"]
+HEADER = "# Written by whinchat/figures.py (make figures) from the sign-off run of commit {commit}; do not edit.\n"
+
+
+class FiguresError(ValueError):
+    pass
+
+
+def collect(signoff_dir, configurations):
+    """Rows of COLUMNS: the verdict, every row's values (bench 'spec') and every command bench's printed figures."""
+    rows = []
+    for configuration in configurations:
+        folder = Path(signoff_dir) / configuration
+        report_path, values_path = folder / "report.json", folder / "spec" / "values.csv"
+        for path in (report_path, values_path):
+            if not path.is_file():
+                raise FiguresError(f"{path} is missing; run signoff run signoff/{configuration}.toml first")
+        report = json.loads(report_path.read_text())
+        if "verdict" not in report:
+            raise FiguresError(f"{report_path} holds no verdict")
+        rows.append(dict(configuration=configuration, bench="run", where="", name="verdict",
+                         value=report["verdict"], unit="", netlist=""))
+        with values_path.open() as stream:
+            for entry in csv.DictReader(stream):
+                float(entry["value"])
+                rows.append(dict(configuration=configuration, bench="spec", where=entry["where"], name=entry["row"],
+                                 value=entry["value"], unit=entry["unit"], netlist=entry["netlist"]))
+        for log in sorted(folder.glob("spec/*/*/command.log")):
+            for line in log.read_text().splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    rows.append(dict(configuration=configuration, bench=log.parent.parent.name,
+                                     where=log.parent.name, name=match[1], value=match[2], unit="", netlist=""))
+    return rows
+
+
+def write(rows, path, commit):
+    with open(path, "w", newline="") as stream:
+        stream.write(HEADER.format(commit=commit))
+        writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read(path):
+    """The commit and the rows that write() kept."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("# Written by whinchat/figures.py"):
+        raise FiguresError(f"{path} is not a figures file")
+    commit = lines[0].split("commit ")[1].split(";")[0]
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or list(rows[0]) != COLUMNS:
+        raise FiguresError(f"{path} holds no figures")
+    return commit, rows
+
+
+class Figures:
+    """Lookup of a run's figures."""
+
+    def __init__(self, rows):
+        self.rows = rows
+
+    def values(self, configuration, bench, name):
+        """{where: value} of one figure or row; raises when the run printed none."""
+        found = {row["where"]: row["value"] for row in self.rows
+                 if (row["configuration"], row["bench"], row["name"]) == (configuration, bench, name)}
+        if not found:
+            raise FiguresError(f"the run has no {bench}.{name} in {configuration}")
+        return {where: value if bench == "run" else float(value) for where, value in found.items()}
+
+    def value(self, configuration, bench, name, where):
+        values = self.values(configuration, bench, name)
+        if where not in values:
+            raise FiguresError(f"the run has no {bench}.{name} at {where} in {configuration}")
+        return values[where]
+
+    def netlist(self, configuration, row):
+        kinds = {entry["netlist"] for entry in self.rows
+                 if (entry["configuration"], entry["bench"], entry["name"]) == (configuration, "spec", row)}
+        return ", ".join(sorted(kinds))
+
+
+def commit_of(root="."):
+    """The commit that the run was made on, marked when the work tree differed from it."""
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
+                             text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--signoff", default="build/signoff")
+    parser.add_argument("--output", default="doc/figures.csv")
+    parser.add_argument("configurations", nargs="+")
+    arguments = parser.parse_args()
+    write(collect(arguments.signoff, arguments.configurations), arguments.output, commit_of())
+
+
+if __name__ == "__main__":
+    main()
