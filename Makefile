@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record sizing clean
+.PHONY: all cosim layout picture test record logic sizing clean
 
 all: cosim layout
 
@@ -41,6 +41,9 @@ test:
 
 record: $(COSIM_LIB)
 	signoff sim signoff/whinchat.toml record --corner $(CORNER)
+
+logic:
+	PYTHONPATH=. $(PYTHON) benches/logic/run.py
 
 # Cp and Cx come from the drawn array's C-only extraction.
 sizing: layout
