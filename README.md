@@ -48,7 +48,9 @@ The DAC array and its drivers are drawn (layout/cdac.tcl) and every bench below 
 | Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 432 uV | ff_hot | comparator_noise | schematic |
 | Comparator offset with mismatch (comparator_offset) | 30 mV at most | 22.1, 10.1 and -6.8 mV | tt, 3 seeds | comparator_offset | schematic |
 | Trimmed gamma, model SNDR and SFDR, model agreement | see the specification | not built | | pending | |
-| Control bench, reset test and flow slack | see the specification | not built | | pending | |
+| Flow slack and violations of the control | see the specification | not built | | pending | |
+
+The control's rows were run apart from that CI run, by `signoff sim signoff/whinchat.toml logic` on Icarus Verilog 13 and cocotb 2.1. The cocotb bench checked 1180 conversions of rtl/whinchat_ctrl.sv against the model's search (logic_conversions, 1000 at least) with 0 failures (logic_bench), and the reset test found 0 unknown outputs (logic_reset). Both took 4 s of CPU together.
 
 The record's four codes at tt are 736, 813, 880 and 933 (fallback on the first two), and those of the mirrored record are 287, 210, 144 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
 
@@ -121,7 +123,7 @@ Cx is met4 over met3 inside the bridge units themselves (0.32 fF a unit), which 
 
 ## Using it
 
-The tools are the sky130A PDK under PDK_ROOT, ngspice 45 with d_cosim, Verilator, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy, GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
+The tools are the sky130A PDK under PDK_ROOT, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy and cocotb (requirements.txt), GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 Build the control's co-simulation library and both layouts:
 
@@ -130,6 +132,10 @@ Build the control's co-simulation library and both layouts:
 Run the 4-conversion record at the typical corner, which prints its four codes among its figures:
 
     make record
+
+Run the control's cocotb bench against the model and its Icarus reset test, which print failures, conversions and unknown_outputs:
+
+    make logic
 
 Run the tests of the product code (the command that .ci/run calls before `signoff run`):
 
