@@ -38,6 +38,7 @@ module whinchat_ctrl (
   logic [5:0] err_code;
   logic [9:0] previous;                 // D(n-1)
   logic [9:0] older;                    // D(n-2)
+  logic [9:0] predicted;                // preset of this conversion, for the miss check
   logic [1:0] valid_codes;              // saturates at 2
 
   logic        predict;
@@ -106,7 +107,10 @@ module whinchat_ctrl (
                    + {4'b0000, err_code[1], 1'b0} + {5'b00000, err_code[0]};
   assign result = full ? sub_next : sub_code + {4'b0000, error_sum};
 
-  assign difference = {1'b0, result} - {1'b0, preset};
+  // The miss is judged one cycle after the result, from registers, so the last
+  // decision of a full search does not have to reach valid_codes through the
+  // distance in the same cycle.
+  assign difference = {1'b0, previous} - {1'b0, predicted};
   assign distance = difference[10] ? -difference : difference;
   assign miss = full && predict && (distance > MISS_DISTANCE);
 
@@ -129,6 +133,7 @@ module whinchat_ctrl (
       fallback    <= 1'b0;
       previous    <= '0;
       older       <= '0;
+      predicted   <= '0;
       valid_codes <= '0;
     end else begin
       running  <= 1'b1;
@@ -150,8 +155,12 @@ module whinchat_ctrl (
       if (next_cycle == RESULT) begin
         dout     <= result;
         fallback <= full;
-        previous <= result;
-        older    <= previous;
+        previous  <= result;
+        older     <= previous;
+        predicted <= preset;
+      end
+
+      if (next_cycle == LAST) begin
         if (miss)
           valid_codes <= '0;
         else if (!predict)
