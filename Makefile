@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record sizing clean
+.PHONY: all cosim layout picture test record sizing flow clean
 
 all: cosim layout
 
@@ -41,6 +41,10 @@ test:
 
 record: $(COSIM_LIB)
 	signoff sim signoff/whinchat.toml record --corner $(CORNER)
+
+# The control through the stock OpenROAD flow into build/flow, with its figures.
+flow:
+	PYTHONPATH=. $(PYTHON) benches/flow.py
 
 # Cp and Cx come from the drawn array's C-only extraction.
 sizing: layout

@@ -1,0 +1,20 @@
+export DESIGN_NAME = whinchat_ctrl
+export DESIGN_NICKNAME = whinchat_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/whinchat_ctrl.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/whinchat_ctrl/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# SLOW AND FAST CORNERS
+# Each lies beyond the supply and temperature range (1.7 to 1.9 V, -40 to 85 C) on its own side.
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
