@@ -58,7 +58,7 @@ def main():
     output = run(["openroad", "-no_init", "-no_splash", "-exit", str(REPORT)], WORK / "report.log", settings)
 
     slack_names = [f"{kind}_slack_{corner}_ns" for corner in ("slow", "fast") for kind in ("setup", "hold")]
-    delay_names = [f"output_{name}_{edge}_slow_ns" for name, edge in GROUPS]
+    delay_names = [f"output_{name}_{edge}_slow_ns" for name, edge in GROUPS] + ["output_slew_ns"]
     limit_names = ["max_slew_violations", "max_capacitance_violations", "max_fanout_violations"]
     found = flow.figures(output, slack_names + delay_names + limit_names + ["cells", "cell_area_um2", "die_area_um2"])
     routing = flow.router_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")

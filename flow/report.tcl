@@ -75,6 +75,16 @@ foreach corner {slow fast} {
   }
 }
 
+# DAC OUTPUT EDGES
+# The largest 20-80% transition of any DAC output at either corner.
+set slew 0.0
+foreach port [get_ports {sample comp_en sub[*] err[*]}] {
+  foreach property {slew_max_rise slew_max_fall} {
+    set slew [expr {max($slew, [get_property $port $property])}]
+  }
+}
+puts [format "output_slew_ns = %.4f" $slew]
+
 # DECISION
 foreach corner {slow fast} {
   foreach kind {max min} name {setup hold} {

@@ -18,3 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
+
+# SIZING
+# The platform holds resizing to cells of the same footprint, which leaves the
+# output paths about 0.1 ns slower at the slow corner.
+override export MATCH_CELL_FOOTPRINT = 0
