@@ -21,6 +21,13 @@ SETTLE = 1e-6
 CLOCK_START = 1.1e-6  # the clock starts shortly before reset ends, so the settling microsecond costs no steps
 TRIM = 8
 
+# CONTROL OUTPUT TIMING
+# From the routed control at its slow Liberty corner (flow bench, ss, 1.6 V, 100 C). The latest DAC output,
+# err after the falling edge, is at its midpoint 2.49 ns after clk, and no DAC output's 20-80% edge exceeds
+# 0.12 ns. d_cosim's delay runs to the start of the bridge's ramp, so it is half a ramp short of 2.49 ns.
+CONTROL_EDGE = 0.2e-9
+CONTROL_DELAY = 2.49e-9 - CONTROL_EDGE / 2
+
 OUTPUTS = ["sample", "comp_en", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)],
            *[f"dout{bit}" for bit in range(9, -1, -1)], "dvalid", "fallback"]
 TO_CORE = ["sample", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)]]
@@ -79,8 +86,9 @@ def deck(setting, vdd, frequency, first_phase):
         "",
         "* CONTROL IN VERILATOR",
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)",
-        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=100p t_fall=100p)",
-        ".model control d_cosim(simulation=\"./whinchat_cosim.so\" delay=300p)",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 "
+        f"t_rise={CONTROL_EDGE:.3g} t_fall={CONTROL_EDGE:.3g})",
+        f".model control d_cosim(simulation=\"./whinchat_cosim.so\" delay={CONTROL_DELAY:.3g})",
         "abridge_clk [clk] [d_clk] to_logic",
         "abridge_reset [rst_n] [d_rst_n] to_logic",
         "abridge_decision [decision] [d_decision] to_logic",
