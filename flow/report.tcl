@@ -1,6 +1,3 @@
-# Reads the routed control, extracts it and prints the flow's figures as "name = number".
-# Run in openroad from the project's root with RESULTS, SDC, RCX_RULES, SLOW_LIB and FAST_LIB set.
-
 proc fail {message} {
   puts stderr "flow report: $message"
   exit 1
