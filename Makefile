@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record logic sizing trim-reach clean
+.PHONY: all cosim layout picture test record logic flow sizing trim-reach clean
 
 all: cosim layout
 
@@ -44,6 +44,10 @@ record: $(COSIM_LIB)
 
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic/run.py
+
+# The control through the stock OpenROAD flow into build/flow, with its figures.
+flow:
+	PYTHONPATH=. $(PYTHON) benches/flow.py
 
 # Cp and Cx come from the drawn array's C-only extraction.
 sizing: layout
