@@ -23,10 +23,10 @@ TRIM = 8
 
 # CONTROL OUTPUT TIMING
 # From the routed control at its slow Liberty corner (flow bench, ss, 1.6 V, 100 C). The latest DAC output,
-# err after the falling edge, is at its midpoint 2.49 ns after clk, and no DAC output's 20-80% edge exceeds
-# 0.12 ns. d_cosim's delay runs to the start of the bridge's ramp, so it is half a ramp short of 2.49 ns.
-CONTROL_EDGE = 0.2e-9
-CONTROL_DELAY = 2.49e-9 - CONTROL_EDGE / 2
+# sub after the falling edge, is at its midpoint 2.51 ns after clk, and no DAC output's 20-80% edge exceeds
+# 0.21 ns. d_cosim's delay runs to the start of the bridge's ramp, so it is half a ramp short of 2.51 ns.
+CONTROL_EDGE = 0.35e-9
+CONTROL_DELAY = 2.51e-9 - CONTROL_EDGE / 2
 
 OUTPUTS = ["sample", "comp_en", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)],
            *[f"dout{bit}" for bit in range(9, -1, -1)], "dvalid", "fallback"]
