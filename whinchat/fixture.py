@@ -13,7 +13,9 @@ lreference_p reference_p_l vrefp 1n
 vreference_n reference_n 0 0
 rreference_n reference_n reference_n_l 10
 lreference_n reference_n_l vrefn 1n
+"""
 
+ONE_TRACK = """
 * INPUTS AT MID SCALE
 vinput input 0 0.8
 rinput_p input vinp 50
@@ -44,8 +46,12 @@ def source(name, waveform):
     return f"v{name} {name}_s 0 {waveform}\nr{name} {name}_s {name} 50"
 
 
-def circuit(inputs):
-    """Supplies, inputs and the four blocks; inputs names the net on each code and trim bit, top bit first."""
+def circuit(inputs, stimulus=ONE_TRACK):
+    """Supplies, stimulus and the four blocks; inputs names the net on each code and trim bit, top bit first.
+
+    The stimulus drives vinp, vinn, sample and clock. The default holds the inputs at mid scale and tracks
+    once, for 98 ns from 2 ns.
+    """
     drive = " ".join(inputs[name] for name in SUBTRACTION_BITS + ERROR_BITS)
     trim = " ".join(inputs[name] for name in TRIM_BITS)
-    return SUPPLIES + CIRCUIT.format(drive=drive, trim=trim)
+    return SUPPLIES + stimulus + CIRCUIT.format(drive=drive, trim=trim)

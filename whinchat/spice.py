@@ -38,6 +38,8 @@ class Setting:
         self.netlist = Path(environment["SIGNOFF_NETLIST"])
         self.folder = Path(environment["SIGNOFF_DIR"])
         self.corner = environment.get("SIGNOFF_CORNER", "")
+        self.temperature_c = float(environment["SIGNOFF_TEMP"]) if environment.get("SIGNOFF_TEMP") else None
+        self.seed = int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
