@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whinchat import measure, sizing, spice
+from whinchat import blocks, measure, model, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "whinchat_cosim.so"
@@ -128,7 +128,8 @@ def results(data, vdd):
     stop = start + CONVERSIONS * CYCLES * PERIOD
 
     instants = track_ends[:CONVERSIONS]
-    inputs = np.interp(instants, time, data["vinp"] - data["vinn"])
+    difference = data["vinp"] - data["vinn"]
+    inputs = np.interp(instants, time, difference)
     reads = valid[:CONVERSIONS] + PERIOD / 2
     codes = [sum(int(np.interp(read, time, data[f"dout{bit}"]) > half) << bit for bit in range(10)) for read in reads]
     fallback = [int(np.interp(read, time, data["fallback"]) > half) for read in reads]
@@ -141,6 +142,8 @@ def results(data, vdd):
     return {
         "codes": codes,
         "fallback": fallback,
+        "inputs": inputs,
+        "slopes": blocks.slopes_before(time, difference, instants),
         "code_error_lsb": measure.code_error(inputs, codes),
         "analog_power_uw": power * 1e6,
         "attenuation": sizing.CODES / sizing.FULL_SCALE / gain,
@@ -152,6 +155,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--frequency", type=float, default=60e3)
     parser.add_argument("--phase", type=float, default=27.5, help="input phase at the first sample, degrees")
+    parser.add_argument("--model", action="store_true", help="run the block runs and the model on the record's samples")
     arguments = parser.parse_args()
     setting = spice.Setting()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -182,6 +186,21 @@ def main():
     print(f"bridge_lowest_v = {min(extremes['min_xarray_bridgep'], extremes['min_xarray_bridgen']):.4f}")
     print(f"bridge_highest_v = {max(extremes['max_xarray_bridgep'], extremes['max_xarray_bridgen']):.4f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+    if arguments.model:
+        agreement(setting, found)
+
+
+def agreement(setting, found):
+    """The model on the record's own samples, noise off, with parameters from block runs at this corner."""
+    parameters = blocks.parameters(setting)
+    conversions = model.Model(parameters).convert(found["inputs"], found["slopes"])
+    codes = [conversion.code for conversion in conversions]
+    for index, code in enumerate(codes, 1):
+        print(f"model_code{index} = {code}")
+    print(f"model_error_lsb = {max(abs(mine - theirs) for mine, theirs in zip(codes, found['codes']))}")
+    print(blocks.report(parameters))
+    print(f"cpu_s_with_model = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

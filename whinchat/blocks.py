@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whinchat import fixture, measure, model, spice
+from whinchat import fixture, measure, model, sizing, spice
 from whinchat.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,7 +128,8 @@ FIRST_TRACK = 2e-9
 LEVELS = tuple(round(-1.6 + 3.2 * (3 * index % 7) / 6, 6) for index in range(7))  # far apart in turn
 RAMP_SLOPE = 4e6  # V/s, about five times the steepest slope of a -1 dBFS 95 kHz tone
 READ_AFTER = 20e-9  # held value, from the sampling edge
-SLOPE_SPAN = 1e-9
+SLOPE_SPAN = 2e-9
+SLOPE_GAP = 0.5e-9
 IMPEDANCE_HZ = 1e6
 TRANSFER_VECTORS = ["sample", "vinp", "vinn", "topp", "topn"]
 
@@ -164,6 +165,17 @@ def transfer_stimulus():
         "", "* IMPEDANCE PROBE", "iprobe_p 0 topp dc 0 ac 1", "iprobe_n 0 topn dc 0 ac 1 180", ""])
 
 
+def slopes_before(time, signal, instants):
+    """Slope of the input over the 2 ns that end 0.5 ns before each sampling edge.
+
+    The input pin steps as the switch opens and its charging current through the source impedance stops,
+    so the slope is read in track, where it equals the source's own.
+    """
+    late = np.interp(np.asarray(instants) - SLOPE_GAP, time, signal)
+    early = np.interp(np.asarray(instants) - SLOPE_GAP - SLOPE_SPAN, time, signal)
+    return (late - early) / SLOPE_SPAN
+
+
 def transfer_deck(setting):
     nets = {name: "low" for name in fixture.SUBTRACTION_BITS + fixture.ERROR_BITS + fixture.TRIM_BITS}
     nets.update(sub9="high", trim3="high")
@@ -197,8 +209,7 @@ def read_transfer(data, impedance_ohm, temperature_c):
     inputs = np.interp(edges, time, difference)
 
     transfer = model.fit_transfer(inputs[:-1], held[:-1])
-    slope = (np.interp(edges[-1] + SLOPE_SPAN, time, difference)
-             - np.interp(edges[-1] - SLOPE_SPAN, time, difference)) / (2 * SLOPE_SPAN)
+    slope = slopes_before(time, difference, edges[-1:])[0]
     transfer.aperture_s = model.aperture_delay(transfer, inputs[-1], slope, held[-1])
     return transfer, model.ktc_noise(impedance_ohm, IMPEDANCE_HZ, temperature_c)
 
@@ -237,3 +248,44 @@ def comparator_noise_estimate(setting):
     if not (math.isfinite(noise) and noise > 0):
         raise MeasurementError(f"the comparator's noise estimate reads {noise:g} V")
     return noise
+
+
+# PARAMETERS OF THE MODEL
+def parameters(setting, gamma_codes=None):
+    """The model's parameters from block runs of the loaded top plate at this corner and sample.
+
+    gamma comes from the gamma deck at gamma_codes, or, with none, from the bit weights at trim code 8 alone.
+    """
+    weights = bit_weights(setting)
+    measured = gamma(setting, gamma_codes) if gamma_codes else {model.TRIM_MID: weights["gamma"]}
+    transfer, ktc = switch_transfer(setting)
+    return model.Parameters(
+        transfer=transfer,
+        attenuation=weights["lsb_v"] * sizing.CODES / sizing.FULL_SCALE,
+        subtraction_weights=tuple(float(weight) for weight in weights["subtraction_lsb"]),
+        error_weights=tuple(float(weight) for weight in weights["error_lsb"]),
+        gamma=measured,
+        ktc_noise_v=ktc,
+        comparator_offset_v=comparator_offset(setting),
+        comparator_noise_estimate_v=comparator_noise_estimate(setting),
+    )
+
+
+def report(parameters):
+    """Every parameter as name = number, so that the model can be rebuilt from a run's figures."""
+    transfer = parameters.transfer
+    lines = {"attenuation_blocks": f"{parameters.attenuation:.6f}", "lsb_mv": f"{parameters.lsb_v * 1e3:.6f}"}
+    lines.update({f"gamma_code{code}": f"{value:.6f}" for code, value in sorted(parameters.gamma.items())})
+    weights = parameters.subtraction_weights + parameters.error_weights
+    lines.update({f"weight_{name}": f"{weight:.5f}" for name, weight in zip(BIT_LINES, weights)})
+    lines.update({
+        "transfer_offset_mv": f"{transfer.offset_v * 1e3:.5f}",
+        "transfer_gain": f"{transfer.gain:.7f}",
+        "transfer_square_per_v": f"{transfer.square_per_v:.4e}",
+        "transfer_cube_per_v2": f"{transfer.cube_per_v2:.4e}",
+        "aperture_delay_ns": f"{transfer.aperture_s * 1e9:.4f}",
+        "ktc_noise_uv": f"{parameters.ktc_noise_v * 1e6:.2f}",
+        "comparator_offset_mv": f"{parameters.comparator_offset_v * 1e3:.4f}",
+        "comparator_noise_estimate_uv": f"{parameters.comparator_noise_estimate_v * 1e6:.2f}",
+    })
+    return "\n".join(f"{name} = {value}" for name, value in lines.items())
