@@ -73,6 +73,17 @@ class Decks(unittest.TestCase):
         self.assertEqual(lines[:4], ["comparator offset", ".include /kit/header.spice", ".include /cells.spice",
                                      ".param a=1"])
 
+    def test_nominal_header_switches_mismatch_off(self):
+        folder = Path(tempfile.mkdtemp())
+        header = folder / "header.spice"
+        header.write_text("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=10002\n")
+        setting = types.SimpleNamespace(header=header, folder=folder)
+        text = blocks.nominal_header(setting).read_text()
+        self.assertIn(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=10002", text)
+        header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
+        with self.assertRaises(SimulationError):
+            blocks.nominal_header(setting)
+
     def test_gamma_deck_sets_each_trim_bit(self):
         deck = blocks.gamma_deck(self.setting, (7,))
         self.assertIn("alterparam t0=1\nalterparam t1=1\nalterparam t2=1\nalterparam t3=0", deck)

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -229,10 +230,20 @@ COMPARATOR_OFFSET = ROOT / "benches" / "comparator_offset.sp"
 COMPARATOR_NOISE = ROOT / "benches" / "comparator_noise.sp"
 
 
-def plain_deck(setting, path):
+def plain_deck(setting, path, header_path=None):
     """A plain deck of the project with the corner's header and netlist included after its title line."""
     title, _, body = Path(path).read_text().partition("\n")
-    return "\n".join([title, f".include {setting.header}", f".include {setting.netlist}", body])
+    return "\n".join([title, f".include {header_path or setting.header}", f".include {setting.netlist}", body])
+
+
+def nominal_header(setting):
+    """The corner's header with device mismatch switched off, written beside the runs."""
+    text = setting.header.read_text()
+    if not re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$", text):
+        raise spice.SimulationError(f"{setting.header} sets no MC_MM_SWITCH, so mismatch cannot be switched off")
+    path = setting.folder / "header_nominal.spice"
+    path.write_text(re.sub(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)[01]\s*$", r"\g<1>0", text))
+    return path
 
 
 def comparator_offset(setting):
@@ -242,8 +253,14 @@ def comparator_offset(setting):
 
 
 def comparator_noise_estimate(setting):
-    """Input-referred rms noise of the comparator, differential, an estimate from .noise."""
-    output = spice.run(setting.folder, "comparator_noise", plain_deck(setting, COMPARATOR_NOISE))
+    """Input-referred rms noise of the comparator, differential, an estimate from .noise.
+
+    The estimate runs without mismatch. Its integration window ends at the drains' largest difference
+    for a +0.3 mV input, and an offset of a few mV reverses that difference, so with mismatch the window
+    can end within tens of ps and the estimate grows fourfold.
+    """
+    deck = plain_deck(setting, COMPARATOR_NOISE, nominal_header(setting))
+    output = spice.run(setting.folder, "comparator_noise", deck)
     noise = spice.values(output, ["noise_uv"])["noise_uv"] * 1e-6
     if not (math.isfinite(noise) and noise > 0):
         raise MeasurementError(f"the comparator's noise estimate reads {noise:g} V")
