@@ -65,6 +65,18 @@ class Setting(unittest.TestCase):
         with self.assertRaises(SimulationError):
             spice.Setting({})
 
+    def test_temperature_and_seed_of_a_sample(self):
+        folder = Path(tempfile.mkdtemp())
+        for name in ("header.spice", "cells.spice"):
+            (folder / name).write_text("*\n")
+        environment = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                       "SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "10003"}
+        setting = spice.Setting(environment)
+        self.assertEqual((setting.temperature_c, setting.seed), (-40.0, 10003))
+        del environment["SIGNOFF_TEMP"], environment["SIGNOFF_SEED"]
+        setting = spice.Setting(environment)
+        self.assertEqual((setting.temperature_c, setting.seed), (None, None))
+
 
 if __name__ == "__main__":
     unittest.main()
