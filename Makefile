@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record logic flow sizing trim-reach clean
+.PHONY: all cosim layout picture test record logic flow sizing trim-reach figures datasheet clean
 
 all: cosim layout
 
@@ -58,7 +58,7 @@ sizing: layout
 # (62 units) at code 8, then the gamma bench with the model's trim choice at three corners. The results are
 # recorded in the datasheet.
 TRIM_REACH_UNITS := 56 62
-TRIM_REACH_CORNERS := tt ss_cold ff_hot
+TRIM_REACH_CORNERS := tt,ss_cold,ff_hot
 TRIM_REACH_DIR := build/trim_reach
 
 trim-reach:
@@ -70,11 +70,20 @@ trim-reach:
 	  sed -i "s/^set bridge_units [0-9]*/set bridge_units $$units/" $$copy/layout/cdac.tcl; \
 	  grep -q "^set bridge_units $$units " $$copy/layout/cdac.tcl; \
 	  $(MAKE) -C $$copy layout; \
-	  for corner in $(TRIM_REACH_CORNERS); do \
-	    (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $$corner --samples 0) \
-	      | tee -a $(TRIM_REACH_DIR)/bridge_$$units.log; \
-	  done; \
+	  (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $(TRIM_REACH_CORNERS) --samples 0) \
+	    | tee $(TRIM_REACH_DIR)/bridge_$$units.log; \
 	done
+
+# The figures of the last sign-off run of each configuration and of the trim-reach sweep, kept in
+# doc/figures.csv, and the datasheet and its plots written from them by the error model.
+FIGURE_SOURCES := whinchat=build/signoff/whinchat cdac=build/signoff/cdac crossings=build/signoff/crossings \
+	$(foreach units,$(TRIM_REACH_UNITS),trim_reach_$(units)=$(TRIM_REACH_DIR)/bridge_$(units)/build/signoff/whinchat.sim.gamma)
+
+figures:
+	$(PYTHON) -m whinchat.figures --output doc/figures.csv $(FIGURE_SOURCES)
+
+datasheet:
+	$(PYTHON) -m whinchat.datasheet --figures doc/figures.csv --output doc/datasheet.md
 
 clean:
 	rm -rf build

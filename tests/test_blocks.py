@@ -116,5 +116,34 @@ class Logs(unittest.TestCase):
             blocks.read_bit_weights("\n".join(lines[:-1]))
 
 
+class Report(unittest.TestCase):
+    PARAMETERS = model.Parameters(
+        transfer=model.Transfer(-0.03e-3, 0.9995, 3e-6, -1.3e-5, -0.9e-9), attenuation=0.93,
+        subtraction_weights=(511.9, 256.1, 128, 64, 32, 16, 8, 4, 2, 1.01),
+        error_weights=(15.8, 7.9, 7.95, 4, 2, 0.99), gamma={8: 0.99, 0: 1.037, 1: 1.032, 2: 1.026, 4: 1.014},
+        ktc_noise_v=46e-6, comparator_offset_v=-2.1e-3, comparator_noise_estimate_v=320e-6)
+
+    @staticmethod
+    def printed(parameters):
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in blocks.report(parameters).splitlines())}
+
+    def test_parameters_come_back_from_their_report(self):
+        back = blocks.from_report(self.printed(self.PARAMETERS))
+        self.assertEqual(back.subtraction_weights, self.PARAMETERS.subtraction_weights)
+        self.assertEqual(back.error_weights, self.PARAMETERS.error_weights)
+        self.assertEqual(back.gamma, self.PARAMETERS.gamma)
+        self.assertAlmostEqual(back.transfer.aperture_s, -0.9e-9, delta=1e-13)
+        self.assertAlmostEqual(back.comparator_offset_v, -2.1e-3, delta=1e-9)
+        self.assertAlmostEqual(back.comparator_noise_estimate_v, 320e-6, delta=1e-9)
+        self.assertAlmostEqual(back.attenuation, 0.93)
+
+    def test_missing_parameter_fails(self):
+        values = self.printed(self.PARAMETERS)
+        del values["weight_err3"]
+        with self.assertRaises(MeasurementError):
+            blocks.from_report(values)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -9,7 +9,7 @@ from whinchat import figures
 def fake_run(root, values="row,where,value,unit,netlist\nbit_weight,tt,0.0877,LSB,layout\nbit_weight,ff_hot,0.109,LSB,layout\n"):
     folder = Path(root) / "whinchat"
     (folder / "spec" / "gamma" / "tt_sample_1").mkdir(parents=True)
-    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {"cdac_array.area_um2": 26047.7}}))
     (folder / "spec" / "values.csv").write_text(values)
     (folder / "spec" / "gamma" / "tt_sample_1" / "command.log").write_text(
         "gamma_code8 = 0.99006\nnoise in the log\ntrim_code = 6\n")
@@ -19,17 +19,27 @@ class Collect(unittest.TestCase):
     def test_rows_values_and_printed_figures(self):
         with tempfile.TemporaryDirectory() as root:
             fake_run(root)
-            found = figures.Figures(figures.collect(root, ["whinchat"]))
+            found = figures.Figures(figures.collect([("whinchat", Path(root) / "whinchat")]))
         self.assertEqual(found.value("whinchat", "run", "verdict", ""), "OPEN")
         self.assertEqual(found.values("whinchat", "spec", "bit_weight"), {"tt": 0.0877, "ff_hot": 0.109})
         self.assertEqual(found.value("whinchat", "gamma", "trim_code", "tt_sample_1"), 6.0)
         self.assertAlmostEqual(found.value("whinchat", "gamma", "gamma_code8", "tt_sample_1"), 0.99006)
         self.assertEqual(found.netlist("whinchat", "bit_weight"), "layout")
+        self.assertAlmostEqual(found.value("whinchat", "report", "cdac_array.area_um2", ""), 26047.7)
+
+    def test_simulation_without_a_report(self):
+        with tempfile.TemporaryDirectory() as root:
+            fake_run(root)
+            (Path(root) / "whinchat" / "report.json").unlink()
+            found = figures.Figures(figures.collect([("gamma_56", Path(root) / "whinchat")]))
+        self.assertEqual(found.value("gamma_56", "gamma", "trim_code", "tt_sample_1"), 6.0)
+        with self.assertRaises(figures.FiguresError):
+            found.values("gamma_56", "run", "verdict")
 
     def test_write_and_read_back(self):
         with tempfile.TemporaryDirectory() as root:
             fake_run(root)
-            rows = figures.collect(root, ["whinchat"])
+            rows = figures.collect([("whinchat", Path(root) / "whinchat")])
             figures.write(rows, Path(root) / "figures.csv", "0123456789ab")
             commit, back = figures.read(Path(root) / "figures.csv")
         self.assertEqual(commit, "0123456789ab")
@@ -38,9 +48,9 @@ class Collect(unittest.TestCase):
     def test_missing_run_and_figure_fail(self):
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaises(figures.FiguresError):
-                figures.collect(root, ["whinchat"])
+                figures.collect([("whinchat", Path(root) / "whinchat")])
             fake_run(root)
-            found = figures.Figures(figures.collect(root, ["whinchat"]))
+            found = figures.Figures(figures.collect([("whinchat", Path(root) / "whinchat")]))
         with self.assertRaises(figures.FiguresError):
             found.values("whinchat", "spec", "model_sndr")
         with self.assertRaises(figures.FiguresError):
@@ -50,7 +60,7 @@ class Collect(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             fake_run(root, "row,where,value,unit,netlist\nbit_weight,tt,lots,LSB,layout\n")
             with self.assertRaises(ValueError):
-                figures.collect(root, ["whinchat"])
+                figures.collect([("whinchat", Path(root) / "whinchat")])
 
     def test_file_of_another_kind_fails(self):
         with tempfile.TemporaryDirectory() as root:

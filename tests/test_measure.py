@@ -192,3 +192,37 @@ class BitWeights(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RampLinearity(unittest.TestCase):
+    @staticmethod
+    def ramp(widths):
+        """Codes of a ramp in steps of a tenth of an LSB across codes whose widths are given in tenths."""
+        return [code for code, width in enumerate(widths) for _ in range(width)]
+
+    def test_ideal_ramp_is_flat(self):
+        dnl, inl = measure.ramp_linearity(self.ramp([10] * 16), 16)
+        self.assertEqual(dnl.size, 14)
+        self.assertAlmostEqual(float(np.max(np.abs(dnl))), 0.0)
+        self.assertAlmostEqual(float(np.max(np.abs(inl))), 0.0)
+
+    def test_wide_code_beside_a_narrow_one(self):
+        widths = [10] * 16
+        widths[5], widths[6] = 15, 5
+        dnl, inl = measure.ramp_linearity(self.ramp(widths), 16)
+        self.assertAlmostEqual(dnl[4], 0.5)
+        self.assertAlmostEqual(dnl[5], -0.5)
+        self.assertAlmostEqual(inl[5], 0.5)  # transition 6 lies half an LSB late
+        self.assertAlmostEqual(inl[6], 0.0)
+
+    def test_missing_code_reads_minus_one(self):
+        widths = [10] * 16
+        widths[7], widths[8] = 0, 20
+        dnl, _ = measure.ramp_linearity(self.ramp(widths), 16)
+        self.assertAlmostEqual(dnl[6], -1.0)
+        self.assertAlmostEqual(dnl[7], 1.0)
+
+    def test_short_ramp_and_garbled_codes_fail(self):
+        for codes in (self.ramp([10] * 15), [0, 1.5, 15], [0, 3, 16], [0, math.nan, 15], [0, 15]):
+            with self.assertRaises(MeasurementError):
+                measure.ramp_linearity(codes, 16)

@@ -306,3 +306,29 @@ def report(parameters):
         "comparator_noise_estimate_uv": f"{parameters.comparator_noise_estimate_v * 1e6:.2f}",
     })
     return "\n".join(f"{name} = {value}" for name, value in lines.items())
+
+
+def from_report(values):
+    """The parameters that report() printed, from a run's figures {name: number}."""
+    try:
+        transfer = model.Transfer(
+            offset_v=values["transfer_offset_mv"] * 1e-3,
+            gain=values["transfer_gain"],
+            square_per_v=values["transfer_square_per_v"],
+            cube_per_v2=values["transfer_cube_per_v2"],
+            aperture_s=values["aperture_delay_ns"] * 1e-9,
+        )
+        gamma_codes = {int(name[len("gamma_code"):]): value for name, value in values.items()
+                       if re.fullmatch(r"gamma_code\d+", name)}
+        return model.Parameters(
+            transfer=transfer,
+            attenuation=values["attenuation_blocks"],
+            subtraction_weights=tuple(values[f"weight_{name}"] for name in fixture.SUBTRACTION_BITS),
+            error_weights=tuple(values[f"weight_{name}"] for name in fixture.ERROR_BITS),
+            gamma=gamma_codes,
+            ktc_noise_v=values["ktc_noise_uv"] * 1e-6,
+            comparator_offset_v=values["comparator_offset_mv"] * 1e-3,
+            comparator_noise_estimate_v=values["comparator_noise_estimate_uv"] * 1e-6,
+        )
+    except KeyError as missing:
+        raise MeasurementError(f"the run printed no {missing.args[0]}") from None

@@ -15,30 +15,38 @@ class FiguresError(ValueError):
     pass
 
 
-def collect(signoff_dir, configurations):
-    """Rows of COLUMNS: the verdict, every row's values (bench 'spec') and every command bench's printed figures."""
+def collect(sources):
+    """Rows of COLUMNS from each (label, folder) of a sign-off run or simulation.
+
+    A folder holds spec/values.csv (each row's value at each corner and sample, and its netlist) and a
+    command.log a bench run, in which a command bench prints its figures as `name = number`. A whole run also
+    leaves report.json, whose verdict and figures are kept under the bench names 'run' and 'report'.
+    """
     rows = []
-    for configuration in configurations:
-        folder = Path(signoff_dir) / configuration
-        report_path, values_path = folder / "report.json", folder / "spec" / "values.csv"
-        for path in (report_path, values_path):
-            if not path.is_file():
-                raise FiguresError(f"{path} is missing; run signoff run signoff/{configuration}.toml first")
-        report = json.loads(report_path.read_text())
-        if "verdict" not in report:
-            raise FiguresError(f"{report_path} holds no verdict")
-        rows.append(dict(configuration=configuration, bench="run", where="", name="verdict",
-                         value=report["verdict"], unit="", netlist=""))
+    for label, folder in sources:
+        folder = Path(folder)
+        values_path, report_path = folder / "spec" / "values.csv", folder / "report.json"
+        if not values_path.is_file():
+            raise FiguresError(f"{values_path} is missing; run signoff on {label} first")
+        if report_path.is_file():
+            report = json.loads(report_path.read_text())
+            if "verdict" not in report:
+                raise FiguresError(f"{report_path} holds no verdict")
+            rows.append(dict(configuration=label, bench="run", where="", name="verdict", value=report["verdict"],
+                             unit="", netlist=""))
+            for name, value in report.get("figures", {}).items():
+                rows.append(dict(configuration=label, bench="report", where="", name=name, value=float(value),
+                                 unit="", netlist=""))
         with values_path.open() as stream:
             for entry in csv.DictReader(stream):
                 float(entry["value"])
-                rows.append(dict(configuration=configuration, bench="spec", where=entry["where"], name=entry["row"],
+                rows.append(dict(configuration=label, bench="spec", where=entry["where"], name=entry["row"],
                                  value=entry["value"], unit=entry["unit"], netlist=entry["netlist"]))
         for log in sorted(folder.glob("spec/*/*/command.log")):
             for line in log.read_text().splitlines():
                 match = FIGURE.match(line.strip())
                 if match:
-                    rows.append(dict(configuration=configuration, bench=log.parent.parent.name,
+                    rows.append(dict(configuration=label, bench=log.parent.parent.name,
                                      where=log.parent.name, name=match[1], value=match[2], unit="", netlist=""))
     return rows
 
@@ -102,11 +110,13 @@ def main():
     import argparse
 
     parser = argparse.ArgumentParser()
-    parser.add_argument("--signoff", default="build/signoff")
     parser.add_argument("--output", default="doc/figures.csv")
-    parser.add_argument("configurations", nargs="+")
+    parser.add_argument("sources", nargs="+", help="LABEL=FOLDER of a sign-off run or simulation")
     arguments = parser.parse_args()
-    write(collect(arguments.signoff, arguments.configurations), arguments.output, commit_of())
+    sources = [source.split("=", 1) for source in arguments.sources]
+    if any(len(source) != 2 for source in sources):
+        parser.error("each source is LABEL=FOLDER")
+    write(collect(sources), arguments.output, commit_of())
 
 
 if __name__ == "__main__":

@@ -122,3 +122,22 @@ def bit_weights(subtraction_steps, error_steps):
         "deviation_lsb": deviation,
         "largest_deviation_lsb": float(np.max(np.abs(deviation))),
     }
+
+
+def ramp_linearity(codes, levels):
+    """DNL and INL in LSB of codes 1 to levels - 2 from a slow ramp that runs past both ends of the range.
+
+    A uniform ramp hits code k in proportion to its width, so with h_k hits and the mean h over the inner codes,
+    DNL_k = h_k / h - 1, and INL_k = sum of DNL_j for 1 <= j < k, the distance of transition k from the straight
+    line through the first and last transitions.
+    """
+    record = _series(codes, "codes", 3)
+    if np.any(record != np.round(record)) or record.min() < 0 or record.max() >= levels:
+        raise MeasurementError(f"the codes are not whole numbers from 0 to {levels - 1}")
+    hits = np.bincount(record.astype(int), minlength=levels)
+    if hits[0] == 0 or hits[-1] == 0:
+        raise MeasurementError("the ramp does not reach both ends of the range")
+    inner = hits[1:-1].astype(float)
+    dnl = inner / inner.mean() - 1
+    inl = np.concatenate(([0.0], np.cumsum(dnl)[:-1]))
+    return dnl, inl

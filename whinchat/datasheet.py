@@ -1,0 +1,408 @@
+import argparse
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from whinchat import blocks, figures, measure, model, sizing, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATIONS = ("whinchat", "cdac", "crossings")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+TRIM_REACH = {"trim_reach_56": 56, "trim_reach_62": 62}
+TRIM_REACH_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# The model bench's record, and the sweeps of the plots
+SAMPLES = 8192
+RATE = 2e6
+TONE_CYCLES = 389
+FREQUENCIES_KHZ = (10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
+AMPLITUDES_DBFS = (-60, -50, -40, -30, -20, -10, -6, -3, -1, -0.5, 0)
+RAMP_STEPS_PER_LSB = 16
+
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
+NETLISTS = {"layout": "extraction", "schematic": "schematic"}
+HEADER = ("<!-- Written by whinchat/datasheet.py (make datasheet) from doc/figures.csv and the error model; "
+          "do not edit. -->\n")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# ROWS OF THE CONFIGURATIONS
+def configuration_rows(path):
+    """The [[spec]] rows of one configuration, its included limits first."""
+    data = tomllib.loads(Path(path).read_text())
+    rows = []
+    if "include" in data:
+        rows += configuration_rows(ROOT / data["include"])
+    return rows + data.get("spec", [])
+
+
+def locked_names(root=ROOT):
+    return {row["name"] for row in tomllib.loads((root / "signoff" / "whinchat.limits.toml").read_text())["spec"]}
+
+
+def pending_keys(root=ROOT):
+    lines = (root / "signoff" / "pending").read_text().splitlines()
+    return {line.split()[0]: line.split(None, 1)[1] for line in lines if line.strip()}
+
+
+def worst(row, values):
+    """The (where, value) that lies nearest its limit, or past it furthest."""
+    def badness(item):
+        value = item[1]
+        distances = []
+        if "max" in row:
+            distances.append(value - row["max"])
+        if "min" in row:
+            distances.append(row["min"] - value)
+        return max(distances)
+    return max(values.items(), key=badness)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}"
+
+
+def met(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def row_line(found, configuration, row, pending):
+    bench = row["figure"].split(".")[0]
+    try:
+        values = found.values(configuration, "spec", row["name"])
+    except figures.FiguresError:
+        status = "pending, not run" if f"{configuration}:spec:{row['name']}" in pending else "not run"
+        return f"| {row['name']} | {limit_text(row)} | | | | {bench} | {status} |"
+    where, value = worst(row, values)
+    netlist = found.netlist(configuration, row["name"])
+    source = SOURCES.get(bench, ", ".join(NETLISTS.get(kind, kind) for kind in netlist.split(", ")))
+    if all(met(row, entry) for entry in values.values()):
+        status = "stretch, met" if row.get("stretch") else "met"
+    else:
+        status = "stretch, missed" if row.get("stretch") else "missed"
+        if f"{configuration}:spec:{row['name']}" in pending:
+            status += ", pending"
+    shown = f"{value:.4g} {row.get('unit', '')}".strip()
+    return f"| {row['name']} | {limit_text(row)} | {shown} | {where} | {source} | {bench} | {status} |"
+
+
+def rows_table(found, configuration, rows, pending):
+    lines = ["| Row | Limit | Worst value | Where | From | Bench | Status |", "|---|---|---|---|---|---|---|"]
+    return "\n".join(lines + [row_line(found, configuration, row, pending) for row in rows])
+
+
+# THE MODEL AT ITS WORST CORNER
+def model_at(found, where):
+    """The parameters, trim code and seed that the model bench printed at one corner and sample."""
+    names = [row["name"] for row in found.rows if (row["configuration"], row["bench"], row["where"])
+             == ("whinchat", "model", where)]
+    values = {name: found.value("whinchat", "model", name, where) for name in names}
+    return blocks.from_report(values), int(values["trim_code"]), int(values["noise_seed"]), values
+
+
+def tone(cycles, amplitude):
+    phase = 2 * np.pi * cycles * np.arange(SAMPLES) / SAMPLES + 0.3
+    frequency = cycles / SAMPLES * RATE
+    return amplitude * np.sin(phase), 2 * np.pi * frequency * amplitude * np.cos(phase)
+
+
+def codes_of(parameters, trim, seed, inputs, slopes):
+    return np.array([conversion.code for conversion in model.Model(parameters, trim, seed).convert(inputs, slopes)])
+
+
+def prime_near(value):
+    def prime(number):
+        return number > 1 and all(number % divisor for divisor in range(2, int(number ** 0.5) + 1))
+    return min((number for number in range(max(2, int(value) - 40), int(value) + 40) if prime(number)),
+               key=lambda number: (abs(number - value), number))
+
+
+def model_curves(found):
+    """Everything the plots show, from the model rebuilt at the sample with the lowest model SNDR."""
+    sndr = found.values("whinchat", "model", "sndr_db")
+    where = min(sndr, key=sndr.get)
+    parameters, trim, seed, printed = model_at(found, where)
+    amplitude = sizing.FULL_SCALE / 2 * 10 ** (-1 / 20)
+
+    codes = codes_of(parameters, trim, seed, *tone(TONE_CYCLES, amplitude))
+    again = spectrum.figures(codes)
+    if abs(again["sndr_db"] - printed["sndr_db"]) > 0.05:
+        raise DatasheetError(f"the rebuilt model gives {again['sndr_db']:.3f} dB at {where}, "
+                             f"the run printed {printed['sndr_db']:.3f} dB")
+    power, _ = spectrum.power_spectrum(codes)
+    full_scale_power = (sizing.CODES / 2) ** 2 * (SAMPLES / 2) ** 2 * 2
+    spectrum_dbfs = 10 * np.log10(np.maximum(power, 1e-30) / full_scale_power)
+
+    clip = parameters.attenuation * sizing.FULL_SCALE / 2 * 1.03
+    step = parameters.lsb_v / parameters.transfer.gain / RAMP_STEPS_PER_LSB
+    ramp = np.arange(-clip, clip, step)
+    dnl, inl = measure.ramp_linearity(codes_of(parameters, trim, None, ramp, np.zeros(ramp.size)), sizing.CODES)
+
+    by_frequency = []
+    for frequency in FREQUENCIES_KHZ:
+        cycles = prime_near(frequency * 1e3 * SAMPLES / RATE)
+        result = spectrum.figures(codes_of(parameters, trim, seed, *tone(cycles, amplitude)))
+        by_frequency.append((cycles / SAMPLES * RATE / 1e3, result["sndr_db"]))
+    by_amplitude = []
+    for level in AMPLITUDES_DBFS:
+        result = spectrum.figures(codes_of(parameters, trim, seed,
+                                           *tone(TONE_CYCLES, sizing.FULL_SCALE / 2 * 10 ** (level / 20))))
+        by_amplitude.append((level, result["sndr_db"]))
+    return dict(where=where, trim=trim, sndr_db=again["sndr_db"], sfdr_db=again["sfdr_db"],
+                spectrum_dbfs=spectrum_dbfs, dnl=dnl, inl=inl, by_frequency=by_frequency,
+                by_amplitude=by_amplitude)
+
+
+def plots(curves, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    metadata = {"Software": None}
+    frequency_khz = np.arange(curves["spectrum_dbfs"].size) * RATE / SAMPLES / 1e3
+
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.2))
+    axis.plot(frequency_khz, curves["spectrum_dbfs"], linewidth=0.6)
+    axis.set(xlabel="Frequency (kHz)", ylabel="Power (dBFS)", ylim=(-140, 5), xlim=(0, RATE / 2e3),
+             title=f"Model, 94.97 kHz at -1 dBFS, {curves['where']}, trim {curves['trim']}: "
+                   f"SNDR {curves['sndr_db']:.1f} dB, SFDR {curves['sfdr_db']:.1f} dB")
+    axis.title.set_fontsize(8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "model_spectrum.png", dpi=100, metadata=metadata)
+    pyplot.close(figure)
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    codes = np.arange(1, sizing.CODES - 1)
+    upper.plot(codes, curves["dnl"], linewidth=0.5)
+    upper.set(ylabel="DNL (LSB)", title=f"Model with mismatch, {curves['where']}, trim {curves['trim']}, "
+                                        f"noise off, ramp of {RAMP_STEPS_PER_LSB} steps an LSB")
+    upper.title.set_fontsize(8)
+    lower.plot(codes, curves["inl"], linewidth=0.5)
+    lower.set(xlabel="Code", ylabel="INL (LSB)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "model_linearity.png", dpi=100, metadata=metadata)
+    pyplot.close(figure)
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(6.4, 3.0))
+    left.plot(*zip(*curves["by_frequency"]), marker="o", markersize=3)
+    left.set(xlabel="Input frequency (kHz), -1 dBFS", ylabel="SNDR (dB)")
+    right.plot(*zip(*curves["by_amplitude"]), marker="o", markersize=3)
+    right.set(xlabel="Input level (dBFS), 94.97 kHz")
+    for axis in (left, right):
+        axis.axhline(57, color="grey", linestyle="--", linewidth=0.8)
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Model, {curves['where']}, trim {curves['trim']}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "model_sndr.png", dpi=100, metadata=metadata)
+    pyplot.close(figure)
+
+
+# THE DOCUMENT
+def nominal(values):
+    return {where: value for where, value in values.items() if where in CORNERS}
+
+
+def corner_table(header, columns):
+    """A table with a column a corner; columns holds (label, {corner: text})."""
+    lines = ["| " + " | ".join([header, *CORNERS]) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for label, cells in columns:
+        lines.append("| " + " | ".join([label, *(cells.get(corner, "") for corner in CORNERS)]) + " |")
+    return "\n".join(lines)
+
+
+def by_corner(values, text):
+    """Per corner, the text of its nominal value, or of the range over its mismatch samples."""
+    cells = {}
+    for corner in CORNERS:
+        found = [value for where, value in values.items() if where == corner or where.startswith(corner + "_sample")]
+        if found:
+            low, high = min(found), max(found)
+            cells[corner] = text(low) if low == high else f"{text(low)} to {text(high)}"
+    return cells
+
+
+def render(commit, found, curves, root=ROOT):
+    pending = pending_keys(root)
+    locked = locked_names(root)
+    whinchat_rows = configuration_rows(root / "signoff" / "whinchat.toml")
+    verdicts = {name: found.value(name, "run", "verdict", "") for name in CONFIGURATIONS}
+    attenuation = nominal(found.values("whinchat", "record", "attenuation"))
+    power_upper = found.value("whinchat", "record", "analog_power_uw", "tt")
+    power_lower = found.value("whinchat", "record_mirror", "analog_power_uw", "tt")
+
+    text = [HEADER, "# whinchat datasheet", ""]
+    text += [
+        "whinchat is a 10-bit, 2 MS/s differential predictive SAR ADC on SKY130. Each conversion presets a 10-bit "
+        "subtraction array to 2D(n-1) - D(n-2), resolves the prediction error with six decisions on an error array "
+        "behind a bridge capacitor, and falls back to a full ten-step search when the error leaves the window of "
+        "±20 codes. A 4-bit trim on each bridge node sets the bridge ratio gamma, and the error model chooses the "
+        "trim code from gamma measured on the extracted array.",
+        "",
+        f"Every figure below comes from one sign-off run of commit {commit}: `signoff run` on "
+        + ", ".join(f"signoff/{name}.toml ({verdicts[name]})" for name in CONFIGURATIONS)
+        + ", whose figures are kept in doc/figures.csv. The column From says whether a figure comes from the "
+        "model, the schematic or the extraction. Extraction means the C-only extraction of the drawn DAC array "
+        "and drivers, with the sampling switches, the comparator and the interface cells as schematics. The "
+        "model figures come from the error model with its parameters from block runs on that extraction at the "
+        "same corner and mismatch sample.",
+        "",
+        "## Specification",
+        "",
+        "Rows of the specification, worst over every corner and mismatch sample that the row names.",
+        "",
+        rows_table(found, "whinchat", [row for row in whinchat_rows if row["name"] in locked], pending),
+        "",
+        "## Project rows",
+        "",
+        "Rows that the project holds beside the specification's, on the blocks, the mirrored record, the "
+        "drawn cells alone (cdac) and the crossed corners (crossings).",
+        "",
+        rows_table(found, "whinchat", [row for row in whinchat_rows if row["name"] not in locked], pending),
+        "",
+        rows_table(found, "cdac", configuration_rows(root / "signoff" / "cdac.toml"), pending),
+        "",
+        rows_table(found, "crossings", configuration_rows(root / "signoff" / "crossings.toml"), pending),
+        "",
+        "## Input range",
+        "",
+        "The converter's own full scale is a x 3.2 Vpp differential, where a is the subtraction array's share of "
+        "the top plate. The record reads a from its gain at every corner (extraction), and the model's block "
+        "runs read it from the bit weights.",
+        "",
+        corner_table("Corner", [
+            ("a, record", {corner: f"{value:.3f}" for corner, value in attenuation.items()}),
+            ("a, model block runs", by_corner(found.values("whinchat", "model", "attenuation_blocks"),
+                                              lambda value: f"{value:.3f}")),
+            ("Clip level, Vpp", {corner: f"{value * sizing.FULL_SCALE:.2f}" for corner, value in attenuation.items()}),
+            ("Model codes, -1 dBFS", by_corner(found.values("whinchat", "model", "code_lowest"),
+                                               lambda value: f"{value:.0f}")),
+            ("", by_corner(found.values("whinchat", "model", "code_highest"), lambda value: f"{value:.0f}")),
+        ]),
+        "",
+        "The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level "
+        "gives code 0 or 1023.",
+        "",
+        "## Power",
+        "",
+        "Analog supply and reference power at tt and 1.8 V over 96 cycles of the 60 kHz record, control logic "
+        "excluded (extraction). A code below mid clears the MSB that track set, so the lower half of the range "
+        "draws more reference charge, and the power of the converter is the larger figure.",
+        "",
+        "| Half of the range | Bench | Codes | Power |",
+        "|---|---|---|---|",
+        f"| Upper | record | {codes_text(found, 'record')} | {power_upper:.1f} uW |",
+        f"| Lower | record_mirror | {codes_text(found, 'record_mirror')} | {power_lower:.1f} uW |",
+        "",
+        f"The converter draws {max(power_upper, power_lower):.1f} uW, against the specification's 60 uW and its "
+        "30 uW stretch.",
+        "",
+        "## Bridge ratio and trim",
+        "",
+        "gamma is measured on the extracted array at code 8, the model chooses the trim code whose gamma lies "
+        "nearest 1, and gamma is measured again at that code (gamma bench).",
+        "",
+        corner_table("Corner", [
+            ("gamma at code 8", by_corner(found.values("whinchat", "gamma", "gamma_code8"), lambda v: f"{v:.4f}")),
+            ("Trim code", by_corner(found.values("whinchat", "gamma", "trim_code"), lambda v: f"{v:.0f}")),
+            ("gamma after trim", by_corner(found.values("whinchat", "gamma", "gamma_trimmed"), lambda v: f"{v:.4f}")),
+            ("Model's trim code", by_corner(found.values("whinchat", "model", "trim_code"), lambda v: f"{v:.0f}")),
+        ]),
+        "",
+        "Mismatch samples of the model show a range. A trim step lowers gamma by about "
+        f"{found.value('whinchat', 'gamma', 'trim_step_pct_b0', 'tt'):.2f}% at tt.",
+        "",
+        trim_reach(found),
+        "## Error model",
+        "",
+        "The model runs the control's search over the sampled input, with the switch's transfer and aperture, "
+        "kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and "
+        "noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise "
+        "analysis. The plots below rebuild the model from the figures that the model bench printed at the "
+        f"sample of the lowest SNDR ({curves['where']}).",
+        "",
+        corner_table("Corner", [
+            ("SNDR, dB", by_corner(found.values("whinchat", "model", "sndr_db"), lambda v: f"{v:.1f}")),
+            ("SFDR, dB", by_corner(found.values("whinchat", "model", "sfdr_db"), lambda v: f"{v:.1f}")),
+            ("Comparator noise estimate, uV", by_corner(
+                found.values("whinchat", "model", "comparator_noise_estimate_uv"), lambda v: f"{v:.0f}")),
+            ("kT/C, uV", by_corner(found.values("whinchat", "model", "ktc_noise_uv"), lambda v: f"{v:.0f}")),
+        ]),
+        "",
+        "![Spectrum](model_spectrum.png)",
+        "",
+        "![DNL and INL](model_linearity.png)",
+        "",
+        "![SNDR against frequency and level](model_sndr.png)",
+        "",
+        f"DNL lies within ±{np.max(np.abs(curves['dnl'])):.2f} LSB and INL within "
+        f"±{np.max(np.abs(curves['inl'])):.2f} LSB at that sample. Above the clip level SNDR falls, because "
+        "the codes saturate.",
+        "",
+        "## Stability and start-up",
+        "",
+        "The design has no feedback amplifier and no self-biased block, so no stability or start-up row "
+        "applies. The bootstrapped switches start in the record's first conversion after the supply ramp.",
+        "",
+        "## Layout",
+        "",
+        f"cdac_array covers {found.value('cdac', 'report', 'cdac_array.area_um2', ''):,.0f} um² and dac_drivers "
+        f"{found.value('cdac', 'report', 'dac_drivers.area_um2', ''):,.0f} um². Both pass DRC and LVS in "
+        "signoff/cdac.toml.",
+        "",
+        "![DAC array and drivers](cdac_layout.png)",
+        "",
+    ]
+    return "\n".join(text)
+
+
+def codes_text(found, bench):
+    return ", ".join(f"{found.value('whinchat', bench, f'code{index}', 'tt'):.0f}" for index in range(1, 5))
+
+
+def trim_reach(found):
+    """The bridge redrawn for gamma of about 0.96 and 1.04 at code 8, and trimmed (design review R8)."""
+    lines = ["Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge "
+             "with 56 and 62 units in a copy and runs the gamma bench on each extraction:", "",
+             "| Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |",
+             "|---|---|---|---|---|---|"]
+    for label, units in TRIM_REACH.items():
+        for corner in TRIM_REACH_CORNERS:
+            gamma8 = found.value(label, "gamma", "gamma_code8", corner)
+            trim = found.value(label, "gamma", "trim_code", corner)
+            trimmed = found.value(label, "gamma", "gamma_trimmed", corner)
+            error = found.value(label, "gamma", "trimmed_error_pct", corner)
+            lines.append(f"| {units} | {corner} | {gamma8:.4f} | {trim:.0f} | {trimmed:.4f} | {error:.2f}% |")
+    return "\n".join(lines + ["", ""])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--figures", default="doc/figures.csv")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--no-plots", action="store_true", help="write the text alone")
+    arguments = parser.parse_args()
+    commit, rows = figures.read(arguments.figures)
+    found = figures.Figures(rows)
+    curves = model_curves(found)
+    Path(arguments.output).write_text(render(commit, found, curves))
+    if not arguments.no_plots:
+        plots(curves, Path(arguments.output).parent)
+
+
+if __name__ == "__main__":
+    main()

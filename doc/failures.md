@@ -31,6 +31,18 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **No library from vlnggen.** vlnggen names its output after a .v argument only, so with SystemVerilog sources it wrote a hidden .so. The Makefile renames it, and that step fails when vlnggen fails, because ngspice itself exits 0.
 - **Unknown outputs in the Icarus reset test.** A declaration initialiser on rst_n gives no falling edge at time zero, so outputs were X until the first clock. The test drives rst_n low from an initial block.
 
+- **The last decision ran into the history in one cycle.** The last full-search decision reached valid_codes through the result, the distance to the preset and the miss compare, about 10 ns at the flow's slow corner. The miss is now judged at the next edge from the held preset and the registered result, which changes no output cycle (an old-against-new Icarus run of 16,666 conversions with 504 misses agreed on every output).
+
+## Control flow
+
+- **Clock-to-output of 1.8 to 2.5 ns against the 0.8 ns line.** At the slow Liberty corner (ss, 1.6 V, 100 C) the clock tree and a dfrtp_1 clock-to-Q alone take about 1.6 ns, and repair_timing never upsizes the flip-flops. The extracted drivers and array settle the MSB step in 7.18 ns at ss_cold, which leaves 3.2 ns of the high phase, so the control's share is 2.6 ns and the record benches now delay the control's outputs by the routed 2.51 ns.
+- **openroad crashed counting fanout violations.** sta::max_fanout_violation_count ends openroad with signal 11 unless report_check_types -max_fanout has run first in the session. The report script runs it first.
+- **Outputs 0.1 ns slower with footprint-matched resizing.** The platform's MATCH_CELL_FOOTPRINT = 1 holds resizing to cells of one footprint. The design's configuration overrides it.
+
+## Error model
+
+- **Comparator noise estimate 3.7 times too high with mismatch.** The noise deck ends its integration window at the drains' largest difference for a +0.3 mV input. With an offset of -6.8 mV (tt, sample 3) that difference reverses, the window ended 23 ps after the clock edge, and the estimate read 1165 uV against 319 uV, which pulled the model's SNDR to 56.9 dB. The model takes the estimate from the deck with device mismatch switched off, and the offset from its own deck with mismatch.
+
 ## Record bench
 
 - **Twenty minutes for one corner.** The transient's step of 20 ps also capped the largest step at 20 ps, so ngspice took 186,000 points for 3.2 us. The step is now 0.5 ns, which leaves the largest step to the truncation-error control, and the run takes under six minutes with the same four codes.
