@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -195,7 +196,11 @@ def main():
     print(f"bridge_highest_v = {max(extremes['max_xarray_bridgep'], extremes['max_xarray_bridgen']):.4f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
-    if arguments.model:
+    # Each deck draws its own mismatch, so at a mismatch sample the block runs would not measure the
+    # record's own comparator offset, and the model is compared at the nominal corners alone.
+    if arguments.model and blocks.mismatch_on(setting):
+        print("record bench: no model agreement at a mismatch sample", file=sys.stderr)
+    elif arguments.model:
         agreement(setting, found)
 
 

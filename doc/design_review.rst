@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it and who worked concrete cases through it. A second
-reading of the plan and the specification added case S1. The first landing was then read with its waveforms
+reading of the plan and the specification added cases S1 and S2. The first landing was then read with its waveforms
 (cases V1 to V7), and the plan for the drawn core against the kit's rule decks and generators (cases W1 to
 W5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that
-covers it in this project. A row whose cover is not built yet says so. Figures are from one run of CI from a
-clean clone, on the extracted array and drivers unless a row says otherwise.
+covers it in this project. Figures are from one run of CI from a clean clone, on the extracted array and drivers
+unless a row says otherwise, and model figures come from the error model with its parameters from block runs on
+that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +25,26 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - Every group in cells/cdac_array.spice carries m and mult alike.
      - LVS of cdac_array in signoff/cdac.toml matches the drawn units, each its own device, against the
        cell's m and mult groups. The bit-weight bench reads every bit within 0.11 LSB of its weight at
-       every corner. The MSB's spread over mismatch samples is pending with the model.
+       every corner. Over three mismatch seeds at each corner the model bench reads bit 9 between
+       511.97 and 512.04 LSB.
    * - R2
      - MIM moves with the cap corner and wiring does not, so a and gamma move, and a -1 dBFS tone
        clipped at ff.
      - major
      - 1.2 um unit, Cb centred between cap low and cap high, non-MIM top-plate load held under 140 fF
        (about 70 fF estimated).
-     - The record prints a at every corner: 0.929 at ff to 0.939 at ss on the extraction, with 109 fF of
-       non-MIM top-plate capacitance a side. The gamma bench runs at every corner. The peak code of the
-       95 kHz model record is pending with the model.
+     - The record prints a at every corner: 0.928 at ff to 0.943 at ss on the extraction, with 109 fF of
+       non-MIM top-plate capacitance a side. The gamma bench runs at every corner. The model's -1 dBFS
+       95 kHz records reach codes 13 to 1005 over every corner and seed.
    * - R3
      - The model needs a to 0.05%, and the netlist's capacitors omit device capacitance on the top
        plate.
      - major
      - The model reads a and the switch transfer from block runs on the loaded top plate.
-     - Pending with the model (model_agreement).
+     - model_agreement at every corner: the model agrees on all four codes of the record at four corners
+       and differs by 1 LSB on one code at ss_hot, where the sample lies 0.07 LSB from a transition.
+       The tests of the transfer, aperture and kT/C readings on waveforms of known answer. The
+       comparison is made at the nominal corners only, because each deck draws its own mismatch.
    * - R4
      - A power window that starts with the supply ramp counts the charging of the decoupling.
      - major
@@ -55,8 +60,9 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - The first two conversions after reset, and the two after a miss of more than 300 codes, hold the
        DAC at mid code with comp_en low and run the full search.
      - The record and the fallback record print the lowest and highest top-plate voltage at every
-       corner. The logic bench cases of reset and of a full-scale step are pending with the cocotb
-       bench.
+       corner. The logic bench (logic_bench, 0 failures in 1180 conversions) runs the reset sequence
+       with five resets in mid-conversion, full-scale steps both ways and steps of 300 and 301 codes,
+       each checked against the model's search, which recovers by the next conversion.
    * - R6
      - The bootstrap's gate pull-down sees more than 1.95 V at 1.6 V input.
      - major
@@ -73,14 +79,17 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - An open trim switch still adds its junction, so the steps below code 8 shrink.
      - minor
      - The trim unit is sized for an on-minus-off step of 0.55% with a 0.6 fF junction.
-     - The gamma bench prints the step of each trim bit (0.53% for the LSB at tt on the extraction). The
-       run with Cb altered for gamma of 0.96 and 1.04 is pending with the model's trim choice.
+     - The gamma bench prints the step of each trim bit (0.52% for the LSB at tt) and trims to 0.20% at
+       worst (gamma_trimmed). Codes 0 and 15 reach +4.8% and -3.6% from code 8. make trim-reach redraws
+       the bridge with 56 and 62 units (gamma 0.964 and 1.040 at code 8 at tt) and trims both to
+       0.02% and 0.31% at tt. With 62 units at ss_cold gamma is 1.049, beyond the reach of code 15,
+       which leaves 1.16%. The datasheet records the sweep.
    * - R9
      - dvalid pulsed only when dout changed, so a DC input stopped the host's samples.
      - minor
      - dvalid is high for one cycle at the end of every conversion.
-     - The record reads four dvalid pulses. The cocotb case with a DC input is pending with the logic
-       bench.
+     - The record reads four dvalid pulses. The logic bench's DC case (100 conversions) counts exactly
+       one dvalid a conversion, and a missing or extra dvalid counts as a failure in every case.
    * - R10
      - The layout fault could not fail LVS in a configuration of kind models.
      - minor
@@ -93,8 +102,9 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - The record runs 3.2 us with the clock started shortly before reset ends, and the planted switch
        fault aims at the short switch bench.
      - The record's CPU time is printed with every run (cpu_s). On the extraction it is 647 to 803 s a
-       corner in a run of CI with eight runs side by side, above the 5 minute aim, and the whole of CI
-       took 45 minutes on 8 cores, above its 30 minute aim. The README records both as benchmarks.
+       corner in a run of CI with eight runs side by side, 313 to 371 s in the last run, above the 5
+       minute aim, and the whole of CI took 35 minutes on 8 cores, above its 30 minute aim. The README
+       records both as benchmarks. The planted faults aim at the switch, model and logic benches.
    * - S1
      - Error trials pull the topp-side error plates down from vrefp. A bridge node reset to vss went to
        about -1 V at E = 39, where its off switches conduct and codes are lost.
@@ -102,9 +112,21 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - The p bridge node is reset to vrefp through a PMOS and its trim capacitors switch to vrefp
        through PMOS, so the node swings between about 0.5 and 1.8 V.
      - The fallback record (rows fallback_record and fallback_exercised) runs two saturated predictions
-       with E = 39 and their full searches at every corner, with 0.31 LSB of code error at worst. It
+       with E = 39 and their full searches at every corner, with 0.37 LSB of code error at worst. It
        prints the bridge nodes' extremes: 1.83 V at the top, and -0.21 V at the bottom, where the n
        node is pulled down by a falling topn (V5).
+   * - S2
+     - The control's outputs and the half-cycle preset path had no timing. Routed, the control reaches
+       its DAC outputs 1.8 to 2.5 ns after clk at the flow's slow corner, against the plan's 0.8 ns, and
+       the last full-search decision ran into the history through the miss compare in one cycle
+       (about 10 ns).
+     - major
+     - The SDC times the DAC outputs from the rising edge and the preset mask from the falling edge,
+       and takes the decision 6 ns after the falling edge. The control's share of the high phase is
+       2.6 ns, since the drivers and array settle in 7.18 ns. The miss is judged one cycle later.
+       The record benches delay the control's outputs by the routed 2.51 ns.
+     - flow_slack_slow 0.091 ns and flow_slack_fast 0.285 ns with a 5% derate, flow_violations 0. The
+       record and the fallback record at every corner with the routed delays (0.37 LSB at worst).
    * - V1
      - In the first ns of track the bootstrap's bottom plate and control node dipped to about -0.3 V,
        and two devices reached 2.0 V gate-drain and 2.2 V drain-source at ff_cold. The stress figure
@@ -124,7 +146,7 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - major
      - A record at the mirrored phase (phase plus 180 degrees) runs at tt, and the README states the
        larger power.
-     - mirror_record 0.39 LSB and mirror_power 42.1 uW at tt (codes 287, 210, 144, 90), against 27.5 uW
+     - mirror_record 0.12 LSB and mirror_power 42.1 uW at tt (codes 286, 209, 143, 90), against 27.5 uW
        above mid code. The stretch row of 30 uW is missed on the mirrored record.
    * - V3
      - The comparator benches had no row, and the noise estimate at ff_hot (432 uV) lay above the
@@ -141,7 +163,7 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
        and the drivers switched.
      - minor
      - dac_drivers carries 10.9 pF of MIM from vdd to vss, drawn with it.
-     - The record prints vdd's lowest value: 1.793 V at tt and 1.694 V at ss_cold.
+     - The record prints vdd's lowest value: 1.792 V at tt and 1.695 V at ss_cold.
    * - V5
      - The n bridge node rests at vss and falls to about -0.19 V when the codes lie near the bottom of
        the range, so its off reset switch and its junction leak.
@@ -177,8 +199,10 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
    * - W3
      - Once the array is drawn, a fault patched into cells/cdac_array.spice is no longer simulated.
      - major
-     - The redundant-element fault will patch layout/cdac.tcl and rebuild the GDS.
-     - Pending with the model, which the fault must move (model_sndr).
+     - The redundant-element fault patches layout/cdac.tcl to draw err3 with 16 units in place of 32
+       and rebuilds the GDS.
+     - The fault entry in signoff/whinchat.toml: the model bench reads err3 at about 4.2 LSB from its
+       bit-weight run and model_sndr falls to 48.1 to 48.4 dB at every corner and seed, against 57 dB.
    * - W4
      - Cb was centred for about 3 Cu of bridge-node parasitics, and Cx had no budget.
      - major
@@ -195,4 +219,4 @@ clean clone, on the extracted array and drivers unless a row says otherwise.
      - A vss dummy column each side of the bridge, a vss shield and guards around the mixed column's
        tracks, and openings in the top-plate met4 over its splits.
      - bit_weight at every corner: 0.109 LSB at worst (ff_cold) against 0.25 LSB, from 0.27 LSB before
-       the guards. model_sfdr, which will read these weights, is pending with the model.
+       the guards. model_sfdr reads these weights: 80.5 dB at worst (tt, one of three seeds).

@@ -84,6 +84,17 @@ class Decks(unittest.TestCase):
         with self.assertRaises(SimulationError):
             blocks.nominal_header(setting)
 
+    def test_mismatch_read_from_the_header(self):
+        folder = Path(tempfile.mkdtemp())
+        header = folder / "header.spice"
+        setting = types.SimpleNamespace(header=header, folder=folder)
+        for text, expected in (("* s\n.param MC_MM_SWITCH=1\n", True), ("* s\n.param MC_MM_SWITCH = 0\n", False)):
+            header.write_text(text)
+            self.assertEqual(blocks.mismatch_on(setting), expected)
+        header.write_text("* s\n.param MC_PR_SWITCH=1\n")
+        with self.assertRaises(SimulationError):
+            blocks.mismatch_on(setting)
+
     def test_gamma_deck_sets_each_trim_bit(self):
         deck = blocks.gamma_deck(self.setting, (7,))
         self.assertIn("alterparam t0=1\nalterparam t1=1\nalterparam t2=1\nalterparam t3=0", deck)

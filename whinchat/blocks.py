@@ -236,6 +236,14 @@ def plain_deck(setting, path, header_path=None):
     return "\n".join([title, f".include {header_path or setting.header}", f".include {setting.netlist}", body])
 
 
+def mismatch_on(setting):
+    """Whether the corner's header draws device mismatch (a sample of a row with samples)."""
+    found = re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", setting.header.read_text())
+    if not found:
+        raise spice.SimulationError(f"{setting.header} sets no MC_MM_SWITCH")
+    return found[1] == "1"
+
+
 def nominal_header(setting):
     """The corner's header with device mismatch switched off, written beside the runs."""
     text = setting.header.read_text()

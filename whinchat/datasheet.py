@@ -19,10 +19,9 @@ RATE = 2e6
 TONE_CYCLES = 389
 FREQUENCIES_KHZ = (10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
 AMPLITUDES_DBFS = (-60, -50, -40, -30, -20, -10, -6, -3, -1, -0.5, 0)
-RAMP_STEPS_PER_LSB = 16
+RAMP_STEPS_PER_LSB = 64
 
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
-NETLISTS = {"layout": "extraction", "schematic": "schematic"}
 HEADER = ("<!-- Written by whinchat/datasheet.py (make datasheet) from doc/figures.csv and the error model; "
           "do not edit. -->\n")
 
@@ -39,6 +38,18 @@ def configuration_rows(path):
     if "include" in data:
         rows += configuration_rows(ROOT / data["include"])
     return rows + data.get("spec", [])
+
+
+def drawn_benches(path, drawn=("cdac_array", "dac_drivers")):
+    """Benches of a configuration that simulate a drawn cell: by their cell list, or a deck that names one."""
+    data = tomllib.loads(Path(path).read_text())
+    names = set()
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        text = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
+        if any(cell in cells or f" {cell}\n" in text for cell in drawn):
+            names.add(bench["name"])
+    return names
 
 
 def locked_names(root=ROOT):
@@ -76,7 +87,15 @@ def met(row, value):
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
 
 
-def row_line(found, configuration, row, pending):
+def source_of(row, bench, drawn):
+    if row["name"] == "model_agreement":
+        return "model against extraction"
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return "extraction" if bench in drawn else "schematic"
+
+
+def row_line(found, configuration, row, pending, drawn):
     bench = row["figure"].split(".")[0]
     try:
         values = found.values(configuration, "spec", row["name"])
@@ -84,8 +103,7 @@ def row_line(found, configuration, row, pending):
         status = "pending, not run" if f"{configuration}:spec:{row['name']}" in pending else "not run"
         return f"| {row['name']} | {limit_text(row)} | | | | {bench} | {status} |"
     where, value = worst(row, values)
-    netlist = found.netlist(configuration, row["name"])
-    source = SOURCES.get(bench, ", ".join(NETLISTS.get(kind, kind) for kind in netlist.split(", ")))
+    source = source_of(row, bench, drawn)
     if all(met(row, entry) for entry in values.values()):
         status = "stretch, met" if row.get("stretch") else "met"
     else:
@@ -96,9 +114,10 @@ def row_line(found, configuration, row, pending):
     return f"| {row['name']} | {limit_text(row)} | {shown} | {where} | {source} | {bench} | {status} |"
 
 
-def rows_table(found, configuration, rows, pending):
+def rows_table(found, configuration, rows, pending, root=ROOT):
+    drawn = drawn_benches(root / "signoff" / f"{configuration}.toml")
     lines = ["| Row | Limit | Worst value | Where | From | Bench | Status |", "|---|---|---|---|---|---|---|"]
-    return "\n".join(lines + [row_line(found, configuration, row, pending) for row in rows])
+    return "\n".join(lines + [row_line(found, configuration, row, pending, drawn) for row in rows])
 
 
 # THE MODEL AT ITS WORST CORNER
@@ -231,8 +250,8 @@ def by_corner(values, text):
     for corner in CORNERS:
         found = [value for where, value in values.items() if where == corner or where.startswith(corner + "_sample")]
         if found:
-            low, high = min(found), max(found)
-            cells[corner] = text(low) if low == high else f"{text(low)} to {text(high)}"
+            low, high = text(min(found)), text(max(found))
+            cells[corner] = low if low == high else f"{low} to {high}"
     return cells
 
 
@@ -274,7 +293,11 @@ def render(commit, found, curves, root=ROOT):
         "",
         rows_table(found, "whinchat", [row for row in whinchat_rows if row["name"] not in locked], pending),
         "",
+        "The drawn cells alone, in signoff/cdac.toml:",
+        "",
         rows_table(found, "cdac", configuration_rows(root / "signoff" / "cdac.toml"), pending),
+        "",
+        "The block benches at the crossed corners, in signoff/crossings.toml:",
         "",
         rows_table(found, "crossings", configuration_rows(root / "signoff" / "crossings.toml"), pending),
         "",
@@ -289,9 +312,10 @@ def render(commit, found, curves, root=ROOT):
             ("a, model block runs", by_corner(found.values("whinchat", "model", "attenuation_blocks"),
                                               lambda value: f"{value:.3f}")),
             ("Clip level, Vpp", {corner: f"{value * sizing.FULL_SCALE:.2f}" for corner, value in attenuation.items()}),
-            ("Model codes, -1 dBFS", by_corner(found.values("whinchat", "model", "code_lowest"),
-                                               lambda value: f"{value:.0f}")),
-            ("", by_corner(found.values("whinchat", "model", "code_highest"), lambda value: f"{value:.0f}")),
+            ("Lowest model code", by_corner(found.values("whinchat", "model", "code_lowest"),
+                                            lambda value: f"{value:.0f}")),
+            ("Highest model code", by_corner(found.values("whinchat", "model", "code_highest"),
+                                             lambda value: f"{value:.0f}")),
         ]),
         "",
         "The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level "
@@ -321,9 +345,13 @@ def render(commit, found, curves, root=ROOT):
             ("Trim code", by_corner(found.values("whinchat", "gamma", "trim_code"), lambda v: f"{v:.0f}")),
             ("gamma after trim", by_corner(found.values("whinchat", "gamma", "gamma_trimmed"), lambda v: f"{v:.4f}")),
             ("Model's trim code", by_corner(found.values("whinchat", "model", "trim_code"), lambda v: f"{v:.0f}")),
+            ("Reach of code 0", reach(found, 0)),
+            ("Reach of code 15", reach(found, 15)),
         ]),
         "",
-        "Mismatch samples of the model show a range. A trim step lowers gamma by about "
+        "Mismatch samples show a range. The reach is gamma at code 0 or 15 against gamma at code 8, from the "
+        "measured codes 0, 1, 2, 4 and 8, because 1/gamma is linear in the trim capacitance. A trim step lowers "
+        "gamma by about "
         f"{found.value('whinchat', 'gamma', 'trim_step_pct_b0', 'tt'):.2f}% at tt.",
         "",
         trim_reach(found),
@@ -332,8 +360,10 @@ def render(commit, found, curves, root=ROOT):
         "The model runs the control's search over the sampled input, with the switch's transfer and aperture, "
         "kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and "
         "noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise "
-        "analysis. The plots below rebuild the model from the figures that the model bench printed at the "
-        f"sample of the lowest SNDR ({curves['where']}).",
+        "analysis. The model is compared with the transistors on the record's own samples at the nominal "
+        "corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other "
+        "mismatch than the record, so no comparison is made there. The plots below rebuild the model from "
+        f"the figures that the model bench printed at the sample of the lowest SNDR ({curves['where']}).",
         "",
         corner_table("Corner", [
             ("SNDR, dB", by_corner(found.values("whinchat", "model", "sndr_db"), lambda v: f"{v:.1f}")),
@@ -370,6 +400,14 @@ def render(commit, found, curves, root=ROOT):
     return "\n".join(text)
 
 
+def reach(found, code):
+    cells = {}
+    for corner in CORNERS:
+        measured = {trim: found.value("whinchat", "gamma", f"gamma_code{trim}", corner) for trim in model.MEASURED_TRIMS}
+        cells[corner] = f"{(model.gamma_of_trim(measured, code) / measured[model.TRIM_MID] - 1) * 100:+.1f}%"
+    return cells
+
+
 def codes_text(found, bench):
     return ", ".join(f"{found.value('whinchat', bench, f'code{index}', 'tt'):.0f}" for index in range(1, 5))
 
@@ -380,6 +418,7 @@ def trim_reach(found):
              "with 56 and 62 units in a copy and runs the gamma bench on each extraction:", "",
              "| Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |",
              "|---|---|---|---|---|---|"]
+    misses = []
     for label, units in TRIM_REACH.items():
         for corner in TRIM_REACH_CORNERS:
             gamma8 = found.value(label, "gamma", "gamma_code8", corner)
@@ -387,7 +426,13 @@ def trim_reach(found):
             trimmed = found.value(label, "gamma", "gamma_trimmed", corner)
             error = found.value(label, "gamma", "trimmed_error_pct", corner)
             lines.append(f"| {units} | {corner} | {gamma8:.4f} | {trim:.0f} | {trimmed:.4f} | {error:.2f}% |")
-    return "\n".join(lines + ["", ""])
+            if error > 0.5:
+                misses.append(f"with {units} units at {corner}, gamma at code 8 is {gamma8:.3f} and code {trim:.0f} "
+                              f"leaves {error:.2f}%")
+    lines.append("")
+    if misses:
+        lines += ["The trim misses 0.5% where gamma at code 8 lies beyond its reach: " + "; ".join(misses) + ".", ""]
+    return "\n".join(lines + [""])
 
 
 def main():

@@ -24,35 +24,40 @@ The input is sampled on the top plates of a bridged charge-redistribution DAC. E
 
 ## Results
 
-The DAC array and its drivers are drawn (layout/cdac.tcl) and every bench below simulates their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Every figure comes from one run of `bash .ci/run` in a clean clone, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml. Its verdicts were SIGNOFF PASS for the drawn cells (cdac) and the crossed corners (crossings), and SIGNOFF OPEN for whinchat, whose failing rows are all in signoff/pending because the error model, the control's bench and its flow are not built yet.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3a52009 with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml, and all three ended SIGNOFF PASS. The DAC array and its drivers are drawn (layout/cdac.tcl), and the benches that use them simulate their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, and the curves.
 
-| Figure | Limit | Value | Where | Bench | Netlist |
+| Figure | Limit | Value | Where | Bench | From |
 |---|---|---|---|---|---|
-| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.29 LSB | tt | record | extracted array and drivers |
-| Record code error (record_corners) | 4 LSB at most | 0.34 LSB worst | ff_hot, of 5 corners | record | extracted |
-| Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.39 LSB worst | tt, 3 seeds | record | extracted |
-| Mirrored record code error (mirror_record) | 2 LSB at most | 0.39 LSB | tt | record_mirror | extracted |
-| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 27.5 uW | tt, 1.8 V | record | extracted |
-| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 42.1 uW, stretch missed | tt, 1.8 V | record_mirror | extracted |
-| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.012 LSB worst | ff_cold, of 5 corners | switch | schematic |
-| Same with mismatch (switch_linearity_mismatch) | 0.15 LSB at most | 0.013 LSB worst | ff_cold, 3 seeds a corner | switch | schematic |
-| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.919 V, 1.927 V with mismatch | ff_cold | switch | schematic |
-| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.14% with mismatch | ff_hot | gamma | extracted |
-| Gamma of the array alone (gamma_array) | 4% at most | 2.10% worst | ff_hot, of 3 corners | array_gamma | extracted |
-| Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.109 LSB | ff_cold | bit_weight | extracted |
-| Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.008 LSB | ff_hot | bridge_leak | extracted |
-| MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extracted drivers |
-| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.31 LSB worst | tt, of 5 corners | fallback | extracted |
-| Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extracted |
+| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.12 LSB | tt | record | extraction |
+| Record code error (record_corners) | 4 LSB at most | 0.37 LSB worst | ff_hot, of 5 corners | record | extraction |
+| Model against transistors on every code of the record (model_agreement) | 1 LSB at most | 0 LSB, 1 LSB at ss_hot | 5 corners | record | model against extraction |
+| Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.28 LSB worst | tt, 3 seeds | record | extraction |
+| Mirrored record code error (mirror_record) | 2 LSB at most | 0.12 LSB | tt | record_mirror | extraction |
+| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 27.5 uW | tt, 1.8 V | record | extraction |
+| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 42.1 uW, stretch missed | tt, 1.8 V | record_mirror | extraction |
+| Model SNDR, -1 dBFS at 94.97 kHz, after trim (model_sndr) | 57 dB at least, 60 stretch | 60.35 dB worst | ff_hot, 3 seeds a corner | model | model |
+| Model SFDR, same record (model_sfdr) | 68 dB at least | 80.5 dB worst | tt, 3 seeds a corner | model | model |
+| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.012 LSB worst, 0.013 with mismatch | ff_cold | switch | extraction load |
+| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.919 V, 1.927 V with mismatch | ff_cold | switch | extraction load |
+| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.14% with mismatch | ff_hot | gamma | extraction |
+| Gamma error after the model's trim code (gamma_trimmed) | 0.5% at most | 0.20% worst | ff_hot | gamma | extraction |
+| Gamma of the array alone (gamma_array) | 4% at most | 2.10% worst | ff_hot, of 3 corners | array_gamma | extraction |
+| Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.109 LSB | ff_cold | bit_weight | extraction |
+| Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.008 LSB | ff_hot | bridge_leak | extraction |
+| MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extraction |
+| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.37 LSB worst | ff_hot, of 5 corners | fallback | extraction |
+| Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extraction |
 | Comparator decision for 0.3 mV (comparator_decision) | 6 ns at most | 1.29 ns | ss_cold | comparator | schematic |
 | Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 432 uV | ff_hot | comparator_noise | schematic |
 | Comparator offset with mismatch (comparator_offset) | 30 mV at most | 22.1, 10.1 and -6.8 mV | tt, 3 seeds | comparator_offset | schematic |
-| Trimmed gamma, model SNDR and SFDR, model agreement | see the specification | not built | | pending | |
-| Flow slack and violations of the control | see the specification | not built | | pending | |
+| Control against the model's search (logic_bench, logic_conversions) | 0 failures, 1000 conversions at least | 0 failures in 1180 conversions | RTL | logic | RTL |
+| Unknown outputs in the reset test (logic_reset) | 0 | 0 | RTL | logic | RTL |
+| Setup and hold slack with a 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns at least | 0.091 ns slow, 0.285 ns fast | ss 1.6 V 100 C, ff 1.95 V -40 C | flow | routed layout |
+| Router and electrical violations (flow_violations) | 0 | 0 | routed | flow | routed layout |
 
-The control's rows were run apart from that CI run, by `signoff sim signoff/whinchat.toml logic` on Icarus Verilog 13 and cocotb 2.1. The cocotb bench checked 1180 conversions of rtl/whinchat_ctrl.sv against the model's search (logic_conversions, 1000 at least) with 0 failures (logic_bench), and the reset test found 0 unknown outputs (logic_reset). Both took 4 s of CPU together.
+The record's four codes at tt are 737, 814, 880 and 933 (fallback on the first two), and those of the mirrored record are 286, 209, 143 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.692 V at the slow corners with the drivers' decoupling.
 
-The record's four codes at tt are 736, 813, 880 and 933 (fallback on the first two), and those of the mirrored record are 287, 210, 144 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
+The model agrees with the transistors on all four codes at four corners, and at ss_hot on three: there the first sample lies 0.07 LSB above a transition in the model and the transistors give the code below. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (about 14 mV sigma, 5 LSB). In the run above the record still printed the model's figure at its three mismatch seeds at tt, 11, 5 and 3 LSB, which no row judges, and the record bench now leaves the model out at a mismatch sample.
 
 The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row: switch stress 1.933 V at worst (ff at 1.9 V and 85 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.25 ns and noise estimate 419 uV.
 
@@ -62,10 +67,10 @@ The converter's own full scale is a x 3.2 Vpp, where a is the share of the top p
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a | 0.933 | 0.939 | 0.939 | 0.929 | 0.929 |
-| Clip level, differential | 2.99 Vpp | 3.01 Vpp | 3.01 Vpp | 2.97 Vpp | 2.97 Vpp |
+| a | 0.938 | 0.943 | 0.938 | 0.928 | 0.930 |
+| Clip level, differential | 3.00 Vpp | 3.02 Vpp | 3.00 Vpp | 2.97 Vpp | 2.98 Vpp |
 
-A -1 dBFS tone of the nominal 3.2 Vpp full scale peaks at about code 1003 at ff, so it stays within the codes. A larger input clips at the level above.
+A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 13 to 1005 in the model's 95 kHz records at every corner and seed, so it stays within the codes. A larger input clips at the level above.
 
 ## Ports
 
@@ -92,7 +97,7 @@ A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, 
 | dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40.7 pF of reference decoupling and 10.9 pF on vdd; drawn |
 | comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch |
 | whinchat_core | cells/whinchat_core.spice | wires the four blocks |
-| whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor and fallback |
+| whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor and fallback; 551 sky130_fd_sc_hd cells (5,115 um2) through the stock OpenROAD flow (flow/) |
 
 The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py. `make sizing` extracts the drawn array and prints them with the bridge node's parasitics. The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
 
@@ -121,15 +126,23 @@ The reference decoupling (21 plates of 30 x 32 um) and the vdd decoupling (6 pla
 
 Cx is met4 over met3 inside the bridge units themselves (0.32 fF a unit), which every unit of the array carries alike, and the sizing counts it in the bridge. With these figures the sizing chooses 58 bridge units and a 1.45 um trim unit (5.1 fF), and the drawing follows. As extracted, gamma at trim code 8 is 0.979 at ff_hot, 0.990 at tt and 0.999 at ss_cold, and codes 0 and 15 reach 1.026 and 0.944 at ff_hot, 1.038 and 0.954 at tt, and 1.046 and 0.962 at ss_cold (array_gamma bench in signoff/cdac.toml). The sizing equations put the centre of the cap corners at 0.996, while the extraction puts it at 0.989, so the sizing misses about 0.7% that the trim takes up.
 
+## Control timing
+
+flow/whinchat_ctrl holds the design's configuration and SDC for the stock OpenROAD flow (sky130hd), and `make flow` runs it through routing into build/flow, with CORNERS slow (ss, 1.6 V, 100 C) and fast (ff, 1.95 V, -40 C) and a 5% derate. The SDC times every DAC output (sample, comp_en, sub and err) against 2.6 ns from its launching edge, the rising edge or, for the preset mask of sub and err, the falling edge. It also takes the comparator's decision 6 ns after the falling edge. The 2.6 ns are the control's share of the 10.42 ns high phase, since the extracted drivers and array settle the MSB step in 7.18 ns at ss_cold. The routed outputs arrive 2.04 to 2.51 ns after clk at the slow corner, and the record benches delay the co-simulated control's outputs by the latest of them (2.51 ns) with 0.35 ns edges.
+
+## Error model
+
+whinchat/model.py runs the control's search exactly as the RTL does, over sampled inputs, with the switch's transfer and aperture delay, kT/C, the weight of every subtraction bit and error element, gamma at every trim code, the comparator's offset and its noise (an estimate from .noise). The model bench (benches/model.py) measures these on the extraction at its corner and mismatch sample, chooses the trim code whose gamma lies nearest 1, and converts 8192 samples of a -1 dBFS tone at 94.97 kHz (389 cycles). whinchat/spectrum.py computes SNDR and SFDR. The datasheet rebuilds the model from the printed parameters for its plots.
+
 ## Using it
 
-The tools are the sky130A PDK under PDK_ROOT, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy and cocotb (requirements.txt), GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
+The tools are the sky130A PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy, cocotb and Matplotlib (requirements.txt), GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 Build the control's co-simulation library and both layouts:
 
     make all
 
-Run the 4-conversion record at the typical corner, which prints its four codes among its figures:
+Run the 4-conversion record at the typical corner, which prints its four codes and the model's among its figures:
 
     make record
 
@@ -137,17 +150,24 @@ Run the control's cocotb bench against the model and its Icarus reset test, whic
 
     make logic
 
+Run the control through the OpenROAD flow, which prints the slack at each corner, the violations and each output's clock-to-output delay:
+
+    make flow
+
 Run the tests of the product code (the command that .ci/run calls before `signoff run`):
 
     make test
 
 `bash .ci/run` builds everything and runs the tests and `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
+After a whole run, `make figures` keeps the run's figures in doc/figures.csv and `make datasheet` writes doc/datasheet.md and its plots from them. `make trim-reach` redraws the bridge in a copy with 56 and 62 units, for gamma of about 0.96 and 1.04 at code 8, and runs the gamma bench with the model's trim choice at three corners. Its results are in the datasheet, and `make figures` reads them from build/trim_reach.
+
 ## Run time
 
-The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 647 to 803 s of CPU a corner on one thread in the CI run above (cpu_s), with eight runs side by side on 8 cores, against an aim of 5 minutes. The whole of CI took 45 minutes there (325 CPU-minutes), above the aim of 30 minutes, mostly in the fifteen record runs. These are benchmarks, not timed tests.
+The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 313 to 371 s of CPU a corner on one thread in the CI run above (cpu_s), and 369 to 441 s with the model's block runs, with eight runs side by side on 8 cores, against an aim of 5 minutes. The model bench took 81 to 102 s a run and the flow 235 s of CPU (145 s of wall time) on four threads. The whole of CI took 35 minutes there (202 CPU-minutes), above the aim of 30 minutes, mostly in the fourteen record runs. These are benchmarks, not timed tests.
 
 ## Documents
 
+- doc/datasheet.md: every row with its value and status, the input range, power, trim and the model's curves, written by `make datasheet`.
 - doc/design_review.rst: the review's failing cases and what covers them.
 - doc/failures.md: design failures met on the way, with cause and fix.

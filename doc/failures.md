@@ -42,6 +42,7 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 ## Error model
 
 - **Comparator noise estimate 3.7 times too high with mismatch.** The noise deck ends its integration window at the drains' largest difference for a +0.3 mV input. With an offset of -6.8 mV (tt, sample 3) that difference reverses, the window ended 23 ps after the clock edge, and the estimate read 1165 uV against 319 uV, which pulled the model's SNDR to 56.9 dB. The model takes the estimate from the deck with device mismatch switched off, and the offset from its own deck with mismatch.
+- **Model against transistors 11 LSB apart at a mismatch seed.** In the first whole run the record printed model_error_lsb of 11, 5 and 3 LSB at its three seeds at tt, against 0 at the nominal corners. Each deck draws its own mismatch, so the comparator offset that the block run measured was not that of the record's comparator. The record bench compares the model at the nominal corners only, which is what model_agreement judges, and says so at a mismatch sample.
 
 ## Record bench
 
