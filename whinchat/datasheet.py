@@ -342,9 +342,9 @@ def render(commit, found, curves, root=ROOT):
         "",
         corner_table("Corner", [
             ("gamma at code 8", by_corner(found.values("whinchat", "gamma", "gamma_code8"), lambda v: f"{v:.4f}")),
-            ("Trim code", by_corner(found.values("whinchat", "gamma", "trim_code"), lambda v: f"{v:.0f}")),
+            ("Trim code, gamma bench", by_corner(found.values("whinchat", "gamma", "trim_code"), lambda v: f"{v:.0f}")),
             ("gamma after trim", by_corner(found.values("whinchat", "gamma", "gamma_trimmed"), lambda v: f"{v:.4f}")),
-            ("Model's trim code", by_corner(found.values("whinchat", "model", "trim_code"), lambda v: f"{v:.0f}")),
+            ("Trim code, model bench", by_corner(found.values("whinchat", "model", "trim_code"), lambda v: f"{v:.0f}")),
             ("Reach of code 0", reach(found, 0)),
             ("Reach of code 15", reach(found, 15)),
         ]),
@@ -427,12 +427,13 @@ def trim_reach(found):
             error = found.value(label, "gamma", "trimmed_error_pct", corner)
             lines.append(f"| {units} | {corner} | {gamma8:.4f} | {trim:.0f} | {trimmed:.4f} | {error:.2f}% |")
             if error > 0.5:
-                misses.append(f"with {units} units at {corner}, gamma at code 8 is {gamma8:.3f} and code {trim:.0f} "
-                              f"leaves {error:.2f}%")
+                misses.append(f"{units} units at {corner} (gamma {gamma8:.3f} at code 8, {error:.2f}% left at code "
+                              f"{trim:.0f})")
     lines.append("")
     if misses:
-        lines += ["The trim misses 0.5% where gamma at code 8 lies beyond its reach: " + "; ".join(misses) + ".", ""]
-    return "\n".join(lines + [""])
+        lines += ["The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with "
+                  + " and ".join(misses) + ".", ""]
+    return "\n".join(lines)
 
 
 def main():

@@ -24,7 +24,7 @@ The input is sampled on the top plates of a bridged charge-redistribution DAC. E
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 3a52009 with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml, and all three ended SIGNOFF PASS. The DAC array and its drivers are drawn (layout/cdac.tcl), and the benches that use them simulate their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, and the curves.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 381f700 with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml, and all three ended SIGNOFF PASS. The DAC array and its drivers are drawn (layout/cdac.tcl), and the benches that use them simulate their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, and the curves.
 
 | Figure | Limit | Value | Where | Bench | From |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 
 The record's four codes at tt are 737, 814, 880 and 933 (fallback on the first two), and those of the mirrored record are 286, 209, 143 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.692 V at the slow corners with the drivers' decoupling.
 
-The model agrees with the transistors on all four codes at four corners, and at ss_hot on three: there the first sample lies 0.07 LSB above a transition in the model and the transistors give the code below. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (about 14 mV sigma, 5 LSB). In the run above the record still printed the model's figure at its three mismatch seeds at tt, 11, 5 and 3 LSB, which no row judges, and the record bench now leaves the model out at a mismatch sample.
+The model agrees with the transistors on all four codes at four corners, and at ss_hot on three: there the first sample lies 0.07 LSB above a transition in the model and the transistors give the code below. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (about 14 mV sigma, 5 LSB). The record bench leaves the model out at a mismatch sample.
 
 The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row: switch stress 1.933 V at worst (ff at 1.9 V and 85 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.25 ns and noise estimate 419 uV.
 
@@ -81,7 +81,7 @@ A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 13 to 1005 in the
 | vdd, vss | supply | 1.7 to 1.9 V analog supply and ground |
 | clk | in | 48 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
-| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by about 0.53% (gamma bench at tt) |
+| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by about 0.52% (gamma bench at tt) |
 | dout[9:0] | out | offset-binary code |
 | dvalid | out | high for one cycle at the end of every conversion |
 | fallback | out | the code came from a full search |
@@ -164,7 +164,7 @@ After a whole run, `make figures` keeps the run's figures in doc/figures.csv and
 
 ## Run time
 
-The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 313 to 371 s of CPU a corner on one thread in the CI run above (cpu_s), and 369 to 441 s with the model's block runs, with eight runs side by side on 8 cores, against an aim of 5 minutes. The model bench took 81 to 102 s a run and the flow 235 s of CPU (145 s of wall time) on four threads. The whole of CI took 35 minutes there (202 CPU-minutes), above the aim of 30 minutes, mostly in the fourteen record runs. These are benchmarks, not timed tests.
+The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 261 to 322 s of CPU a corner on one thread in the CI run above (cpu_s), and 319 to 372 s with the model's block runs, with eight runs side by side on 8 cores, against an aim of 5 minutes. The model bench took 77 to 96 s a run and the flow 243 s of CPU (151 s of wall time) on four threads. The whole of CI took 33 minutes there (185 CPU-minutes), above the aim of 30 minutes, mostly in the fourteen record runs. These are benchmarks, not timed tests.
 
 ## Documents
 

@@ -4,7 +4,7 @@
 
 whinchat is a 10-bit, 2 MS/s differential predictive SAR ADC on SKY130. Each conversion presets a 10-bit subtraction array to 2D(n-1) - D(n-2), resolves the prediction error with six decisions on an error array behind a bridge capacitor, and falls back to a full ten-step search when the error leaves the window of ±20 codes. A 4-bit trim on each bridge node sets the bridge ratio gamma, and the error model chooses the trim code from gamma measured on the extracted array.
 
-Every figure below comes from one sign-off run of commit 3a5200910208: `signoff run` on signoff/whinchat.toml (PASS), signoff/cdac.toml (PASS), signoff/crossings.toml (PASS), whose figures are kept in doc/figures.csv. The column From says whether a figure comes from the model, the schematic or the extraction. Extraction means the C-only extraction of the drawn DAC array and drivers, with the sampling switches, the comparator and the interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
+Every figure below comes from one sign-off run of commit 381f70034008: `signoff run` on signoff/whinchat.toml (PASS), signoff/cdac.toml (PASS), signoff/crossings.toml (PASS), whose figures are kept in doc/figures.csv. The column From says whether a figure comes from the model, the schematic or the extraction. Extraction means the C-only extraction of the drawn DAC array and drivers, with the sampling switches, the comparator and the interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
 
 ## Specification
 
@@ -103,9 +103,9 @@ gamma is measured on the extracted array at code 8, the model chooses the trim c
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | gamma at code 8 | 0.9896 to 0.9901 | 0.9983 to 0.9987 | 0.9982 to 0.9987 | 0.9787 to 0.9792 | 0.9786 to 0.9791 |
-| Trim code | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
+| Trim code, gamma bench | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
 | gamma after trim | 0.9977 to 0.9982 | 0.9983 to 0.9987 | 0.9982 to 0.9987 | 0.9978 to 1.0024 | 0.9978 to 1.0023 |
-| Model's trim code | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
+| Trim code, model bench | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
 | Reach of code 0 | +4.8% | +4.8% | +4.8% | +4.8% | +4.8% |
 | Reach of code 15 | -3.6% | -3.7% | -3.7% | -3.6% | -3.6% |
 
@@ -122,8 +122,7 @@ Design review R8 asks whether the trim reaches far enough. `make trim-reach` red
 | 62 | ss_cold | 1.0491 | 15 | 1.0116 | 1.16% |
 | 62 | ff_hot | 1.0286 | 13 | 1.0022 | 0.22% |
 
-The trim misses 0.5% where gamma at code 8 lies beyond its reach: with 62 units at ss_cold, gamma at code 8 is 1.049 and code 15 leaves 1.16%.
-
+The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with 62 units at ss_cold (gamma 1.049 at code 8, 1.16% left at code 15).
 
 ## Error model
 
