@@ -102,8 +102,9 @@ that extraction.
      - The record runs 3.2 us with the clock started shortly before reset ends, and the planted switch
        fault aims at the short switch bench.
      - The record's CPU time is printed with every run (cpu_s). On the extraction it is 261 to 322 s a
-       corner in a run of CI with eight runs side by side, above the 5 minute aim at most corners, and
-       the whole of CI took 33 minutes on 8 cores, above its 30 minute aim. The README records both as
+       corner in a run of CI with eight runs side by side, within the 5 minute aim at four corners and
+       above it at ss_cold (307 s) and at two of the three mismatch seeds (up to 322 s). The whole of CI
+       took 33 minutes on 8 cores, above its 30 minute aim. The README records both as
        benchmarks. The planted faults aim at the switch, model and logic benches.
    * - S1
      - Error trials pull the topp-side error plates down from vrefp. A bridge node reset to vss went to
