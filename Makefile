@@ -22,7 +22,7 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module whinchat_cosim $(abspath $(RTL))
 	mv $(COSIM_DIR)/.so $@
 
-layout: $(LAYOUT_DIR)/cdac_array.gds
+layout: $(LAYOUT_DIR)/cdac_array.gds $(LAYOUT_DIR)/sampling_switch.gds $(LAYOUT_DIR)/comparator.gds
 
 # Magic exits 0 when it cannot load the tech file, so the GDS files are removed first and looked for after.
 $(LAYOUT_DIR)/cdac_array.gds: layout/cdac.tcl
@@ -31,6 +31,12 @@ $(LAYOUT_DIR)/cdac_array.gds: layout/cdac.tcl
 	$(MAGIC) layout/cdac.tcl </dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s $(LAYOUT_DIR)/cdac_array.gds
 	test -s $(LAYOUT_DIR)/dac_drivers.gds
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	rm -f $@
+	mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) $< </dev/null > build/layout_$*.log 2>&1 || (tail -20 build/layout_$*.log; false)
+	test -s $@
 
 # The picture is committed, so it is remade by hand after the drawing changes.
 picture: layout
