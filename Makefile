@@ -38,9 +38,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null > build/layout_$*.log 2>&1 || (tail -20 build/layout_$*.log; false)
 	test -s $@
 
-# The picture is committed, so it is remade by hand after the drawing changes.
+# The four leaves placed as in the core's floorplan, with the estimated loads of the core's own wires. The
+# picture is committed, so it is remade by hand after the drawing changes.
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT_DIR) doc/cdac_layout.png
+	$(KLAYOUT_PYTHON) layout/floorplan.py $(LAYOUT_DIR) doc/core_layout.png
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
