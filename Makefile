@@ -8,7 +8,7 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record logic flow sizing trim-reach figures datasheet clean
+.PHONY: all cosim layout picture test record logic flow sizing trim-reach spectrum power-sweep figures datasheet clean
 
 all: cosim layout
 
@@ -81,9 +81,24 @@ trim-reach:
 	    | tee $(TRIM_REACH_DIR)/bridge_$$units.log; \
 	done
 
+# The converter on transistors at tt, longer than CI: 128 samples of a coherent tone as eight chunks of 16 from a
+# reset, and the power at 17 static levels, each run side by side. Their results are recorded in the datasheet.
+JOBS ?= 8
+CHUNKS := 0,1,2,3,4,5,6,7
+LEVELS := $(shell $(PYTHON) -c "from whinchat import sweeps; print(','.join(map(str, sweeps.LEVELS_V)))")
+
+spectrum: cosim layout
+	signoff sim signoff/whinchat.toml spectrum --corner tt --at chunk=$(CHUNKS) -j $(JOBS) --out build/spectrum
+	$(PYTHON) -m whinchat.sweeps spectrum build/spectrum
+
+power-sweep: cosim layout
+	signoff sim signoff/whinchat.toml power_sweep --corner tt --at level=$(LEVELS) -j $(JOBS) --out build/power_sweep
+	$(PYTHON) -m whinchat.sweeps power_sweep build/power_sweep
+
 # The figures of the last sign-off run of each configuration and of the trim-reach sweep, kept in
 # doc/figures.csv, and the datasheet and its plots written from them by the error model.
 FIGURE_SOURCES := whinchat=build/signoff/whinchat cdac=build/signoff/cdac crossings=build/signoff/crossings \
+	frontend=build/signoff/frontend spectrum=build/spectrum power_sweep=build/power_sweep \
 	$(foreach units,$(TRIM_REACH_UNITS),trim_reach_$(units)=$(TRIM_REACH_DIR)/bridge_$(units)/build/signoff/whinchat.sim.gamma)
 
 figures:

@@ -37,18 +37,27 @@ SAVED = ["clk", "core_sample", "dvalid", "fallback", *[f"dout{bit}" for bit in r
          "vdd", "vrefp", "vrefn", "i(vsupply)", "i(vreference_p)", "i(vreference_n)"]
 
 
-def timing():
+def timing(conversions=CONVERSIONS):
     """Reset, the first conversion's track edge and the end of the run."""
     reset = CLOCK_START + math.ceil((RAMP + SETTLE - CLOCK_START) / PERIOD) * PERIOD + PERIOD / 2
     first_edge = reset + PERIOD / 2
-    end = first_edge + CONVERSIONS * CYCLES * PERIOD + 10e-9
+    end = first_edge + conversions * CYCLES * PERIOD + 10e-9
     return reset, first_edge, end
 
 
-def deck(setting, vdd, frequency, first_phase):
-    reset, first_edge, end = timing()
-    sampling = first_edge + 5 * PERIOD
+def input_sources(frequency, first_phase, sampling, level):
+    """A -1 dBFS sine whose phase at the first sample is first_phase, or a static differential level."""
+    if level is not None:
+        return ["* STATIC INPUT", f"vsine_p sine_p 0 {0.8 + level / 2:.6f}", f"vsine_n sine_n 0 {0.8 - level / 2:.6f}"]
     phase = first_phase - 360 * frequency * sampling
+    return ["* INPUT AT -1 DBFS",
+            f"vsine_p sine_p 0 sin(0.8 {AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})",
+            f"vsine_n sine_n 0 sin(0.8 {-AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})"]
+
+
+def deck(setting, vdd, frequency, first_phase, conversions=CONVERSIONS, level=None):
+    reset, first_edge, end = timing(conversions)
+    sampling = first_edge + 5 * PERIOD
     lines = [
         f"* whinchat record at {setting.corner}",
         f".include {setting.header}",
@@ -69,9 +78,7 @@ def deck(setting, vdd, frequency, first_phase):
         "rreference_n reference_n reference_n_l 10",
         "lreference_n reference_n_l vrefn 1n",
         "",
-        "* INPUT AT -1 DBFS",
-        f"vsine_p sine_p 0 sin(0.8 {AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})",
-        f"vsine_n sine_n 0 sin(0.8 {-AMPLITUDE / 2:.6g} {frequency:g} 0 0 {phase:.6f})",
+        *input_sources(frequency, first_phase, sampling, level),
         "rsine_p sine_p vinp 50",
         "rsine_n sine_n vinn 50",
         "",
@@ -121,7 +128,7 @@ def deck(setting, vdd, frequency, first_phase):
     return "\n".join(lines)
 
 
-def results(data, vdd):
+def results(data, vdd, conversions=CONVERSIONS):
     time, half = data["time"], vdd / 2
     track_starts = measure.crossings(time, data["core_sample"], half, True)
     first = track_starts[0] if len(track_starts) else np.inf
@@ -129,35 +136,73 @@ def results(data, vdd):
     track_ends = track_ends[track_ends > first]
     valid = measure.crossings(time, data["dvalid"], half, True)
     valid = valid[valid > first]
-    if len(track_starts) < CONVERSIONS or len(track_ends) < CONVERSIONS or len(valid) < CONVERSIONS:
+    if len(track_starts) < conversions or len(track_ends) < conversions or len(valid) < conversions:
         raise spice.SimulationError(f"{len(track_starts)} tracks, {len(track_ends)} samples and {len(valid)} codes, "
-                                    f"not {CONVERSIONS} of each")
+                                    f"not {conversions} of each")
     edges = measure.crossings(time, data["clk"], half, True)
     start = edges[edges < track_starts[0]][-1]
-    stop = start + CONVERSIONS * CYCLES * PERIOD
+    stop = start + conversions * CYCLES * PERIOD
 
-    instants = track_ends[:CONVERSIONS]
+    instants = track_ends[:conversions]
     difference = data["vinp"] - data["vinn"]
     inputs = np.interp(instants, time, difference)
-    reads = valid[:CONVERSIONS] + PERIOD / 2
+    reads = valid[:conversions] + PERIOD / 2
     codes = [sum(int(np.interp(read, time, data[f"dout{bit}"]) > half) << bit for bit in range(10)) for read in reads]
     fallback = [int(np.interp(read, time, data["fallback"]) > half) for read in reads]
 
     power = 0.0
     for pin, source in (("vdd", "i(vsupply)"), ("vrefp", "i(vreference_p)"), ("vrefn", "i(vreference_n)")):
         power += measure.average_power(time, data[pin], -data[source], start, stop)
-    gain = np.polyfit(inputs, codes, 1)[0]
     window = (time >= start) & (time <= stop)
     return {
         "codes": codes,
         "fallback": fallback,
         "inputs": inputs,
         "slopes": blocks.slopes_before(time, difference, instants),
-        "code_error_lsb": measure.code_error(inputs, codes),
         "analog_power_uw": power * 1e6,
-        "attenuation": sizing.CODES / sizing.FULL_SCALE / gain,
         "vdd_lowest_v": float(np.min(data["vdd"][window])),
     }
+
+
+def fit(found):
+    """Code error after offset and gain removed, and the top-plate attenuation a from the gain."""
+    gain = np.polyfit(found["inputs"], found["codes"], 1)[0]
+    return measure.code_error(found["inputs"], found["codes"]), sizing.CODES / sizing.FULL_SCALE / gain
+
+
+def simulate(setting, vdd, frequency=60e3, phase=27.5, conversions=CONVERSIONS, level=None):
+    """One run of the core; the results, with the top-plate and bridge-node extremes after the first sample."""
+    if not LIBRARY.is_file():
+        raise spice.SimulationError(f"{LIBRARY} is missing; run make cosim")
+    link = setting.folder / LIBRARY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBRARY)
+    output = spice.run(setting.folder, "record", deck(setting, vdd, frequency, phase, conversions, level))
+    names = [f"{kind}_{node.replace('.', '_')}" for node in EXTREMES for kind in ("min", "max")]
+    found = results(spice.table(setting.folder / "record.dat", SAVED), vdd, conversions)
+    found["extremes"] = spice.values(output, names)
+    return found
+
+
+def supply_of_corner():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise spice.SimulationError("SIGNOFF_VDD is not set")
+    return vdd
+
+
+def print_run(found):
+    """Codes, power and node extremes, as every use of the record prints them."""
+    for index, (code, fallback) in enumerate(zip(found["codes"], found["fallback"]), 1):
+        print(f"code{index} = {code}")
+        print(f"fallback{index} = {fallback}")
+    extremes = found["extremes"]
+    print(f"analog_power_uw = {found['analog_power_uw']:.3f}")
+    print(f"vdd_lowest_v = {found['vdd_lowest_v']:.4f}")
+    print(f"top_lowest_v = {min(extremes['min_topp'], extremes['min_topn']):.4f}")
+    print(f"top_highest_v = {max(extremes['max_topp'], extremes['max_topn']):.4f}")
+    print(f"bridge_lowest_v = {min(extremes['min_xarray_bridgep'], extremes['min_xarray_bridgen']):.4f}")
+    print(f"bridge_highest_v = {max(extremes['max_xarray_bridgep'], extremes['max_xarray_bridgen']):.4f}")
 
 
 def main():
@@ -167,33 +212,14 @@ def main():
     parser.add_argument("--model", action="store_true", help="run the block runs and the model on the record's samples")
     arguments = parser.parse_args()
     setting = spice.Setting()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise spice.SimulationError("SIGNOFF_VDD is not set")
-    if not LIBRARY.is_file():
-        raise spice.SimulationError(f"{LIBRARY} is missing; run make cosim")
-    link = setting.folder / LIBRARY.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LIBRARY)
+    found = simulate(setting, supply_of_corner(), arguments.frequency, arguments.phase)
+    code_error, attenuation = fit(found)
 
-    output = spice.run(setting.folder, "record", deck(setting, vdd, arguments.frequency, arguments.phase))
-    names = [f"{kind}_{node.replace('.', '_')}" for node in EXTREMES for kind in ("min", "max")]
-    extremes = spice.values(output, names)
-    found = results(spice.table(setting.folder / "record.dat", SAVED), vdd)
-
-    for index, (code, fallback) in enumerate(zip(found["codes"], found["fallback"]), 1):
-        print(f"code{index} = {code}")
-        print(f"fallback{index} = {fallback}")
+    print_run(found)
     print(f"fallbacks_after_prediction = {sum(found['fallback'][2:])}")
-    print(f"code_error_lsb = {found['code_error_lsb']:.4f}")
-    print(f"analog_power_uw = {found['analog_power_uw']:.3f}")
-    print(f"attenuation = {found['attenuation']:.4f}")
-    print(f"clip_vpp = {found['attenuation'] * sizing.FULL_SCALE:.4f}")
-    print(f"vdd_lowest_v = {found['vdd_lowest_v']:.4f}")
-    print(f"top_lowest_v = {min(extremes['min_topp'], extremes['min_topn']):.4f}")
-    print(f"top_highest_v = {max(extremes['max_topp'], extremes['max_topn']):.4f}")
-    print(f"bridge_lowest_v = {min(extremes['min_xarray_bridgep'], extremes['min_xarray_bridgen']):.4f}")
-    print(f"bridge_highest_v = {max(extremes['max_xarray_bridgep'], extremes['max_xarray_bridgen']):.4f}")
+    print(f"code_error_lsb = {code_error:.4f}")
+    print(f"attenuation = {attenuation:.4f}")
+    print(f"clip_vpp = {attenuation * sizing.FULL_SCALE:.4f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
     # Each deck draws its own mismatch, so at a mismatch sample the block runs would not measure the
