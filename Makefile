@@ -41,7 +41,8 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 # The four leaves placed as in the core's floorplan, with the estimated loads of the core's own wires. The
 # picture is committed, so it is remade by hand after the drawing changes.
 picture: layout
-	$(KLAYOUT_PYTHON) layout/floorplan.py $(LAYOUT_DIR) doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/floorplan.py $(LAYOUT_DIR) doc/core_layout.png > build/floorplan.txt
+	cat build/floorplan.txt
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -89,16 +90,18 @@ LEVELS := $(shell $(PYTHON) -c "from whinchat import sweeps; print(','.join(map(
 
 spectrum: cosim layout
 	signoff sim signoff/whinchat.toml spectrum --corner tt --at chunk=$(CHUNKS) -j $(JOBS) --out build/spectrum
+	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/spectrum/commit.txt
 	$(PYTHON) -m whinchat.sweeps spectrum build/spectrum
 
 power-sweep: cosim layout
 	signoff sim signoff/whinchat.toml power_sweep --corner tt --at level=$(LEVELS) -j $(JOBS) --out build/power_sweep
+	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/power_sweep/commit.txt
 	$(PYTHON) -m whinchat.sweeps power_sweep build/power_sweep
 
 # The figures of the last sign-off run of each configuration and of the trim-reach sweep, kept in
 # doc/figures.csv, and the datasheet and its plots written from them by the error model.
 FIGURE_SOURCES := whinchat=build/signoff/whinchat cdac=build/signoff/cdac crossings=build/signoff/crossings \
-	frontend=build/signoff/frontend spectrum=build/spectrum power_sweep=build/power_sweep \
+	frontend=build/signoff/frontend spectrum=build/spectrum power_sweep=build/power_sweep floorplan=build/floorplan.txt \
 	$(foreach units,$(TRIM_REACH_UNITS),trim_reach_$(units)=$(TRIM_REACH_DIR)/bridge_$(units)/build/signoff/whinchat.sim.gamma)
 
 figures:

@@ -84,9 +84,9 @@ def main():
         print(f"floorplan: {error}", file=sys.stderr)
         return 1
     outline = floorplan.core_outline(placed)
-    for net, (layer, length, capacitance) in wires.items():
+    for net, (_, length, capacitance) in wires.items():
         print(f"wire_{net}_um = {length:.1f}")
-        print(f"wire_{net}_ff = {capacitance:.2f}  ({layer})")
+        print(f"wire_{net}_ff = {capacitance:.2f}")
     print(f"core_width_um = {outline.width:.1f}")
     print(f"core_height_um = {outline.height:.1f}")
     print(f"core_area_um2 = {outline.width * outline.height:.0f}")

@@ -62,6 +62,26 @@ class Collect(unittest.TestCase):
             with self.assertRaises(ValueError):
                 figures.collect([("whinchat", Path(root) / "whinchat")])
 
+    def test_printed_figures_and_commit_of_a_sweep(self):
+        with tempfile.TemporaryDirectory() as root:
+            fake_run(root)
+            (Path(root) / "whinchat" / "commit.txt").write_text("0123456789ab\n")
+            floorplan = Path(root) / "floorplan.txt"
+            floorplan.write_text("core_area_um2 = 81234\nwire_dec_ff = 31.5\n")
+            found = figures.Figures(figures.collect([("sweep", Path(root) / "whinchat"), ("floorplan", floorplan)]))
+        self.assertEqual(found.value("sweep", "run", "commit", ""), "0123456789ab")
+        self.assertEqual(found.value("floorplan", "floorplan", "core_area_um2", ""), 81234.0)
+        self.assertEqual(found.value("floorplan", "floorplan", "wire_dec_ff", ""), 31.5)
+
+    def test_garbled_or_missing_figures_file_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            path = Path(root) / "floorplan.txt"
+            with self.assertRaises(figures.FiguresError):
+                figures.collect([("floorplan", path)])
+            path.write_text("core_area_um2 = 81234\nthe area is large\n")
+            with self.assertRaises(figures.FiguresError):
+                figures.collect([("floorplan", path)])
+
     def test_file_of_another_kind_fails(self):
         with tempfile.TemporaryDirectory() as root:
             path = Path(root) / "figures.csv"

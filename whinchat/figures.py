@@ -15,16 +15,41 @@ class FiguresError(ValueError):
     pass
 
 
+def printed(label, path):
+    """Rows of a file of `name = number` lines, such as the floorplan's, under the bench name label."""
+    path = Path(path)
+    if not path.is_file():
+        raise FiguresError(f"{path} is missing; run its make target first")
+    rows = []
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise FiguresError(f"{path}: {line!r} is not a figure")
+        rows.append(dict(configuration=label, bench=label, where="", name=match[1], value=match[2], unit="",
+                         netlist=""))
+    if not rows:
+        raise FiguresError(f"{path} holds no figure")
+    return rows
+
+
 def collect(sources):
-    """Rows of COLUMNS from each (label, folder) of a sign-off run or simulation.
+    """Rows of COLUMNS from each (label, folder) of a sign-off run or simulation, or (label, file) of figures.
 
     A folder holds spec/values.csv (each row's value at each corner and sample, and its netlist) and a
     command.log a bench run, in which a command bench prints its figures as `name = number`. A whole run also
-    leaves report.json, whose verdict and figures are kept under the bench names 'run' and 'report'.
+    leaves report.json, whose verdict and figures are kept under the bench names 'run' and 'report'. A make
+    target's simulation leaves commit.txt, the commit that it ran on, kept as the run's commit.
     """
     rows = []
     for label, folder in sources:
         folder = Path(folder)
+        if folder.suffix == ".txt":
+            rows += printed(label, folder)
+            continue
+        commit_path = folder / "commit.txt"
+        if commit_path.is_file():
+            rows.append(dict(configuration=label, bench="run", where="", name="commit",
+                             value=commit_path.read_text().strip(), unit="", netlist=""))
         values_path, report_path = folder / "spec" / "values.csv", folder / "report.json"
         if not values_path.is_file():
             raise FiguresError(f"{values_path} is missing; run signoff on {label} first")
