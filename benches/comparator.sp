@@ -50,8 +50,7 @@ cw_dec_buffered dec_buffered 0 2f $ estimated wire load
 .nodeset v(xdut.decb)={vdd}
 
 .tran 10p {9.5*period}
-.save v(clk) v(dec) v(inp) v(inn) v(xdut.dip) i(vsupply)
-.save @m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(clk) v(dec) v(inp) v(inn) i(vsupply)
 
 * DECISION DELAY OF THE SMALL INPUTS
 .meas tran delay1 trig v(clk) val={vdd/2} rise=1 td={1*period} targ v(dec) val={vdd/2} cross=1 td={1.5*period}
@@ -78,12 +77,6 @@ cw_dec_buffered dec_buffered 0 2f $ estimated wire load
 * ENERGY PER DECISION
 .meas tran supply_charge integ i(vsupply) from={period} to={9*period}
 .meas tran energy_fj param='-supply_charge*vdd/8*1e15'
-
-* INPUT PAIR OVERDRIVE
-* Read once dip has fallen 0.2 V, early in the evaluation of the cycle with +0.3 mV.
-.meas tran pair_vgs find @m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt[vgs] when v(xdut.dip)={vdd-0.2} fall=1 td={2.5*period}
-.meas tran pair_vth find @m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt[vth] when v(xdut.dip)={vdd-0.2} fall=1 td={2.5*period}
-.meas tran overdrive_mv param='(pair_vgs-pair_vth)*1e3'
 
 * KICKBACK
 * Largest move of the inputs in the same evaluation, against their value just before it.

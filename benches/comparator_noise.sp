@@ -83,18 +83,16 @@ alter lholddip 1e6
 alter lholddin 1e6
 alter lholdoutp 1e6
 alter lholdoutn 1e6
+* The extraction renumbers its devices, so the pair's gm and overdrive cannot be probed. Its current is
+* read from the holding source instead, which feeds both drains and nothing else that conducts.
 op
-let overdrive_mv = (@m.xlin.xinp.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xlin.xinp.msky130_fd_pr__nfet_01v8_lvt[vth])*1e3
-let pair_gm_us = @m.xlin.xinp.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
-let pair_id_ua = @m.xlin.xinp.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let pair_id_ua = -i(vhold)/2*1e6
 noise v(xlin.dip,xlin.din) vlinp dec 50 1e3 $&tran1.fstop
 let integration_ps = tran1.tint*1e12
 let bandwidth_mhz = tran1.fstop*1e-6
 let noise_uv = inoise_total*1e6
 print integration_ps
 print bandwidth_mhz
-print op1.overdrive_mv
-print op1.pair_gm_us
 print op1.pair_id_ua
 print noise_uv
 .endc

@@ -47,16 +47,4 @@ xlatchresetp decb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xlatchresetpfb decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatchresetn decb reset_n resetmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatchresetnfb resetmid dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ESTIMATED WIRE LOADS
-cw_clk clk vss 2f
-cw_tail tail vss 1f
-cw_dip dip vss 1f
-cw_din din vss 1f
-cw_outp outp vss 1f
-cw_outn outn vss 1f
-cw_set_n set_n vss 0.5f
-cw_reset_n reset_n vss 0.5f
-cw_dec dec vss 1f
-cw_decb decb vss 1f
 .ends comparator

@@ -27,7 +27,7 @@ HOT_K = 273.15 + 85
 # BUDGETS (differential rms at the input)
 BUDGET = {
     "kT/C": 0.05e-3,
-    "comparator noise": 0.45e-3,  # estimate from .noise, covers 0.432 mV at ff_hot
+    "comparator noise": 0.45e-3,  # estimate from .noise, covers 0.372 mV at ff_hot
     "unit mismatch": 0.20e-3,
     "switch nonlinearity": 0.25e-3,
     "settling": 0.40e-3,
@@ -42,12 +42,12 @@ TRIM_STEP = 0.0055  # effective, on minus off, as a share of gamma
 TRIM_CENTRE_CODE = 7.5
 
 # COMPARATOR NOISE
-# Input-referred rms, differential. These are estimates from .noise of the latch linearised at the start of
-# its evaluation (bench comparator_noise), not periodic noise, which ngspice cannot simulate.
+# Input-referred rms, differential. These are estimates from .noise of the extracted latch linearised at the
+# start of its evaluation (bench comparator_noise), not periodic noise, which ngspice cannot simulate.
 COMPARATOR_NOISE_ESTIMATE = {
-    "tt": 319e-6, "ss_cold": 219e-6, "ss_hot": 341e-6, "ff_cold": 286e-6, "ff_hot": 432e-6,
-    "ff_hot_low_supply": 419e-6, "ss_cold_high_supply": 220e-6, "ss_cold_passives_low": 246e-6,
-    "ff_hot_passives_high": 385e-6, "sf_cold": 250e-6, "fs_cold": 210e-6,
+    "tt": 279e-6, "ss_cold": 196e-6, "ss_hot": 292e-6, "ff_cold": 255e-6, "ff_hot": 372e-6,
+    "ff_hot_low_supply": 361e-6, "ss_cold_high_supply": 196e-6, "ss_cold_passives_low": 219e-6,
+    "ff_hot_passives_high": 332e-6, "sf_cold": 224e-6, "fs_cold": 187e-6,
 }
 TRACK_TIME = 5 / 48e6
 

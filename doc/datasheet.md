@@ -52,6 +52,7 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | switch_stress_mismatch | at most 1.95 V | 1.927 V | ff_cold sample 2 | extraction | switch | met |
 | gamma_untrimmed_mismatch | at most 4 % | 2.138 % | ff_hot sample 3 | extraction | gamma | met |
 | comparator_offset | -30 to 30 mV | 22.08 mV | tt sample 1 | schematic | comparator_offset | met |
+| comparator_offset_3sigma | -30 to 30 mV | | | | comparator_offset | not run |
 
 The drawn cells alone, in signoff/cdac.toml:
 

@@ -24,6 +24,10 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Timestep too small in the noise deck.** The 1 MH inductors that hold the drains for .noise stalled the transient that measures the integration time. They are 1 nH for the transient and 1 MH for the operating point and .noise.
 - **Noise vectors missing after the transient.** The transient's save list also dropped the vectors of .noise. The deck deletes all vectors before the noise analysis.
 - **Offset bound of 10 mV missed with mismatch.** The comparator's offset bench gave 22.1, 10.1 and -6.8 mV over three fixed seeds at tt, about 14 mV sigma, with the input pair at 4/0.3 um. The offset is removed by the converter's offset fit, so the project's row bounds the range that it takes from the code instead (30 mV, 11 codes at a = 0.91). The pair's sizing for offset remains a design item.
+- **3.3 mV of offset from the drawing, and both +0.3 mV decisions wrong.** The ABBA row puts dip's drains at its two ends and din's in the middle, so the two nodes are wired differently. The first drawing gave dip 0.8 fF more wiring than din (5.6 against 4.8 fF), which moved the nominal offset to +3.3 mV at tt, and the decision bench decided both +0.3 mV inputs low. Each node now carries a copy of the other's wiring (a din strap below the row's centre, a dip bar beside din's), and din's bar runs on by 0.79 um, tuned on the extraction. The nominal offset is 0.001 mV at tt, 0.05 mV at ss_cold and -0.10 mV at ff_hot.
+- **Inverter outputs on their own gates.** Each inverter output first dropped to metal1 in the channel right beside its own gate column, so LVS found outn and outp on three gates. The output now jogs on metal2 to midway between the columns before it drops.
+- **Short from tail to din.** The copy of dip's strap crossed the tail risers on metal2. tail now drops on metal1 between the gate pads and steps to metal2 below the row.
+- **Device probes void a run on the extraction.** Magic renumbers the devices, so the @m probes of the input pair (its overdrive in the decision deck, and its overdrive, gm and current in the noise deck) fail there. The overdrive and gm figures were dropped, and the noise deck reads the pair's current from the source that holds the drains.
 
 ## Control and co-simulation
 
