@@ -33,7 +33,8 @@ cw_dec_buffered dec_buffered 0 2f $ estimated wire load
 * BISECTION
 * Each trial is a fresh run from the same operating point, with dec low, and reads the first decision
 * at the end of its evaluation phase. Vectors do not outlive a run, so the bracket is kept in shell
-* variables. offset_mv is the differential input (inp - inn) at which dec turns high.
+* variables. offset_mv is the differential input (inp - inn) at which dec turns high. Eleven halvings
+* of the 80 mV bracket leave 39 uV, about 0.01 LSB, in 13 runs a seed.
 save v(dec) v(vdd)
 set lowest = -40m
 set highest = 40m
@@ -57,7 +58,7 @@ if decided lt supply / 2
 end
 
 if $bracketed eq 1
-  repeat 15
+  repeat 11
     let middle = ($lowest + $highest) / 2
     set trial = "$&middle"
     alterparam difference = $trial
