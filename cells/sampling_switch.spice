@@ -14,7 +14,7 @@ xboost boost bottom sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 m=4 mult=4 $ 0.5 pF k
 * through the source impedance, just as the switch opens, and that current grows with vin. Holding it
 * into track lets the gate charge from the boost capacitor first, so the bottom plate and control stay
 * at vss and no device sees more than vdd.
-xcharge boost gate vdd boost sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also clamps boost to vdd at turn-off
+xcharge boost gate vdd boost sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ also clamps boost to vdd at turn-off, as fast as the gate falls
 xbottom bottom sample_late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the gate's charging current within 50 mV of vss
 
 * BOOST IN TRACK
@@ -48,12 +48,4 @@ xinvn sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.
 xdelayp sample_late_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.5 into 100 fF, so its channel charge moves the node by only 15 mV
 xdelayn sample_late_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.5 keeps xbottom on until the gate is charged
 xdelaycap sample_late_b vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=1 mult=1 $ 100 fF
-
-* ESTIMATED WIRE LOADS
-cw_top top vss 1f
-cw_gate gate vss 2f
-cw_boost boost vss 3f $ with the n-well of the three boost PMOS
-cw_bottom bottom vss 3f
-cw_control control vss 1f
-cw_sample_b sample_b vss 2f
 .ends sampling_switch
