@@ -1,3 +1,14 @@
+* whinchat_core: the converter's analog core, two sampling switches, the DAC drivers, the capacitor array
+* and the comparator, placed as in the core's floorplan.
+* vinp, vinn      in   analog input, 0.8 V common mode, 1.44 Vpp differential full scale
+* vrefp, vrefn    in   DAC references, 1.6 V and 0 V
+* vdd, vss        in   analog supply, 1.7 to 1.9 V, and ground
+* sample          in   track when high, from the control through a buf_2
+* comp_clk        in   comparator clock, from the kit's clock gate; decides while high, resets while low
+* sub9..sub0      in   main-search code bits; a bit high moves topp down and topn up by its weight
+* err5..err0      in   error-search code bits, the same way
+* trim3..trim0    in   bridge trim code, static
+* dec             out  comparator decision, high when topp is above topn (the bit is kept)
 .subckt whinchat_core vinp vinn vrefp vrefn vdd vss sample comp_clk sub9 sub8 sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0
 + err5 err4 err3 err2 err1 err0 trim3 trim2 trim1 trim0 dec
 
@@ -14,4 +25,14 @@ xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 ep5 ep4 ep3 ep2 ep1 ep0
 
 * DECISION
 xcomparator topp topn comp_clk dec vdd vss comparator
+
+* CORE WIRES
+* From the core's floorplan (whinchat/floorplan.py, measured on the drawn leaves by layout/floorplan.py):
+* each wire's length times the kit's area and fringe capacitance of its metal, to vss. The leaves' own
+* wiring is in their extractions.
+cw_topp topp vss 1.55f $ 20.4 um of met4 from the switch and the comparator down to the array's sheet
+cw_topn topn vss 1.55f $ the same, mirrored
+cw_comp_clk comp_clk vss 42.3f $ 494 um of met3 from the core's lower edge up the p-side channel to the comparator
+cw_dec dec vss 41.2f $ 481 um of met3, beside comp_clk
+cw_sample sample vss 57.7f $ 674 um of met3 to both switches and the array's bridge reset
 .ends whinchat_core
