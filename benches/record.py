@@ -29,6 +29,12 @@ TRIM = 8
 CONTROL_EDGE = 0.35e-9
 CONTROL_DELAY = 2.51e-9 - CONTROL_EDGE / 2
 
+# STEP CONTROL
+# With any XSPICE 'A' device in the circuit, ngspice lowers trtol from its default of 7 to 1 (its log says
+# "Reducing trtol to 1"), which nearly doubled the points of the record. xtrtol keeps 7. KLU, ngspice's
+# sparse solver for large circuits, came with it; the record's codes did not move (Design failures, Record bench).
+TRTOL = 7
+
 OUTPUTS = ["sample", "comp_en", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)],
            *[f"dout{bit}" for bit in range(9, -1, -1)], "dvalid", "fallback"]
 TO_CORE = ["sample", *[f"sub{bit}" for bit in range(9, -1, -1)], *[f"err{bit}" for bit in range(5, -1, -1)]]
@@ -114,7 +120,9 @@ def deck(setting, vdd, frequency, first_phase, conversions=CONVERSIONS, level=No
         "xcore vinp vinn vrefp vrefn vdd 0 core_sample comp_clk " + " ".join(f"core_{name}" for name in TO_CORE[1:])
         + " " + " ".join("trim_high" if TRIM >> bit & 1 else "0" for bit in range(3, -1, -1)) + " core_dec whinchat_core",
         "",
+        ".option klu",
         ".control",
+        f"set xtrtol={TRTOL}",
         "save " + " ".join(SAVED) + " " + " ".join(f"xcore.{node}" for node in EXTREMES),
         f"tran 0.5n {end:.6g}",
         *[f"meas tran {kind}_{node.replace('.', '_')} {kind} v(xcore.{node}) from={sampling:.6g} to={end:.6g}"

@@ -1,6 +1,6 @@
 * whinchat_core: the converter's analog core, two sampling switches, the DAC drivers, the capacitor array
 * and the comparator, placed as in the core's floorplan.
-* vinp, vinn      in   analog input, 0.8 V common mode, 1.44 Vpp differential full scale
+* vinp, vinn      in   analog input, 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential full scale
 * vrefp, vrefn    in   DAC references, 1.6 V and 0 V
 * vdd, vss        in   analog supply, 1.7 to 1.9 V, and ground
 * sample          in   track when high, from the control through a buf_2

@@ -1,3 +1,6 @@
+# comparator layout: the StrongARM comparator with its set-reset latch, an ABBA input pair with end dummies,
+# drawn with the kit's MOS generator and written to build/layout/comparator.gds.
+
 # PLACEMENT
 # The cell is drawn about its vertical axis at x = 0, the p side (dip, outn, set path) to the left.
 # Rows are given by the y of their channel centres in um.

@@ -1,3 +1,6 @@
+# sampling_switch layout: one bootstrapped switch cell, drawn with the kit's MOS generator and hand-drawn MIM
+# plates, written to build/layout/sampling_switch.gds. The core places it twice, the n side mirrored.
+
 # TABLE
 # One device a line: name, kind, w, l, x, the side its gate contact faces, left and right diffusion, gate.
 # NMOS hang from n_top with their bodies on vss; PMOS stand on p_bottom, body last.
