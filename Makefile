@@ -83,19 +83,22 @@ trim-reach:
 	done
 
 # The converter on transistors at tt, longer than CI: 128 samples of a coherent tone as eight chunks of 16 from a
-# reset, and the power at 17 static levels, each run side by side. Their results are recorded in the datasheet.
+# reset, and the power at 17 static levels, each run side by side. Their results are recorded in the datasheet,
+# with the commit that each run started on (signoff sim empties its folder, so it is written beside it first).
 JOBS ?= 8
 CHUNKS := 0,1,2,3,4,5,6,7
 LEVELS := $(shell $(PYTHON) -c "from whinchat import sweeps; print(','.join(map(str, sweeps.LEVELS_V)))")
 
 spectrum: cosim layout
+	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/spectrum_commit.txt
 	signoff sim signoff/whinchat.toml spectrum --corner tt --at chunk=$(CHUNKS) -j $(JOBS) --out build/spectrum
-	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/spectrum/commit.txt
+	mv build/spectrum_commit.txt build/spectrum/commit.txt
 	$(PYTHON) -m whinchat.sweeps spectrum build/spectrum
 
 power-sweep: cosim layout
+	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/power_sweep_commit.txt
 	signoff sim signoff/whinchat.toml power_sweep --corner tt --at level=$(LEVELS) -j $(JOBS) --out build/power_sweep
-	$(PYTHON) -c "from whinchat import figures; print(figures.commit_of())" > build/power_sweep/commit.txt
+	mv build/power_sweep_commit.txt build/power_sweep/commit.txt
 	$(PYTHON) -m whinchat.sweeps power_sweep build/power_sweep
 
 # The figures of the last sign-off run of each configuration and of the trim-reach sweep, kept in

@@ -92,11 +92,11 @@ A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, 
 
 | Block | File | Contents |
 |---|---|---|
-| sampling_switch | cells/sampling_switch.spice | bootstrapped NMOS switch (10/0.15 um) with a 0.5 pF boost capacitor, a double-cascoded gate pull-down, and a bottom plate held at vss into the first ns of track |
+| sampling_switch | cells/sampling_switch.spice | bootstrapped NMOS switch (10/0.15 um) with a 0.5 pF boost capacitor, a double-cascoded gate pull-down, and a bottom plate held at vss into the first ns of track; drawn |
 | cdac_array | cells/cdac_array.spice | both sides: 1024-unit subtraction arrays, 39 L error arrays (L = 4), 58-unit bridges, bridge-node reset switches, 4-bit trim, dummy columns and ring; drawn |
 | dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40.7 pF of reference decoupling and 10.9 pF on vdd; drawn |
-| comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch |
-| whinchat_core | cells/whinchat_core.spice | wires the four blocks |
+| comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch; drawn |
+| whinchat_core | cells/whinchat_core.spice | wires the four blocks, with its own wires as loads from the floorplan |
 | whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor and fallback; 551 sky130_fd_sc_hd cells (5,115 um2) through the stock OpenROAD flow (flow/) |
 
 The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py. `make sizing` extracts the drawn array and prints them with the bridge node's parasitics. The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
@@ -105,15 +105,20 @@ There is no feedback amplifier and no self-biased block in the design, so no sta
 
 ## Layout
 
-![cdac_array above dac_drivers](doc/cdac_layout.png)
+![The four analog leaves placed as in the core's floorplan](doc/core_layout.png)
 
-One Magic script, layout/cdac.tcl, draws both cells from a table: `make layout` writes build/layout/cdac_array.gds and dac_drivers.gds, and `make picture` redraws the picture above with KLayout. Each half of the array is common-centroid, with the n half mirrored, and the bridge, error array and trim sit at the outer edge with a vss dummy column on each side of the bridge. The 1.2 um unit is drawn by the script, which checks its size, because the kit's generator raises a MIM under 2 um to 2 um. The drivers sit in one row a side, and both decoupling capacitors are MIM plates below the rows.
+All four analog leaves are drawn with the kit's MOS generator and hand-drawn MIM plates, one Magic script each, with no router: layout/cdac.tcl draws cdac_array and dac_drivers from a table, layout/sampling_switch.tcl the switch, and layout/comparator.tcl the comparator. `make layout` writes their GDS to build/layout. whinchat/floorplan.py places the leaves in the core: the drivers below the array, the comparator on the array's axis above it, and the two switches on either side of the comparator, the n-side one mirrored. `make picture` reads the four GDS, places them with KLayout as in the floorplan, draws the picture above and prints the length and capacitance of the core's own wires, which cells/whinchat_core.spice carries as loads.
 
-| Figure | cdac_array | dac_drivers |
-|---|---|---|
-| Area (CELL.area_um2) | 26,048 um2 | 33,966 um2 |
-| DRC, KLayout deck and Magic full rules | 0 errors | 0 errors |
-| LVS | match | match |
+| Leaf | Area | DRC, KLayout deck and Magic full rules | LVS | Configuration |
+|---|---|---|---|---|
+| sampling_switch (placed twice) | 1,100 um2 | 0 errors | match | signoff/frontend.toml |
+| comparator | 201 um2 | 0 errors | match | signoff/frontend.toml |
+| cdac_array | 26,048 um2 | 0 errors | match | signoff/cdac.toml |
+| dac_drivers | 33,966 um2 | 0 errors | match | signoff/cdac.toml |
+
+The core, with its route channels, covers 288.4 x 307.5 um, 0.0887 mm2 (88,682 um2, from `make picture`). Its wires, from the floorplan, load topp and topn with 1.55 fF each (20 um of met4 down to the array's sheet), comp_clk with 42.3 fF and dec with 41.2 fF (about 490 um of met3 each from the core's lower edge), and sample with 57.7 fF (674 um of met3 to both switches and the array's bridge reset).
+
+The switch's boosted gate runs in the channel between its two device rows, a row away from vin and the top plate, and the boost capacitor's four plates sit beside the devices. The comparator's input pair is one common-centroid ABBA row with a dummy at each end, the integration capacitors sit side by side on its axis, and the latch and outputs are mirrored about it; topp and topn enter from its lower edge over risers of 5.0 and 5.6 um. Each half of the array is common-centroid, with the n half mirrored, and the bridge, error array and trim sit at the outer edge with a vss dummy column on each side of the bridge. The 1.2 um unit is drawn by the script, which checks its size, because the kit's generator raises a MIM under 2 um to 2 um. The drivers sit in one row a side, and both decoupling capacitors are MIM plates below the rows.
 
 The reference decoupling (21 plates of 30 x 32 um) and the vdd decoupling (6 plates of 30 x 30 um) take about 80% of the drivers' area. From the C-only extraction, `make sizing` reads the following per side.
 
@@ -138,9 +143,13 @@ whinchat/model.py runs the control's search exactly as the RTL does, over sample
 
 The tools are the sky130A PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy, cocotb and Matplotlib (requirements.txt), GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-Build the control's co-simulation library and both layouts:
+Build the control's co-simulation library and the four leaves' layouts:
 
     make all
+
+Place the drawn leaves as in the core's floorplan, redraw doc/core_layout.png and print the core's wire loads and area:
+
+    make picture
 
 Run the 4-conversion record at the typical corner, which prints its four codes and the model's among its figures:
 
@@ -153,6 +162,16 @@ Run the control's cocotb bench against the model and its Icarus reset test, whic
 Run the control through the OpenROAD flow, which prints the slack at each corner, the violations and each output's clock-to-output delay:
 
     make flow
+
+Convert 128 samples of a coherent -1 dBFS tone (78.125 kHz) at tt on the core with all four leaves extracted, as eight chunks of 16 samples side by side, each from a reset, and print SNDR and SFDR on transistors beside the model's on the same samples (about 30 minutes on 8 cores):
+
+    make spectrum
+
+Run the record with static inputs at 17 levels across the range at tt, side by side, and print the power at each (about 15 minutes on 8 cores):
+
+    make power-sweep
+
+Both take JOBS=N for the runs side by side (8 by default), and keep their runs in build/spectrum and build/power_sweep with the commit they ran on.
 
 Run the tests of the product code (the command that .ci/run calls before `signoff run`):
 
