@@ -53,6 +53,7 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | gamma_untrimmed_mismatch | at most 4 % | 2.138 % | ff_hot sample 3 | extraction | gamma | met |
 | comparator_offset | -30 to 30 mV | 22.08 mV | tt sample 1 | schematic | comparator_offset | met |
 | comparator_offset_3sigma | -30 to 30 mV | | | | comparator_offset | not run |
+| model_sndr_typical | at least 57 dB | | | | model | not run |
 
 The drawn cells alone, in signoff/cdac.toml:
 
