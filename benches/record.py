@@ -178,14 +178,14 @@ def fit(found):
     return measure.code_error(found["inputs"], found["codes"]), sizing.CODES / sizing.FULL_SCALE / gain
 
 
-def simulate(setting, vdd, frequency=60e3, phase=27.5, conversions=CONVERSIONS, level=None):
+def simulate(setting, vdd, frequency=60e3, phase=27.5, conversions=CONVERSIONS, level=None, minutes=30):
     """One run of the core; the results, with the top-plate and bridge-node extremes after the first sample."""
     if not LIBRARY.is_file():
         raise spice.SimulationError(f"{LIBRARY} is missing; run make cosim")
     link = setting.folder / LIBRARY.name
     link.unlink(missing_ok=True)
     link.symlink_to(LIBRARY)
-    output = spice.run(setting.folder, "record", deck(setting, vdd, frequency, phase, conversions, level))
+    output = spice.run(setting.folder, "record", deck(setting, vdd, frequency, phase, conversions, level), minutes)
     names = [f"{kind}_{node.replace('.', '_')}" for node in EXTREMES for kind in ("min", "max")]
     found = results(spice.table(setting.folder / "record.dat", SAVED), vdd, conversions)
     found["extremes"] = spice.values(output, names)

@@ -15,8 +15,9 @@ def main():
     if not chunk.replace(".", "", 1).isdigit() or float(chunk) not in range(sweeps.CHUNKS):
         raise spice.SimulationError(f"SIGNOFF_CHUNK reads {chunk!r}, not a chunk from 0 to {sweeps.CHUNKS - 1}")
     chunk = int(float(chunk))
+    # 16 conversions take four times the record's 4, so the run may use most of the bench's 120 minutes.
     found = record.simulate(setting, record.supply_of_corner(), sweeps.FREQUENCY, sweeps.chunk_phase_deg(chunk),
-                            sweeps.CHUNK)
+                            sweeps.CHUNK, minutes=110)
     record.print_run(found)
     for index, (value, slope) in enumerate(zip(found["inputs"], found["slopes"]), 1):
         print(f"input{index}_v = {value:.7f}")

@@ -60,7 +60,7 @@ tran 100p 8.7u 0 2n
 
 * DEVICE STRESS
 * Drain, gate and source of every device of both cells, in netlist order, over the whole run with both
-* edges of every track.
+* edges of every track. xcharge_b shares every terminal with xcharge_a, so the pair is listed once.
 let vss = 0 * time
 set drains = ( topp xswitchp.boost xswitchp.bottom xswitchp.gate xswitchp.bottom xswitchp.control xswitchp.control xswitchp.control xswitchp.gate xswitchp.cascode xswitchp.pulldown xswitchp.sample_b xswitchp.sample_b xswitchp.sample_late_b xswitchp.sample_late_b
 + topn xswitchn.boost xswitchn.bottom xswitchn.gate xswitchn.bottom xswitchn.control xswitchn.control xswitchn.control xswitchn.gate xswitchn.cascode xswitchn.pulldown xswitchn.sample_b xswitchn.sample_b xswitchn.sample_late_b xswitchn.sample_late_b )

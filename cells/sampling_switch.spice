@@ -19,7 +19,8 @@ xboost boost bottom sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 m=4 mult=4 $ 0.5 pF k
 * through the source impedance, just as the switch opens, and that current grows with vin. Holding it
 * into track lets the gate charge from the boost capacitor first, so the bottom plate and control stay
 * at vss and no device sees more than vdd.
-xcharge boost gate vdd boost sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ also clamps boost to vdd at turn-off, as fast as the gate falls
+xcharge_a boost gate vdd boost sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xcharge_b, clamps boost to vdd at turn-off before the cascode node falls
+xcharge_b boost gate vdd boost sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xcharge_a, two rather than one 8 um device, for the PMOS row's height
 xbottom bottom sample_late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the gate's charging current within 50 mV of vss
 
 * BOOST IN TRACK

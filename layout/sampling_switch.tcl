@@ -19,8 +19,9 @@ set pmos {
     xinvp          pfet 1    0.15  1.375  down sample_b      vdd          sample   vdd
     xdelayp        pfet 0.42 0.5   3.9    down sample_late_b vdd          sample   vdd
     xrelease       pfet 1    0.15  6.425  down control       vdd          sample   vdd
+    xcharge_a      pfet 4    0.15  16.6   down vdd           boost        gate     boost
     xtop           pfet 2    0.15  19.2   up   gate          boost        control  boost
-    xcharge        pfet 4    0.15  21.8   down vdd           boost        gate     boost
+    xcharge_b      pfet 4    0.15  21.8   down vdd           boost        gate     boost
 }
 set switch_x 24.335          ;# xswitch, two fingers of 5 um about the top-plate drain
 set width 26.0

@@ -15,6 +15,7 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Lower cascode at 1.952 V at ff, 1.9 V, 85 C with passives high.** The pull-down node fell faster than the cascode node at turn-off. The lower cascode is twice as wide (w=2).
 - **Slow switch bench.** The default largest step equals the print step of 100 ps, which took 220 s a corner. A largest step of 2 ns gives the same figures in 68 s.
 - **Boost node above vdd at turn-off on the drawing, 2.08 V at ff_cold.** The drawn switch carries about 14 fF on the boost node, mostly the n-well of the boost PMOS, and 20 fF on the bottom plate, mostly the boost capacitor's met3 over the substrate, against 3 fF each in the estimates. The bottom plate floats at turn-off, so the charging PMOS has to pull both down to clamp boost to vdd, and it lagged the gate pull-down. The upper cascode saw 2.08 V gate-source and the charging and boost PMOS 2.02 V. The charging PMOS is 4 um wide in place of 2, which gives 1.913 V.
+- **Upper cascode at 1.963 V at ss, 1.9 V, -40 C with passives high.** A crossed corner of the drawn switch: at turn-off the boost node stayed above vdd while the cascode node had already fallen, because the slow PMOS at -40 C clamped boost late. The single 4 um charging PMOS is now two of 4 um side by side in the PMOS row (the row has no room for one 8 um device), which gives 1.921 V there, 1.919 V at ff, 1.9 V, 85 C with passives high and 1.913 V at ff_cold (switch bench, one run each on the extraction).
 - **Unused gate pad of the switch under met1's minimum area.** The kit's generator contacts one finger of a two-finger device at each end. The switch uses the upper contact, joined to both fingers by a poly bar, and the lower pad is lengthened to 0.15 um2.
 
 ## Comparator
