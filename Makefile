@@ -78,8 +78,10 @@ trim-reach:
 	  sed -i "s/^set bridge_units [0-9]*/set bridge_units $$units/" $$copy/layout/cdac.tcl; \
 	  grep -q "^set bridge_units $$units " $$copy/layout/cdac.tcl; \
 	  $(MAKE) -C $$copy layout; \
+	  commit=$$($(PYTHON) -c "from whinchat import figures; print(figures.commit_of())"); \
 	  (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $(TRIM_REACH_CORNERS) --samples 0) \
 	    | tee $(TRIM_REACH_DIR)/bridge_$$units.log; \
+	  echo "$$commit" > $$copy/build/signoff/whinchat.sim.gamma/commit.txt; \
 	done
 
 # The converter on transistors at tt, longer than CI: 128 samples of a coherent tone as eight chunks of 16 from a

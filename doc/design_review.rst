@@ -4,10 +4,12 @@ Design review
 The plan was read by reviewers who had no part in it and who worked concrete cases through it. A second
 reading of the plan and the specification added cases S1 and S2. The first landing was then read with its waveforms
 (cases V1 to V7), and the plan for the drawn core against the kit's rule decks and generators (cases W1 to
-W5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that
-covers it in this project. Figures are from one run of CI from a clean clone, on the extracted array and drivers
-unless a row says otherwise, and model figures come from the error model with its parameters from block runs on
-that extraction.
+W5). The converter that landed with every row met was read again and measured (cases G1, G2 and G4; G3 belongs to
+the calibration mode and is not built yet). Each row gives the failing case, its severity, the fix that the design
+carries, and the bench or run that covers it in this project. Rows R1 to W5 quote one run of CI from a clean clone
+of 381f700, on the extracted array and drivers with the switches and comparator as schematics. Rows G1 to G4 quote
+the run of CI of 49d08ac, with all four analog leaves extracted, and the make targets that they name. Model
+figures come from the error model with its parameters from block runs on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +223,34 @@ that extraction.
        tracks, and openings in the top-plate met4 over its splits.
      - bit_weight at every corner: 0.109 LSB at worst (ff_cold) against 0.25 LSB, from 0.27 LSB before
        the guards. model_sfdr reads these weights: 80.5 dB at worst (tt, one of three seeds).
+   * - G1
+     - The same commit's CI took 87.5 minutes on a second 8-core machine against 33 on the first, and one
+       more record bench at five corners would take it past 100 of its 120 minutes.
+     - major
+     - The redundant-element fault aims at model_sndr_typical, one model run at tt without mismatch, in
+       place of model_sndr's fifteen. The record keeps ngspice's truncation-error tolerance of 7, which
+       the co-simulated control's bridges had lowered to 1, and solves with KLU. .ci/run prints its wall
+       and CPU minutes.
+     - CI of 49d08ac took 62.4 minutes of wall time and 383.7 CPU-minutes on one 8-core machine, with
+       all four configurations at SIGNOFF PASS. c37d361, before the front end was drawn, took 107.5
+       minutes and 436 CPU-minutes on the same machine while other simulations shared it, and three of
+       its record runs passed their time-out. With all four leaves extracted the record took 316 to 505
+       s of CPU a run, against 741 s at tt with the tighter step control.
+   * - G2
+     - The offset was stated from three seeds; over 30 seeds at tt mean plus 3 sigma came within 1.3 mV
+       of the 30 mV bound, before any offset from the drawing.
+     - minor
+     - comparator_offset runs 30 seeds at tt and comparator_offset_3sigma bounds the mean plus and minus
+       3 sigma. The drawn comparator gives each drain node a copy of the other's wiring, so the drawing
+       adds almost no offset (0.001 mV at tt on the extraction, without mismatch).
+     - comparator_offset over 30 seeds at tt on the extraction: -16.9 to 15.8 mV, mean -0.9 mV, sigma
+       7.3 mV. comparator_offset_3sigma: -22.7 to 20.9 mV, against 30 mV.
+   * - G4
+     - The stated lower-half power, 42.1 uW from the mirrored record, was not the worst: a static input
+       at code 292 drew 48.6 uW at tt.
+     - minor
+     - ``make power-sweep`` runs the record at 17 static levels across the range at tt, and the README and
+       the datasheet state the worst level with the curve.
+     - ``make power-sweep`` on 49d08ac at tt (extraction): the worst of 17 static levels is -0.18 V, code
+       450, at 54.5 uW, within 60 uW. The lower half climbs from 39.2 uW at code 19 to that level, and the
+       upper half stays between 26.8 and 28.4 uW. The datasheet plots the curve.

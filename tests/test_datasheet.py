@@ -44,6 +44,25 @@ class Texts(unittest.TestCase):
         self.assertEqual(datasheet.prime_near(40.96), 41)
 
 
+class Spectrum(unittest.TestCase):
+    def test_full_scale_sine_reads_0_dbfs_at_its_bin(self):
+        import numpy as np
+        samples = np.arange(128)
+        codes = 511.5 + 511.5 * np.sin(2 * np.pi * 5 * samples / 128)
+        spectrum = datasheet.spectrum_dbfs(codes)
+        self.assertEqual(int(np.argmax(spectrum)), 5)
+        self.assertAlmostEqual(float(spectrum[5]), 20 * np.log10(511.5 / 512), places=6)
+
+
+class Typical(unittest.TestCase):
+    def test_nominal_tt_else_mean_of_its_samples(self):
+        self.assertEqual(datasheet.typical({"tt": 60.8, "tt_sample_1": 60.1, "ff_hot": 60.3}), 60.8)
+        self.assertAlmostEqual(datasheet.typical({"tt_sample_1": 60.0, "tt_sample_2": 61.0, "ff_hot": 59.0}), 60.5)
+
+    def test_span_is_min_typ_max(self):
+        self.assertEqual(datasheet.span({"tt": 2.0, "ss_cold": 1.0, "ff_hot": 3.0}, 1), ["1.0", "2.0", "3.0"])
+
+
 class Committed(unittest.TestCase):
     def test_datasheet_is_what_the_committed_figures_give(self):
         commit, rows = figures.read(ROOT / "doc" / "figures.csv")

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from whinchat import blocks, figures, measure, model, sizing, spectrum
+from whinchat import blocks, figures, measure, model, sizing, spectrum, sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ("whinchat", "cdac", "crossings")
+CONFIGURATIONS = ("whinchat", "cdac", "crossings", "frontend")
+DRAWN = ("sampling_switch", "cdac_array", "dac_drivers", "comparator")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TRIM_REACH = {"trim_reach_56": 56, "trim_reach_62": 62}
 TRIM_REACH_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -40,7 +41,7 @@ def configuration_rows(path):
     return rows + data.get("spec", [])
 
 
-def drawn_benches(path, drawn=("cdac_array", "dac_drivers")):
+def drawn_benches(path, drawn=DRAWN):
     """Benches of a configuration that simulate a drawn cell: by their cell list, or a deck that names one."""
     data = tomllib.loads(Path(path).read_text())
     names = set()
@@ -231,6 +232,214 @@ def plots(curves, folder):
     pyplot.close(figure)
 
 
+# KEY PARAMETERS
+def typical(values):
+    """The value at tt without mismatch, or the mean over tt's mismatch samples."""
+    if "tt" in values:
+        return values["tt"]
+    samples = [value for where, value in values.items() if where.startswith("tt_sample")]
+    return float(np.mean(samples)) if samples else math.nan
+
+
+def span(values, digits, scale=1.0):
+    """Min, typ and max cells of one figure over every corner and sample; typ alone for a single run."""
+    if len(values) == 1:
+        return ["", f"{next(iter(values.values())) * scale:.{digits}f}", ""]
+    cells = [min(values.values()), typical(values), max(values.values())]
+    return [f"{value * scale:.{digits}f}" if math.isfinite(value) else "" for value in cells]
+
+
+def runs_text(values):
+    """Where a figure ran: its one corner, or how many corners."""
+    if len(values) == 1:
+        return next(iter(values))
+    return f"{len(values)} corners"
+
+
+def offset_statistics(found):
+    """Mean, sample standard deviation and the mean +/- 3 sigma band of the comparator offset, in mV.
+
+        mean = sum(x_i) / n,   sigma = sqrt( sum (x_i - mean)^2 / (n - 1) ),   band = mean -/+ 3 sigma
+    """
+    offsets = np.array(list(found.values("whinchat", "spec", "comparator_offset").values()))
+    mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
+    return offsets, mean, sigma
+
+
+def key_parameters(found, root=ROOT):
+    corners = tomllib.loads((root / "signoff" / "whinchat.limits.toml").read_text())["corner"]
+    supplies, temperatures = [corner["vdd"] for corner in corners], [corner["temp"] for corner in corners]
+    nominal_corner = next(corner for corner in corners if corner["name"] == "tt")
+    attenuation = nominal(found.values("whinchat", "record", "attenuation"))
+    clip = {where: value * sizing.FULL_SCALE for where, value in attenuation.items()}
+    upper = nominal(found.values("whinchat", "record", "analog_power_uw"))
+    lower = nominal(found.values("whinchat", "record_mirror", "analog_power_uw"))
+    level, code, worst_power = max(sweeps.power_curve(found), key=lambda point: point[2])
+    on_transistors = sweeps.spectrum_result(found)
+    sndr = found.values("whinchat", "model", "sndr_db")
+    sfdr = found.values("whinchat", "model", "sfdr_db")
+    offsets, mean, sigma = offset_statistics(found)
+    area = found.value("floorplan", "floorplan", "core_area_um2", "")
+    count = len(corners)
+    rows = [
+        ("Resolution", ["", "10", ""], "bit", "", "design"),
+        ("Conversion rate", ["", f"{RATE / 1e6:g}", ""], "MS/s", "48 MHz clock, 24 cycles a conversion", "design"),
+        ("Analog supply vdd", [f"{min(supplies):g}", f"{nominal_corner['vdd']:g}", f"{max(supplies):g}"], "V",
+         f"the specification's {count} corners", "specification"),
+        ("Temperature", [f"{min(temperatures):g}", f"{nominal_corner['temp']:g}", f"{max(temperatures):g}"], "°C",
+         "", "specification"),
+        ("Full scale, differential", ["", f"{sizing.FULL_SCALE:g}", ""], "Vpp", "2 x vrefp, nominal", "design"),
+        ("Clip level, differential", span(clip, 2), "Vpp", f"a x 3.2 Vpp from the record's gain, {runs_text(clip)}",
+         "extraction"),
+        ("Analog power, upper half", span(upper, 1), "uW", f"record, 60 kHz at -1 dBFS, {runs_text(upper)}",
+         "extraction"),
+        ("Analog power, lower half", span(lower, 1), "uW", f"mirrored record, {runs_text(lower)}", "extraction"),
+        ("Analog power, worst static level", ["", f"{worst_power:.1f}", ""], "uW",
+         f"tt, {level:+.2f} V (code {code:.0f}) of {len(sweeps.LEVELS_V)} levels", "extraction"),
+        ("SNDR, model", span(sndr, 1), "dB",
+         f"-1 dBFS at 94.97 kHz after trim, {len(sndr)} runs over {count} corners and their seeds", "model"),
+        ("SNDR, transistors", ["", f"{on_transistors['sndr_db']:.1f}", ""], "dB",
+         f"tt, {sweeps.SAMPLES} samples at -1 dBFS, {sweeps.FREQUENCY / 1e3:.2f} kHz", "extraction"),
+        ("SFDR, model", span(sfdr, 1), "dB", "as SNDR, model", "model"),
+        ("SFDR, transistors", ["", f"{on_transistors['sfdr_db']:.1f}", ""], "dB", "as SNDR, transistors",
+         "extraction"),
+        ("Comparator offset", [f"{offsets.min():.1f}", f"{mean:.1f}", f"{offsets.max():.1f}"], "mV",
+         f"tt, {offsets.size} seeds, sigma {sigma:.1f} mV", "extraction"),
+        ("Core area", ["", f"{area / 1e6:.4f}", ""], "mm²", "the four analog leaves as placed in the floorplan",
+         "layout"),
+    ]
+    lines = ["| Parameter | Min | Typ | Max | Unit | Conditions | From |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {name} | {' | '.join(cells)} | {unit} | {conditions} | {source} |"
+              for name, cells, unit, conditions, source in rows]
+    return "\n".join(lines)
+
+
+# THE CONVERTER ON TRANSISTORS
+def spectrum_dbfs(codes):
+    """Power of each bin against a full-scale sine, 10 log10(P_k / ((CODES/2)^2 (N/2)^2 2))."""
+    power, _ = spectrum.power_spectrum(codes)
+    full_scale_power = (sizing.CODES / 2) ** 2 * (len(codes) / 2) ** 2 * 2
+    return 10 * np.log10(np.maximum(power, 1e-30) / full_scale_power)
+
+
+def sweep_plots(found, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    metadata = {"Software": None}
+    result = sweeps.spectrum_result(found)
+    frequency_khz = np.arange(sweeps.SAMPLES // 2 + 1) * sweeps.RATE / sweeps.SAMPLES / 1e3
+    figure, axes = pyplot.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
+    for axis, codes, label, sndr, sfdr in (
+            (axes[0], result["codes"], "Transistors (extraction)", result["sndr_db"], result["sfdr_db"]),
+            (axes[1], result["model_codes"], "Model, same samples", result["model_sndr_db"], result["model_sfdr_db"])):
+        axis.plot(frequency_khz, spectrum_dbfs(codes), linewidth=0.8, marker=".", markersize=3)
+        axis.set(xlabel="Frequency (kHz)", xlim=(0, sweeps.RATE / 2e3), ylim=(-100, 5),
+                 title=f"{label}\nSNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB")
+        axis.title.set_fontsize(8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Power (dBFS)")
+    figure.tight_layout()
+    figure.savefig(folder / "transistor_spectrum.png", dpi=100, metadata=metadata)
+    pyplot.close(figure)
+
+    curve = sweeps.power_curve(found)
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.0))
+    axis.plot([point[0] for point in curve], [point[2] for point in curve], marker="o", markersize=3)
+    axis.axhline(60, color="grey", linestyle="--", linewidth=0.8)
+    axis.set(xlabel="Static differential input (V)", ylabel="Analog power (uW)", ylim=(0, 65),
+             title="Analog supply and reference power at tt, 1.8 V, static input (extraction)")
+    axis.title.set_fontsize(8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "power_curve.png", dpi=100, metadata=metadata)
+    pyplot.close(figure)
+
+
+def spectrum_section(found):
+    result = sweeps.spectrum_result(found)
+    commit = found.value("spectrum", "run", "commit", "")
+    return [
+        "## Spectrum on transistors",
+        "",
+        f"`make spectrum` ran on commit {commit}: {sweeps.SAMPLES} samples of a coherent -1 dBFS tone of "
+        f"{sweeps.TONE_CYCLES} cycles ({sweeps.FREQUENCY / 1e3:.3f} kHz) at tt on the core with all four leaves "
+        f"extracted, as {sweeps.CHUNKS} chunks of {sweeps.CHUNK} consecutive samples, each converted from its own "
+        "reset with the control in Verilator. The first two conversions of each chunk are full searches, as after "
+        "any reset. The model converts the same samples, each chunk from a reset, with its parameters from block "
+        "runs at tt made by the first chunk, and noise off. A 128-sample record resolves SNDR only to its few bins, "
+        "so these figures show agreement with the model rather than the converter's noise floor, which the "
+        "model's 8192-sample records give.",
+        "",
+        "| Figure | Transistors | Model |",
+        "|---|---|---|",
+        f"| SNDR | {result['sndr_db']:.2f} dB | {result['model_sndr_db']:.2f} dB |",
+        f"| SFDR | {result['sfdr_db']:.2f} dB | {result['model_sfdr_db']:.2f} dB |",
+        f"| Codes within 1 LSB of the other | {result['agreeing']} of {sweeps.SAMPLES} | |",
+        f"| Largest code difference | {result['largest_difference']} LSB | |",
+        "",
+        "![Spectrum on transistors and in the model](transistor_spectrum.png)",
+        "",
+    ]
+
+
+def power_section(found):
+    curve = sweeps.power_curve(found)
+    commit = found.value("power_sweep", "run", "commit", "")
+    level, code, worst_power = max(curve, key=lambda point: point[2])
+    lines = [
+        f"`make power-sweep` ran the record with static inputs at {len(curve)} levels across the range at tt on "
+        f"commit {commit} (extraction). Each figure is the analog supply and reference power over the record's four "
+        "conversions, the first two of which are full searches.",
+        "",
+        "| Differential input | Mean code | Power |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {point[0]:+.2f} V | {point[1]:.1f} | {point[2]:.1f} uW |" for point in curve]
+    lines += [
+        "",
+        f"The worst level is {level:+.2f} V (code {code:.0f}), at {worst_power:.1f} uW.",
+        "",
+        "![Power across the range](power_curve.png)",
+        "",
+    ]
+    return lines
+
+
+def layout_section(found):
+    leaves = [("sampling_switch", "frontend"), ("comparator", "frontend"), ("cdac_array", "cdac"),
+              ("dac_drivers", "cdac")]
+    lines = [
+        "## Layout",
+        "",
+        "All four analog leaves are drawn, and each passes DRC (KLayout's deck and Magic's full rules) and LVS in "
+        "its configuration. The core picture places them as in the floorplan (whinchat/floorplan.py), from which "
+        "the core's own wires are estimated.",
+        "",
+        "| Leaf | Configuration | Area |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {cell} | {configuration} | {found.value(configuration, 'report', f'{cell}.area_um2', ''):,.0f} um² |"
+              for cell, configuration in leaves]
+    width = found.value("floorplan", "floorplan", "core_width_um", "")
+    height = found.value("floorplan", "floorplan", "core_height_um", "")
+    area = found.value("floorplan", "floorplan", "core_area_um2", "")
+    lines += [
+        f"| core, with route channels | floorplan | {area:,.0f} um² ({width:.1f} x {height:.1f} um) |",
+        "",
+        "| Core wire | Length | Capacitance to vss |",
+        "|---|---|---|",
+    ]
+    for net in ("topp", "topn", "comp_clk", "dec", "sample"):
+        lines.append(f"| {net} | {found.value('floorplan', 'floorplan', f'wire_{net}_um', ''):.1f} um | "
+                     f"{found.value('floorplan', 'floorplan', f'wire_{net}_ff', ''):.2f} fF |")
+    lines += ["", "![The four leaves placed as in the floorplan](core_layout.png)", ""]
+    return lines
+
+
 # THE DOCUMENT
 def nominal(values):
     return {where: value for where, value in values.items() if where in CORNERS}
@@ -274,11 +483,19 @@ def render(commit, found, curves, root=ROOT):
         "",
         f"Every figure below comes from one sign-off run of commit {commit}: `signoff run` on "
         + ", ".join(f"signoff/{name}.toml ({verdicts[name]})" for name in CONFIGURATIONS)
-        + ", whose figures are kept in doc/figures.csv. The column From says whether a figure comes from the "
-        "model, the schematic or the extraction. Extraction means the C-only extraction of the drawn DAC array "
-        "and drivers, with the sampling switches, the comparator and the interface cells as schematics. The "
-        "model figures come from the error model with its parameters from block runs on that extraction at the "
-        "same corner and mismatch sample.",
+        + ", whose figures are kept in doc/figures.csv, or from the make target that the section names. The "
+        "column From says whether a figure comes from the model, a schematic or the extraction. Extraction means "
+        "the C-only extraction of all four drawn analog leaves (sampling switches, DAC array, DAC drivers and "
+        "comparator), with the core's own wires estimated from its floorplan and the kit's interface cells as "
+        "schematics. The model figures come from the error model with its parameters from block runs on that "
+        "extraction at the same corner and mismatch sample.",
+        "",
+        "## Key parameters",
+        "",
+        "Min and max are over every corner and mismatch sample that the figure names; typ is tt without "
+        "mismatch, or the mean over tt's mismatch samples where the figure is a mismatch figure.",
+        "",
+        key_parameters(found, root),
         "",
         "## Specification",
         "",
@@ -289,7 +506,8 @@ def render(commit, found, curves, root=ROOT):
         "## Project rows",
         "",
         "Rows that the project holds beside the specification's, on the blocks, the mirrored record, the "
-        "drawn cells alone (cdac) and the crossed corners (crossings).",
+        "array and drivers alone (cdac), the crossed corners (crossings) and the drawn switch pair and "
+        "comparator alone (frontend).",
         "",
         rows_table(found, "whinchat", [row for row in whinchat_rows if row["name"] not in locked], pending),
         "",
@@ -300,6 +518,10 @@ def render(commit, found, curves, root=ROOT):
         "The block benches at the crossed corners, in signoff/crossings.toml:",
         "",
         rows_table(found, "crossings", configuration_rows(root / "signoff" / "crossings.toml"), pending),
+        "",
+        "The drawn switch pair and comparator alone, in signoff/frontend.toml:",
+        "",
+        rows_table(found, "frontend", configuration_rows(root / "signoff" / "frontend.toml"), pending),
         "",
         "## Input range",
         "",
@@ -332,9 +554,10 @@ def render(commit, found, curves, root=ROOT):
         f"| Upper | record | {codes_text(found, 'record')} | {power_upper:.1f} uW |",
         f"| Lower | record_mirror | {codes_text(found, 'record_mirror')} | {power_lower:.1f} uW |",
         "",
-        f"The converter draws {max(power_upper, power_lower):.1f} uW, against the specification's 60 uW and its "
-        "30 uW stretch.",
+        f"The converter draws {max(power_upper, power_lower):.1f} uW on the records, against the specification's "
+        "60 uW and its 30 uW stretch.",
         "",
+        *power_section(found),
         "## Bridge ratio and trim",
         "",
         "gamma is measured on the extracted array at code 8, the model chooses the trim code whose gamma lies "
@@ -383,19 +606,13 @@ def render(commit, found, curves, root=ROOT):
         f"±{np.max(np.abs(curves['inl'])):.2f} LSB at that sample. Above the clip level SNDR falls, because "
         "the codes saturate.",
         "",
+        *spectrum_section(found),
         "## Stability and start-up",
         "",
         "The design has no feedback amplifier and no self-biased block, so no stability or start-up row "
         "applies. The bootstrapped switches start in the record's first conversion after the supply ramp.",
         "",
-        "## Layout",
-        "",
-        f"cdac_array covers {found.value('cdac', 'report', 'cdac_array.area_um2', ''):,.0f} um² and dac_drivers "
-        f"{found.value('cdac', 'report', 'dac_drivers.area_um2', ''):,.0f} um². Both pass DRC and LVS in "
-        "signoff/cdac.toml.",
-        "",
-        "![DAC array and drivers](cdac_layout.png)",
-        "",
+        *layout_section(found),
     ]
     return "\n".join(text)
 
@@ -414,8 +631,10 @@ def codes_text(found, bench):
 
 def trim_reach(found):
     """The bridge redrawn for gamma of about 0.96 and 1.04 at code 8, and trimmed (design review R8)."""
+    commits = sorted({found.value(label, "run", "commit", "") for label in TRIM_REACH})
     lines = ["Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge "
-             "with 56 and 62 units in a copy and runs the gamma bench on each extraction:", "",
+             "with 56 and 62 units in a copy and runs the gamma bench on each extraction (run on commit "
+             + " and ".join(commits) + "):", "",
              "| Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |",
              "|---|---|---|---|---|---|"]
     misses = []
@@ -448,6 +667,7 @@ def main():
     Path(arguments.output).write_text(render(commit, found, curves))
     if not arguments.no_plots:
         plots(curves, Path(arguments.output).parent)
+        sweep_plots(found, Path(arguments.output).parent)
 
 
 if __name__ == "__main__":

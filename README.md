@@ -24,59 +24,64 @@ The input is sampled on the top plates of a bridged charge-redistribution DAC. E
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 381f700 with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml and signoff/crossings.toml, and all three ended SIGNOFF PASS. The DAC array and its drivers are drawn (layout/cdac.tcl), and the benches that use them simulate their C-only extraction, with the sampling switches, the comparator and the interface cells as schematics. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, and the curves.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 49d08ac with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml, signoff/crossings.toml and signoff/frontend.toml, and all four ended SIGNOFF PASS with every fault caught and signoff/pending empty. All four analog leaves are drawn: the benches simulate their C-only extraction, with the core's own wires as loads from its floorplan, and only the kit's interface cells (buffers, the clock gate and the control's clock tree cells) stay schematics. signoff labels each row "schematic" in its tables, though every run's cells.spice holds Magic's extraction of the drawn leaves; the column From below says what was simulated. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, the key parameters with min, typ and max, and the curves.
 
 | Figure | Limit | Value | Where | Bench | From |
 |---|---|---|---|---|---|
-| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.12 LSB | tt | record | extraction |
-| Record code error (record_corners) | 4 LSB at most | 0.37 LSB worst | ff_hot, of 5 corners | record | extraction |
-| Model against transistors on every code of the record (model_agreement) | 1 LSB at most | 0 LSB, 1 LSB at ss_hot | 5 corners | record | model against extraction |
-| Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.28 LSB worst | tt, 3 seeds | record | extraction |
+| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.28 LSB | tt | record | extraction |
+| Record code error (record_corners) | 4 LSB at most | 0.35 LSB worst | ff_hot, of 5 corners | record | extraction |
+| Model against transistors on every code of the record (model_agreement) | 1 LSB at most | 1 LSB | every one of 5 corners | record | model against extraction |
+| Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.50 LSB worst | tt, 3 seeds | record | extraction |
 | Mirrored record code error (mirror_record) | 2 LSB at most | 0.12 LSB | tt | record_mirror | extraction |
-| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 27.5 uW | tt, 1.8 V | record | extraction |
-| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 42.1 uW, stretch missed | tt, 1.8 V | record_mirror | extraction |
-| Model SNDR, -1 dBFS at 94.97 kHz, after trim (model_sndr) | 57 dB at least, 60 stretch | 60.35 dB worst | ff_hot, 3 seeds a corner | model | model |
-| Model SFDR, same record (model_sfdr) | 68 dB at least | 80.5 dB worst | tt, 3 seeds a corner | model | model |
-| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.012 LSB worst, 0.013 with mismatch | ff_cold | switch | extraction load |
-| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.919 V, 1.927 V with mismatch | ff_cold | switch | extraction load |
-| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.14% with mismatch | ff_hot | gamma | extraction |
+| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 29.2 uW | tt, 1.8 V | record | extraction |
+| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 43.7 uW, stretch missed | tt, 1.8 V | record_mirror | extraction |
+| Analog power at the worst of 17 static levels | 60 uW at most | 54.5 uW at -0.18 V, code 450 | tt, 1.8 V | make power-sweep, run of 49d08ac | extraction |
+| Model SNDR, -1 dBFS at 94.97 kHz, after trim (model_sndr) | 57 dB at least, 60 stretch | 60.56 dB worst | ff_hot, 3 seeds a corner | model | model |
+| Model SNDR at tt without mismatch (model_sndr_typical) | 57 dB at least | 60.98 dB | tt | model | model |
+| Model SFDR, same record (model_sfdr) | 68 dB at least | 79.6 dB worst | ff_hot, 3 seeds a corner | model | model |
+| SNDR and SFDR on transistors, 128 samples of a -1 dBFS 78.125 kHz tone | none | 59.97 dB and 71.36 dB; the model on the same samples 60.49 and 70.01 dB, 128 of 128 codes within 1 LSB | tt | make spectrum, run of 49d08ac | extraction |
+| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.0128 LSB worst, 0.0135 with mismatch | ff_cold | switch | extraction |
+| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.9125 V, 1.9205 V with mismatch | ff_cold | switch | extraction |
+| Drawn switch pair alone into 3.9 pF MIM loads (switch_alone_linearity, switch_alone_stress) | 0.15 LSB, 1.95 V at most | 0.011 LSB, 1.924 V | ff_hot, of 3 corners | switch_alone | extraction |
+| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.10% with mismatch | ff_hot | gamma | extraction |
 | Gamma error after the model's trim code (gamma_trimmed) | 0.5% at most | 0.20% worst | ff_hot | gamma | extraction |
 | Gamma of the array alone (gamma_array) | 4% at most | 2.10% worst | ff_hot, of 3 corners | array_gamma | extraction |
 | Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.109 LSB | ff_cold | bit_weight | extraction |
-| Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.008 LSB | ff_hot | bridge_leak | extraction |
+| Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.009 LSB | ff_cold | bridge_leak | extraction |
 | MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extraction |
-| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.37 LSB worst | ff_hot, of 5 corners | fallback | extraction |
+| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.45 LSB worst | ss_cold, of 5 corners | fallback | extraction |
 | Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extraction |
-| Comparator decision for 0.3 mV (comparator_decision) | 6 ns at most | 1.29 ns | ss_cold | comparator | schematic |
-| Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 432 uV | ff_hot | comparator_noise | schematic |
-| Comparator offset with mismatch (comparator_offset) | 30 mV at most | 22.1, 10.1 and -6.8 mV | tt, 3 seeds | comparator_offset | schematic |
+| Comparator decision for 0.3 mV (comparator_decision, comparator_alone_decision) | 6 ns at most | 1.84 ns, 1.85 ns alone | ss_cold | comparator, comparator_alone | extraction |
+| Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 372 uV | ff_hot | comparator_noise | extraction |
+| Comparator offset with mismatch (comparator_offset) | ±30 mV every seed | -16.9 to 15.8 mV | tt, 30 seeds | comparator_offset | extraction |
+| Comparator offset, mean ± 3 sigma (comparator_offset_3sigma) | ±30 mV | -22.7 to 20.9 mV (mean -0.9, sigma 7.3) | tt, 30 seeds | comparator_offset | extraction |
 | Control against the model's search (logic_bench, logic_conversions) | 0 failures, 1000 conversions at least | 0 failures in 1180 conversions | RTL | logic | RTL |
 | Unknown outputs in the reset test (logic_reset) | 0 | 0 | RTL | logic | RTL |
 | Setup and hold slack with a 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns at least | 0.091 ns slow, 0.285 ns fast | ss 1.6 V 100 C, ff 1.95 V -40 C | flow | routed layout |
 | Router and electrical violations (flow_violations) | 0 | 0 | routed | flow | routed layout |
 
-The record's four codes at tt are 737, 814, 880 and 933 (fallback on the first two), and those of the mirrored record are 286, 209, 143 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set, so the power of the converter is 42.1 uW, within the specification's 60 uW and above the 30 uW stretch. The top plates stay between 0.12 and 1.59 V in the 60 kHz record at every corner and between 0.065 and 1.58 V in the fallback record, and vdd stays above 1.79 V at tt and 1.692 V at the slow corners with the drivers' decoupling.
+The record's four codes at tt are 737, 814, 881 and 934 (fallback on the first two), and those of the mirrored record are 286, 209, 143 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set. A static input draws more still just below mid: in `make power-sweep` on 49d08ac the worst of 17 levels, -0.18 V at code 450, draws 54.5 uW, within the specification's 60 uW, while the upper half stays between 26.8 and 28.4 uW (see the datasheet's curve). The record's first two conversions are full searches, so the figure includes them as the records' does. The top plates stay between 0.130 and 1.592 V in the 60 kHz record at every corner and between 0.069 and 1.582 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
 
-The model agrees with the transistors on all four codes at four corners, and at ss_hot on three: there the first sample lies 0.07 LSB above a transition in the model and the transistors give the code below. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (about 14 mV sigma, 5 LSB). The record bench leaves the model out at a mismatch sample.
+The model agrees with the transistors within 1 LSB on all four codes at every corner, and differs by 1 LSB on one code at each: at tt the transistors give 881 where the model gives 880 on the third sample. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (7.3 mV sigma, about 2.5 LSB). The record bench leaves the model out at a mismatch sample.
 
-The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row: switch stress 1.933 V at worst (ff at 1.9 V and 85 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.25 ns and noise estimate 419 uV.
+The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row on the extraction: switch stress 1.921 V at worst (ss at 1.9 V and -40 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.76 ns (fs at -40 C) and noise estimate 361 uV.
 
 ## Input range
 
-The converter's own full scale is a x 3.2 Vpp, where a is the share of the top plate that the subtraction array holds. The record reads a from its gain at every corner, on the extracted array:
+The converter's own full scale is a x 3.2 Vpp, where a is the share of the top plate that the subtraction array holds. The record reads a from its gain at every corner, on the extracted core:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a | 0.938 | 0.943 | 0.938 | 0.928 | 0.930 |
-| Clip level, differential | 3.00 Vpp | 3.02 Vpp | 3.00 Vpp | 2.97 Vpp | 2.98 Vpp |
+| a | 0.933 | 0.938 | 0.938 | 0.929 | 0.929 |
+| Clip level, differential | 2.98 Vpp | 3.00 Vpp | 3.00 Vpp | 2.97 Vpp | 2.97 Vpp |
 
-A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 13 to 1005 in the model's 95 kHz records at every corner and seed, so it stays within the codes. A larger input clips at the level above.
+A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 21 to 1005 in the model's 95 kHz records at every corner and seed, so it stays within the codes. A larger input clips at the level above.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | analog in | 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential nominal full scale; the converter clips at a x 3.2 Vpp (2.97 to 3.01 Vpp, see Input range) |
+| vinp, vinn | analog in | 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential nominal full scale; the converter clips at a x 3.2 Vpp (2.97 to 3.00 Vpp, see Input range) |
 | vrefp, vrefn | analog in | 1.6 V and 0 V references |
 | vdd, vss | supply | 1.7 to 1.9 V analog supply and ground |
 | clk | in | 48 MHz conversion clock |
@@ -163,11 +168,11 @@ Run the control through the OpenROAD flow, which prints the slack at each corner
 
     make flow
 
-Convert 128 samples of a coherent -1 dBFS tone (78.125 kHz) at tt on the core with all four leaves extracted, as eight chunks of 16 samples side by side, each from a reset, and print SNDR and SFDR on transistors beside the model's on the same samples (about 30 minutes on 8 cores):
+Convert 128 samples of a coherent -1 dBFS tone (78.125 kHz) at tt on the core with all four leaves extracted, as eight chunks of 16 samples side by side, each from a reset, and print SNDR and SFDR on transistors beside the model's on the same samples (each chunk took 24 to 26 minutes of CPU on one thread, so about half an hour on 8 free cores):
 
     make spectrum
 
-Run the record with static inputs at 17 levels across the range at tt, side by side, and print the power at each (about 15 minutes on 8 cores):
+Run the record with static inputs at 17 levels across the range at tt, side by side, and print the power at each (each level took 6.6 to 8.3 minutes of CPU on one thread, so about 25 minutes on 8 free cores):
 
     make power-sweep
 
@@ -183,10 +188,19 @@ After a whole run, `make figures` keeps the run's figures in doc/figures.csv and
 
 ## Run time
 
-The record runs 3.2 us of the whole core with the control in Verilator. On the extracted array it took 261 to 322 s of CPU a corner on one thread in the CI run above (cpu_s), and 319 to 372 s with the model's block runs, with eight runs side by side on 8 cores, against an aim of 5 minutes. The model bench took 77 to 96 s a run and the flow 243 s of CPU (151 s of wall time) on four threads. The whole of CI took 33 minutes there (185 CPU-minutes), above the aim of 30 minutes, mostly in the fourteen record runs. These are benchmarks, not timed tests.
+These are benchmarks of the CI run above, not timed tests. The record runs 3.2 us of the whole core with the control in Verilator. With all four leaves extracted it took 316 to 505 s of CPU a run on one thread (cpu_s, fourteen runs of record, record_mirror and fallback), and 475 to 555 s with the model's block runs, with up to eight runs side by side on 8 cores, against an aim of 5 minutes. Before the switches and comparator were drawn it took 261 to 322 s; drawn, 741 s at tt with ngspice's default step control, which the co-simulated control's bridges tighten (see Design failures, Record bench), and keeping that control's tolerance halved it. The model bench took 195 to 269 s a run and the flow 475 s of CPU (312 s of wall time) on four threads.
+
+| CI run | Machine | Wall minutes | CPU-minutes | Verdicts |
+|---|---|---|---|---|
+| 49d08ac, this state | 8 cores (Xeon at 2.0 GHz, one thread a core) | 62.4 | 383.7 | four SIGNOFF PASS, every fault caught |
+| c37d361, before the front end was drawn | the same machine, shared with other simulations | 107.5 | 436 | whinchat SIGNOFF FAIL: three record runs passed their 20-minute time-out on the shared machine |
+| 381f700, the first whole run | another 8-core machine | 33 | 185 | three SIGNOFF PASS (the configurations of that time) |
+
+The run of 49d08ac shared the machine with `make spectrum` at the lowest scheduling priority (nice 19) and, in its first half hour, with three gamma runs of `make trim-reach` (nice 15) and one `signoff run` of signoff/frontend.toml (nice 10). The run of c37d361 shared the machine with this project's other simulations, up to twelve runs on eight cores, so its wall time and its three time-outs say little about a quiet machine, and its CPU-minutes, counted by the shell's `times`, are those of the runs that it made. The record and fallback benches now allow 30 minutes a run. The aim is 30 minutes of wall time on 8 cores, against a hard limit of 120.
 
 ## Documents
 
-- doc/datasheet.md: every row with its value and status, the input range, power, trim and the model's curves, written by `make datasheet`.
+- doc/datasheet.md: the key parameters with min, typ and max, every row with its value and status, the input range, the power with its curve across the range, trim, the model's curves, the spectrum on transistors beside the model's, and the layout, written by `make datasheet`.
+- doc/core_layout.png: the four drawn leaves placed as in the floorplan, written by `make picture`.
 - doc/design_review.rst: the review's failing cases and what covers them.
 - doc/failures.md: design failures met on the way, with cause and fix.

@@ -4,7 +4,29 @@
 
 whinchat is a 10-bit, 2 MS/s differential predictive SAR ADC on SKY130. Each conversion presets a 10-bit subtraction array to 2D(n-1) - D(n-2), resolves the prediction error with six decisions on an error array behind a bridge capacitor, and falls back to a full ten-step search when the error leaves the window of ±20 codes. A 4-bit trim on each bridge node sets the bridge ratio gamma, and the error model chooses the trim code from gamma measured on the extracted array.
 
-Every figure below comes from one sign-off run of commit 381f70034008: `signoff run` on signoff/whinchat.toml (PASS), signoff/cdac.toml (PASS), signoff/crossings.toml (PASS), whose figures are kept in doc/figures.csv. The column From says whether a figure comes from the model, the schematic or the extraction. Extraction means the C-only extraction of the drawn DAC array and drivers, with the sampling switches, the comparator and the interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
+Every figure below comes from one sign-off run of commit 49d08ac482cf: `signoff run` on signoff/whinchat.toml (PASS), signoff/cdac.toml (PASS), signoff/crossings.toml (PASS), signoff/frontend.toml (PASS), whose figures are kept in doc/figures.csv, or from the make target that the section names. The column From says whether a figure comes from the model, a schematic or the extraction. Extraction means the C-only extraction of all four drawn analog leaves (sampling switches, DAC array, DAC drivers and comparator), with the core's own wires estimated from its floorplan and the kit's interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
+
+## Key parameters
+
+Min and max are over every corner and mismatch sample that the figure names; typ is tt without mismatch, or the mean over tt's mismatch samples where the figure is a mismatch figure.
+
+| Parameter | Min | Typ | Max | Unit | Conditions | From |
+|---|---|---|---|---|---|---|
+| Resolution |  | 10 |  | bit |  | design |
+| Conversion rate |  | 2 |  | MS/s | 48 MHz clock, 24 cycles a conversion | design |
+| Analog supply vdd | 1.7 | 1.8 | 1.9 | V | the specification's 5 corners | specification |
+| Temperature | -40 | 27 | 85 | °C |  | specification |
+| Full scale, differential |  | 3.2 |  | Vpp | 2 x vrefp, nominal | design |
+| Clip level, differential | 2.97 | 2.98 | 3.00 | Vpp | a x 3.2 Vpp from the record's gain, 5 corners | extraction |
+| Analog power, upper half | 25.4 | 29.2 | 33.6 | uW | record, 60 kHz at -1 dBFS, 5 corners | extraction |
+| Analog power, lower half |  | 43.7 |  | uW | mirrored record, tt | extraction |
+| Analog power, worst static level |  | 54.5 |  | uW | tt, -0.18 V (code 450) of 17 levels | extraction |
+| SNDR, model | 60.6 | 61.0 | 61.2 | dB | -1 dBFS at 94.97 kHz after trim, 16 runs over 5 corners and their seeds | model |
+| SNDR, transistors |  | 60.0 |  | dB | tt, 128 samples at -1 dBFS, 78.12 kHz | extraction |
+| SFDR, model | 79.6 | 83.5 | 87.0 | dB | as SNDR, model | model |
+| SFDR, transistors |  | 71.4 |  | dB | as SNDR, transistors | extraction |
+| Comparator offset | -16.9 | -0.9 | 15.8 | mV | tt, 30 seeds, sigma 7.3 mV | extraction |
+| Core area |  | 0.0887 |  | mm² | the four analog leaves as placed in the floorplan | layout |
 
 ## Specification
 
@@ -12,17 +34,17 @@ Rows of the specification, worst over every corner and mismatch sample that the 
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| record_typical | at most 2 LSB | 0.1226 LSB | tt | extraction | record | met |
-| record_corners | at most 4 LSB | 0.3688 LSB | ff_hot | extraction | record | met |
-| model_agreement | at most 1 LSB | 1 LSB | ss_hot | model against extraction | record | met |
-| analog_power | at most 60 uW | 27.46 uW | tt | extraction | record | met |
-| analog_power_stretch | at most 30 uW | 27.46 uW | tt | extraction | record | stretch, met |
-| switch_linearity | at most 0.15 LSB | 0.0115 LSB | ff_cold | extraction | switch | met |
+| record_typical | at most 2 LSB | 0.2789 LSB | tt | extraction | record | met |
+| record_corners | at most 4 LSB | 0.3472 LSB | ff_hot | extraction | record | met |
+| model_agreement | at most 1 LSB | 1 LSB | tt | model against extraction | record | met |
+| analog_power | at most 60 uW | 29.17 uW | tt | extraction | record | met |
+| analog_power_stretch | at most 30 uW | 29.17 uW | tt | extraction | record | stretch, met |
+| switch_linearity | at most 0.15 LSB | 0.0128 LSB | ff_cold | extraction | switch | met |
 | gamma_untrimmed | at most 4 % | 2.09 % | ff_hot | extraction | gamma | met |
 | gamma_trimmed | at most 0.5 % | 0.1979 % | ff_hot | extraction | gamma | met |
-| model_sndr | at least 57 dB | 60.35 dB | ff_hot sample 2 | model | model | met |
-| model_sfdr | at least 68 dB | 80.55 dB | tt sample 3 | model | model | met |
-| model_sndr_stretch | at least 60 dB | 60.35 dB | ff_hot sample 2 | model | model | stretch, met |
+| model_sndr | at least 57 dB | 60.55 dB | ff_hot sample 1 | model | model | met |
+| model_sfdr | at least 68 dB | 79.65 dB | ff_hot sample 1 | model | model | met |
+| model_sndr_stretch | at least 60 dB | 60.55 dB | ff_hot sample 1 | model | model | stretch, met |
 | logic_bench | at most 0 | 0 | tt | RTL | logic | met |
 | logic_conversions | at least 1000 | 1180 | tt | RTL | logic | met |
 | logic_reset | at most 0 | 0 | tt | RTL | logic | met |
@@ -32,28 +54,28 @@ Rows of the specification, worst over every corner and mismatch sample that the 
 
 ## Project rows
 
-Rows that the project holds beside the specification's, on the blocks, the mirrored record, the drawn cells alone (cdac) and the crossed corners (crossings).
+Rows that the project holds beside the specification's, on the blocks, the mirrored record, the array and drivers alone (cdac), the crossed corners (crossings) and the drawn switch pair and comparator alone (frontend).
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| fallback_record | at most 2 LSB | 0.3693 LSB | ff_hot | extraction | fallback | met |
+| fallback_record | at most 2 LSB | 0.4452 LSB | ss_cold | extraction | fallback | met |
 | fallback_exercised | at least 2 | 2 | tt | extraction | fallback | met |
-| mirror_record | at most 2 LSB | 0.1236 LSB | tt | extraction | record_mirror | met |
-| mirror_power | at most 60 uW | 42.07 uW | tt | extraction | record_mirror | met |
-| mirror_power_stretch | at most 30 uW | 42.07 uW | tt | extraction | record_mirror | stretch, missed |
-| record_mismatch | at most 2 LSB | 0.2778 LSB | tt sample 3 | extraction | record | met |
+| mirror_record | at most 2 LSB | 0.1224 LSB | tt | extraction | record_mirror | met |
+| mirror_power | at most 60 uW | 43.73 uW | tt | extraction | record_mirror | met |
+| mirror_power_stretch | at most 30 uW | 43.73 uW | tt | extraction | record_mirror | stretch, missed |
+| record_mismatch | at most 2 LSB | 0.5029 LSB | tt sample 1 | extraction | record | met |
 | bit_weight | at most 0.25 LSB | 0.1094 LSB | ff_cold | extraction | bit_weight | met |
-| bridge_leak | at most 0.1 LSB | 0.00813 LSB | ff_hot | extraction | bridge_leak | met |
-| switch_stress | at most 1.95 V | 1.919 V | ff_cold | extraction | switch | met |
-| comparator_decision | at most 6 ns | 1.289 ns | ss_cold | schematic | comparator | met |
-| comparator_wrong_decisions | at most 0 | 0 | tt | schematic | comparator | met |
-| comparator_noise | at most 450 uV | 431.6 uV | ff_hot | schematic | comparator_noise | met |
-| switch_linearity_mismatch | at most 0.15 LSB | 0.0125 LSB | ff_cold sample 1 | extraction | switch | met |
-| switch_stress_mismatch | at most 1.95 V | 1.927 V | ff_cold sample 2 | extraction | switch | met |
-| gamma_untrimmed_mismatch | at most 4 % | 2.138 % | ff_hot sample 3 | extraction | gamma | met |
-| comparator_offset | -30 to 30 mV | 22.08 mV | tt sample 1 | schematic | comparator_offset | met |
-| comparator_offset_3sigma | -30 to 30 mV | | | | comparator_offset | not run |
-| model_sndr_typical | at least 57 dB | | | | model | not run |
+| bridge_leak | at most 0.1 LSB | 0.00884 LSB | ff_cold | extraction | bridge_leak | met |
+| switch_stress | at most 1.95 V | 1.913 V | ff_cold | extraction | switch | met |
+| comparator_decision | at most 6 ns | 1.838 ns | ss_cold | extraction | comparator | met |
+| comparator_wrong_decisions | at most 0 | 0 | tt | extraction | comparator | met |
+| comparator_noise | at most 450 uV | 372.2 uV | ff_hot | extraction | comparator_noise | met |
+| switch_linearity_mismatch | at most 0.15 LSB | 0.0135 LSB | ff_cold sample 1 | extraction | switch | met |
+| switch_stress_mismatch | at most 1.95 V | 1.921 V | ff_cold sample 1 | extraction | switch | met |
+| gamma_untrimmed_mismatch | at most 4 % | 2.097 % | ff_hot sample 2 | extraction | gamma | met |
+| comparator_offset | -30 to 30 mV | -16.93 mV | tt sample 23 | extraction | comparator_offset | met |
+| comparator_offset_3sigma | -30 to 30 mV | 20.91 mV | tt, 3sigma of 30 samples | extraction | comparator_offset | met |
+| model_sndr_typical | at least 57 dB | 60.98 dB | tt | model | model | met |
 
 The drawn cells alone, in signoff/cdac.toml:
 
@@ -66,12 +88,20 @@ The block benches at the crossed corners, in signoff/crossings.toml:
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| switch_linearity | at most 0.15 LSB | 0.01 LSB | ss_cold_passives_low | extraction | switch | met |
-| switch_stress | at most 1.95 V | 1.933 V | ff_hot_passives_high | extraction | switch | met |
+| switch_linearity | at most 0.15 LSB | 0.0094 LSB | ss_cold_passives_low | extraction | switch | met |
+| switch_stress | at most 1.95 V | 1.921 V | ss_cold_high_supply | extraction | switch | met |
 | gamma_untrimmed | at most 4 % | 2.107 % | ss_cold_passives_low | extraction | gamma | met |
-| comparator_decision | at most 6 ns | 1.254 ns | fs_cold | schematic | comparator | met |
-| comparator_wrong_decisions | at most 0 | 0 | ff_hot_low_supply | schematic | comparator | met |
-| comparator_noise | at most 450 uV | 419.1 uV | ff_hot_low_supply | schematic | comparator_noise | met |
+| comparator_decision | at most 6 ns | 1.761 ns | fs_cold | extraction | comparator | met |
+| comparator_wrong_decisions | at most 0 | 0 | ff_hot_low_supply | extraction | comparator | met |
+| comparator_noise | at most 450 uV | 361.4 uV | ff_hot_low_supply | extraction | comparator_noise | met |
+
+The drawn switch pair and comparator alone, in signoff/frontend.toml:
+
+| Row | Limit | Worst value | Where | From | Bench | Status |
+|---|---|---|---|---|---|---|
+| switch_alone_linearity | at most 0.15 LSB | 0.0106 LSB | ff_hot | extraction | switch_alone | met |
+| switch_alone_stress | at most 1.95 V | 1.924 V | ff_hot | extraction | switch_alone | met |
+| comparator_alone_decision | at most 6 ns | 1.846 ns | ss_cold | extraction | comparator_alone | met |
 
 ## Input range
 
@@ -79,11 +109,11 @@ The converter's own full scale is a x 3.2 Vpp differential, where a is the subtr
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a, record | 0.938 | 0.943 | 0.938 | 0.928 | 0.930 |
-| a, model block runs | 0.936 | 0.941 | 0.941 | 0.930 | 0.930 |
-| Clip level, Vpp | 3.00 | 3.02 | 3.00 | 2.97 | 2.98 |
-| Lowest model code | 17 to 26 | 19 to 28 | 19 to 29 | 13 to 23 | 13 to 24 |
-| Highest model code | 992 to 1001 | 989 to 998 | 989 to 999 | 995 to 1004 | 994 to 1005 |
+| a, record | 0.933 | 0.938 | 0.938 | 0.929 | 0.929 |
+| a, model block runs | 0.935 | 0.940 | 0.940 | 0.929 | 0.929 |
+| Clip level, Vpp | 2.98 | 3.00 | 3.00 | 2.97 | 2.97 |
+| Lowest model code | 24 to 26 | 26 to 29 | 26 to 29 | 21 to 23 | 21 to 23 |
+| Highest model code | 999 to 1002 | 997 to 1000 | 997 to 1000 | 1003 to 1005 | 1003 to 1005 |
 
 The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level gives code 0 or 1023.
 
@@ -93,10 +123,36 @@ Analog supply and reference power at tt and 1.8 V over 96 cycles of the 60 kHz r
 
 | Half of the range | Bench | Codes | Power |
 |---|---|---|---|
-| Upper | record | 737, 814, 880, 933 | 27.5 uW |
-| Lower | record_mirror | 286, 209, 143, 90 | 42.1 uW |
+| Upper | record | 737, 814, 881, 934 | 29.2 uW |
+| Lower | record_mirror | 286, 209, 143, 90 | 43.7 uW |
 
-The converter draws 42.1 uW, against the specification's 60 uW and its 30 uW stretch.
+The converter draws 43.7 uW on the records, against the specification's 60 uW and its 30 uW stretch.
+
+`make power-sweep` ran the record with static inputs at 17 levels across the range at tt on commit 49d08ac482cf (extraction). Each figure is the analog supply and reference power over the record's four conversions, the first two of which are full searches.
+
+| Differential input | Mean code | Power |
+|---|---|---|
+| -1.44 V | 19.0 | 39.2 uW |
+| -1.26 V | 81.0 | 42.5 uW |
+| -1.08 V | 142.0 | 44.9 uW |
+| -0.90 V | 204.0 | 47.2 uW |
+| -0.72 V | 265.2 | 49.7 uW |
+| -0.54 V | 327.0 | 51.5 uW |
+| -0.36 V | 388.5 | 53.1 uW |
+| -0.18 V | 450.0 | 54.5 uW |
+| +0.00 V | 511.8 | 49.2 uW |
+| +0.18 V | 573.0 | 26.8 uW |
+| +0.36 V | 635.0 | 27.6 uW |
+| +0.54 V | 696.5 | 28.2 uW |
+| +0.72 V | 758.0 | 28.4 uW |
+| +0.90 V | 819.5 | 28.4 uW |
+| +1.08 V | 881.0 | 28.4 uW |
+| +1.26 V | 943.0 | 27.8 uW |
+| +1.44 V | 1004.0 | 27.2 uW |
+
+The worst level is -0.18 V (code 450), at 54.5 uW.
+
+![Power across the range](power_curve.png)
 
 ## Bridge ratio and trim
 
@@ -104,16 +160,16 @@ gamma is measured on the extracted array at code 8, the model chooses the trim c
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gamma at code 8 | 0.9896 to 0.9901 | 0.9983 to 0.9987 | 0.9982 to 0.9987 | 0.9787 to 0.9792 | 0.9786 to 0.9791 |
-| Trim code, gamma bench | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
-| gamma after trim | 0.9977 to 0.9982 | 0.9983 to 0.9987 | 0.9982 to 0.9987 | 0.9978 to 1.0024 | 0.9978 to 1.0023 |
-| Trim code, model bench | 7 | 8 | 8 | 4 to 5 | 4 to 5 |
+| gamma at code 8 | 0.9900 to 0.9908 | 0.9986 to 0.9994 | 0.9986 to 0.9994 | 0.9791 to 0.9799 | 0.9790 to 0.9799 |
+| Trim code, gamma bench | 7 | 8 | 8 | 5 | 5 |
+| gamma after trim | 0.9981 to 0.9989 | 0.9986 to 0.9994 | 0.9986 to 0.9994 | 0.9980 to 0.9988 | 0.9980 to 0.9988 |
+| Trim code, model bench | 7 | 8 | 8 | 5 | 5 |
 | Reach of code 0 | +4.8% | +4.8% | +4.8% | +4.8% | +4.8% |
 | Reach of code 15 | -3.6% | -3.7% | -3.7% | -3.6% | -3.6% |
 
 Mismatch samples show a range. The reach is gamma at code 0 or 15 against gamma at code 8, from the measured codes 0, 1, 2, 4 and 8, because 1/gamma is linear in the trim capacitance. A trim step lowers gamma by about 0.52% at tt.
 
-Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge with 56 and 62 units in a copy and runs the gamma bench on each extraction:
+Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge with 56 and 62 units in a copy and runs the gamma bench on each extraction (run on commit cc37b29565d6 with uncommitted changes and de31e7b45980):
 
 | Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |
 |---|---|---|---|---|---|
@@ -128,13 +184,13 @@ The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with 62 u
 
 ## Error model
 
-The model runs the control's search over the sampled input, with the switch's transfer and aperture, kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model is compared with the transistors on the record's own samples at the nominal corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other mismatch than the record, so no comparison is made there. The plots below rebuild the model from the figures that the model bench printed at the sample of the lowest SNDR (ff_hot_sample_2).
+The model runs the control's search over the sampled input, with the switch's transfer and aperture, kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model is compared with the transistors on the record's own samples at the nominal corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other mismatch than the record, so no comparison is made there. The plots below rebuild the model from the figures that the model bench printed at the sample of the lowest SNDR (ff_hot_sample_1).
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, dB | 60.8 to 60.9 | 61.1 | 60.7 to 60.8 | 60.9 to 61.0 | 60.4 |
-| SFDR, dB | 80.5 to 83.9 | 80.7 to 85.1 | 82.6 to 84.9 | 81.8 to 83.4 | 80.9 to 84.1 |
-| Comparator noise estimate, uV | 319 | 219 | 341 | 286 | 432 |
+| SNDR, dB | 60.9 to 61.0 | 61.1 to 61.2 | 60.9 to 61.0 | 61.0 to 61.1 | 60.6 |
+| SFDR, dB | 81.9 to 84.9 | 81.5 to 87.0 | 82.5 to 85.1 | 79.9 to 82.6 | 79.6 to 82.6 |
+| Comparator noise estimate, uV | 279 | 196 | 292 | 255 | 372 |
 | kT/C, uV | 43 | 34 | 42 | 43 | 53 |
 
 ![Spectrum](model_spectrum.png)
@@ -143,7 +199,20 @@ The model runs the control's search over the sampled input, with the switch's tr
 
 ![SNDR against frequency and level](model_sndr.png)
 
-DNL lies within ±0.20 LSB and INL within ±0.17 LSB at that sample. Above the clip level SNDR falls, because the codes saturate.
+DNL lies within ±0.20 LSB and INL within ±0.20 LSB at that sample. Above the clip level SNDR falls, because the codes saturate.
+
+## Spectrum on transistors
+
+`make spectrum` ran on commit 49d08ac482cf: 128 samples of a coherent -1 dBFS tone of 5 cycles (78.125 kHz) at tt on the core with all four leaves extracted, as 8 chunks of 16 consecutive samples, each converted from its own reset with the control in Verilator. The first two conversions of each chunk are full searches, as after any reset. The model converts the same samples, each chunk from a reset, with its parameters from block runs at tt made by the first chunk, and noise off. A 128-sample record resolves SNDR only to its few bins, so these figures show agreement with the model rather than the converter's noise floor, which the model's 8192-sample records give.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| SNDR | 59.97 dB | 60.49 dB |
+| SFDR | 71.36 dB | 70.01 dB |
+| Codes within 1 LSB of the other | 128 of 128 | |
+| Largest code difference | 1 LSB | |
+
+![Spectrum on transistors and in the model](transistor_spectrum.png)
 
 ## Stability and start-up
 
@@ -151,6 +220,22 @@ The design has no feedback amplifier and no self-biased block, so no stability o
 
 ## Layout
 
-cdac_array covers 26,048 um² and dac_drivers 33,966 um². Both pass DRC and LVS in signoff/cdac.toml.
+All four analog leaves are drawn, and each passes DRC (KLayout's deck and Magic's full rules) and LVS in its configuration. The core picture places them as in the floorplan (whinchat/floorplan.py), from which the core's own wires are estimated.
 
-![DAC array and drivers](cdac_layout.png)
+| Leaf | Configuration | Area |
+|---|---|---|
+| sampling_switch | frontend | 1,100 um² |
+| comparator | frontend | 201 um² |
+| cdac_array | cdac | 26,048 um² |
+| dac_drivers | cdac | 33,966 um² |
+| core, with route channels | floorplan | 88,682 um² (288.4 x 307.5 um) |
+
+| Core wire | Length | Capacitance to vss |
+|---|---|---|
+| topp | 20.4 um | 1.55 fF |
+| topn | 20.4 um | 1.55 fF |
+| comp_clk | 493.9 um | 42.32 fF |
+| dec | 480.7 um | 41.19 fF |
+| sample | 673.7 um | 57.73 fF |
+
+![The four leaves placed as in the floorplan](core_layout.png)

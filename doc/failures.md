@@ -56,6 +56,7 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Twenty minutes for one corner.** The transient's step of 20 ps also capped the largest step at 20 ps, so ngspice took 186,000 points for 3.2 us. The step is now 0.5 ns, which leaves the largest step to the truncation-error control, and the run takes under six minutes with the same four codes.
 
 - **Twice the CPU once the switches and comparator were drawn.** With all four leaves extracted the record took 741 s of CPU at tt and 720 s at ss_cold, against 261 to 322 s with only the array and drivers drawn. ngspice's log showed "Reducing trtol to 1 for xspice 'A' devices": the co-simulated control's bridges lower the truncation-error tolerance of the whole circuit from 7 to 1. The deck now sets xtrtol to 7 and solves with KLU, both tried together in one change. Run side by side with the unchanged deck on the same commit (signoff sim, one thread each, the machine also running another CI): 387 s at tt and 378 s at ss_cold, 48% and 47% less, with the same four codes at both corners (737, 814, 881, 934 at tt; 736, 813, 879, 932 at ss_cold) and a code error within 0.001 LSB of the old deck's (0.2778 against 0.2773 LSB at tt, 0.1226 against 0.1220 at ss_cold). A largest step of 2 ns was not tried.
+- **The spectrum's chunks ran out of 30 minutes.** Each chunk converts 16 samples, four times the record, but the deck's own limit inside the bench was still the record's 30 minutes, and all eight chunks stopped there on a busy machine. The spectrum bench now gives its deck 110 of the bench's 120 minutes.
 - **The power sweep timed out at 20 minutes.** One static level of the four-conversion record ran past the bench's 20 minutes on a machine loaded by three other jobs. The sweep's benches now allow 45 minutes (power_sweep) and 120 minutes (spectrum, 16 conversions a chunk).
 
 ## Measurement code
