@@ -193,6 +193,7 @@ These are benchmarks of the CI run above, not timed tests. The record runs 3.2 u
 | CI run | Machine | Wall minutes | CPU-minutes | Verdicts |
 |---|---|---|---|---|
 | 49d08ac, this state | 8 cores (Xeon at 2.0 GHz, one thread a core) | 62.4 | 383.7 | four SIGNOFF PASS, every fault caught |
+| aaea7a0, the same circuit with this datasheet, alone on the machine | the same machine | 55.2 | 337.0 | four SIGNOFF PASS, every fault caught |
 | c37d361, before the front end was drawn | the same machine, shared with other simulations | 107.5 | 436 | whinchat SIGNOFF FAIL: three record runs passed their 20-minute time-out on the shared machine |
 | 381f700, the first whole run | another 8-core machine | 33 | 185 | three SIGNOFF PASS (the configurations of that time) |
 
