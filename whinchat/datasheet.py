@@ -159,9 +159,6 @@ def model_curves(found):
     if abs(again["sndr_db"] - printed["sndr_db"]) > 0.05:
         raise DatasheetError(f"the rebuilt model gives {again['sndr_db']:.3f} dB at {where}, "
                              f"the run printed {printed['sndr_db']:.3f} dB")
-    power, _ = spectrum.power_spectrum(codes)
-    full_scale_power = (sizing.CODES / 2) ** 2 * (SAMPLES / 2) ** 2 * 2
-    spectrum_dbfs = 10 * np.log10(np.maximum(power, 1e-30) / full_scale_power)
 
     clip = parameters.attenuation * sizing.FULL_SCALE / 2 * 1.03
     step = parameters.lsb_v / parameters.transfer.gain / RAMP_STEPS_PER_LSB
@@ -179,7 +176,7 @@ def model_curves(found):
                                            *tone(TONE_CYCLES, sizing.FULL_SCALE / 2 * 10 ** (level / 20))))
         by_amplitude.append((level, result["sndr_db"]))
     return dict(where=where, trim=trim, sndr_db=again["sndr_db"], sfdr_db=again["sfdr_db"],
-                spectrum_dbfs=spectrum_dbfs, dnl=dnl, inl=inl, by_frequency=by_frequency,
+                spectrum_dbfs=spectrum_dbfs(codes), dnl=dnl, inl=inl, by_frequency=by_frequency,
                 by_amplitude=by_amplitude)
 
 
