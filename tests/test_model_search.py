@@ -88,5 +88,146 @@ class Search(unittest.TestCase):
                          [0b100000, 0b110000, 0b111000, 0b111100, 0b111010, 0b111001])
 
 
+
+def bridged(levels, gamma_at_trim, search):
+    """An ideal comparator whose error array weighs gamma(trim in use) of its nominal weights."""
+    return lambda sub, err: levels >= sub + gamma_at_trim(search.trim_in_use) * model.error_sum(err)
+
+
+def trimmed_gamma(at_mid, step=0.0056):
+    return lambda trim: at_mid * (1 - step) ** (trim - model.TRIM_MID)
+
+
+SHORT = model.Calibration(acquire_shift=12, track_shift=14, acquire_calibrations=128, acquire_interval=32,
+                          track_interval=64, window=8)
+
+
+def run(search, levels, gamma_at_trim, calibrate=True, trim=model.TRIM_MID):
+    return [search.convert(bridged(level, gamma_at_trim, search), calibrate, trim) for level in levels]
+
+
+def tone(count, period=97.0, amplitude=300.0):
+    return [511.3 + amplitude * math.sin(2 * math.pi * index / period) for index in range(count)]
+
+
+class Dither(unittest.TestCase):
+    def test_lfsr_is_maximal(self):
+        state, seen = model.LFSR_SEED, set()
+        for _ in range(65535):
+            state = model.lfsr_next(state, 1)
+            seen.add(state)
+        self.assertEqual(len(seen), 65535)
+        self.assertEqual(state, model.LFSR_SEED)
+        self.assertNotIn(0, seen)
+
+    def test_first_shifts_of_the_seed(self):
+        self.assertEqual(model.lfsr_next(0xACE1, 1), 0x5670)  # feedback 0 enters at bit 15
+        self.assertEqual(model.lfsr_next(0x0001, 1), 0x8000)
+
+    def test_dither_is_symmetric_over_its_span(self):
+        values = [model.dither_of(bits) for bits in range(32)]
+        self.assertEqual((min(values), max(values)), (-12, 12))
+        self.assertEqual(sum(values), 0)
+        self.assertEqual(model.dither_of(0), -12)
+        self.assertEqual(model.dither_of(24), 12)
+        self.assertEqual(model.dither_of(25), -3)
+
+
+class Calibration(unittest.TestCase):
+    def test_first_predicted_conversion_and_every_16th_calibrate(self):
+        search = model.Search()
+        conversions = run(search, tone(60), trimmed_gamma(1.0))
+        calibrations = [index for index, conversion in enumerate(conversions) if conversion.calibration]
+        self.assertEqual(calibrations, [2, 18, 34, 50])
+        for index in calibrations:
+            conversion = conversions[index]
+            self.assertTrue(conversion.fallback)
+            self.assertEqual(len(conversion.trials), 16)
+            self.assertEqual(conversion.trials[6], (model.MID_CODE, 0))
+
+    def test_preset_carries_the_dither(self):
+        search = model.Search()
+        conversions = run(search, [400.5] * 3, trimmed_gamma(1.0))
+        dither = model.dither_of(model.lfsr_next(model.LFSR_SEED))
+        self.assertEqual(conversions[2].preset, 400 - 20 + dither)
+        self.assertEqual(conversions[2].code, 400)
+
+    def test_calibrate_low_converts_as_before(self):
+        levels = tone(200)
+        plain = model.Search()
+        calibrating = model.Search()
+        for level in levels:
+            before = plain.convert(quantiser(level))
+            after = calibrating.convert(bridged(level, lambda trim: 1.0, calibrating), False, 5)
+            self.assertEqual((before.code, before.fallback, before.trials), (after.code, after.fallback, after.trials))
+            self.assertFalse(after.calibration)
+            self.assertEqual(after.trim, 5)
+
+    def test_estimate_settles_on_gamma_from_either_side(self):
+        for gamma in (0.985, 1.015):
+            search = model.Search(model.Calibration(acquire_calibrations=1 << 20, acquire_interval=1 << 20))
+            run(search, tone(40000, 89.3), trimmed_gamma(gamma))
+            self.assertAlmostEqual(1 + search.estimate / model.ONE, gamma, delta=0.003)
+
+    def test_static_input_leaves_the_estimate(self):
+        search = model.Search(SHORT)
+        conversions = run(search, [600.4] * 3000, trimmed_gamma(1.02))
+        self.assertFalse(any(conversion.updated for conversion in conversions))
+        self.assertEqual(search.estimate, 0)
+
+    def test_outlier_and_saturated_errors_leave_the_estimate(self):
+        search = model.Search(SHORT)
+        search.active_before = True
+        self.assertFalse(search.learn(0, 5, 500, False))
+        self.assertFalse(search.learn(39, 40, 500, False))
+        self.assertFalse(search.learn(20, 25, 500, False))   # y - g E = 5 LSB
+        self.assertFalse(search.learn(20, 20, 500, True))    # a miss
+        self.assertTrue(search.learn(20, 24, 500, False))    # y - g E = 4 LSB
+        self.assertEqual(search.estimate, (4 * model.ONE * 20) >> SHORT.acquire_shift)
+
+    def test_step_is_floored(self):
+        search = model.Search(SHORT)
+        search.active_before = True
+        search.learn(3, 2, 500, False)  # y - g E = -1 LSB
+        self.assertEqual(search.estimate, -((model.ONE * 3) >> SHORT.acquire_shift))
+        search.estimate = 0
+        search.learn(1, 1, 500, False)
+        search.estimate = 1
+        search.learn(1, 1, 500, False)  # (-1 * 1) >> 8 floors to -1
+        self.assertEqual(search.estimate, 0)
+
+    def test_trim_moves_towards_gamma_one_returns_and_holds(self):
+        search = model.Search(SHORT)
+        conversions = run(search, tone(8000, 89.3), trimmed_gamma(1.0125))
+        codes = [conversion.trim for conversion in conversions]
+        changes = [(index, code) for index, (code, before) in enumerate(zip(codes[1:], codes), 1) if code != before]
+        self.assertGreaterEqual(len(changes), 3)
+        self.assertEqual(changes[0][1], model.TRIM_MID + 1)
+        self.assertEqual(search.stage, model.HOLD)
+        self.assertIn(codes[-1], (10, 11))
+
+    def test_trim_lands_at_the_second_track_start(self):
+        search = model.Search(SHORT)
+        conversions = run(search, tone(8000, 89.3), trimmed_gamma(1.0125))
+        decided = [index for index, conversion in enumerate(conversions) if conversion.calibration
+                   and conversions[index + 2].trim != conversion.trim]
+        self.assertTrue(decided)
+        for index in decided:
+            self.assertEqual(conversions[index + 1].trim, conversions[index].trim)
+
+    def test_rising_calibrate_restarts_at_the_pins(self):
+        search = model.Search(SHORT)
+        run(search, tone(3000, 89.3), trimmed_gamma(1.02))
+        self.assertNotEqual(search.estimate, 0)
+        run(search, tone(5, 89.3), trimmed_gamma(1.02), calibrate=False, trim=3)
+        conversion = run(search, tone(1, 89.3), trimmed_gamma(1.02), trim=6)[0]
+        self.assertEqual((conversion.trim, search.estimate, search.calibrations), (6, 0, 0))
+
+    def test_reversed_gamma_gives_an_estimate_below_one(self):
+        search = model.Search(model.Calibration(acquire_calibrations=1 << 20, acquire_interval=1 << 20))
+        run(search, tone(20000, 89.3), trimmed_gamma(0.98))
+        self.assertLess(search.estimate, -0.015 * model.ONE)
+
+
 if __name__ == "__main__":
     unittest.main()

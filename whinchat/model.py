@@ -13,6 +13,19 @@ PRESET_MAX = 984
 MISS_DISTANCE = 300
 ERROR_TRIAL = 0b100000
 ERROR_SATURATED = (0b000000, 0b111111)
+TRIM_MID = 8
+TRIM_HIGHEST = 15
+
+# CALIBRATION ARITHMETIC OF THE CONTROL
+# The estimate g is held as its distance from 1 in FRACTION_BITS fractional bits, so that it resets to zero.
+FRACTION_BITS = 24
+ONE = 1 << FRACTION_BITS
+RESIDUAL_LIMIT = 4 * ONE  # |y - g E| in LSB, beyond which a calibration is an outlier
+ERROR_USABLE = (1, 38)
+LFSR_SEED = 0xACE1
+LFSR_STEPS = 5  # shifts a calibration conversion, for five fresh bits of dither
+DITHER_SPAN = 12
+SPAN_ACTIVE = 2  # full-search codes of a window that mark the input as moving
 
 
 def error_sum(error_code):
@@ -25,6 +38,51 @@ def preset_of(previous, older):
     return min(max(2 * previous - older - WINDOW_OFFSET, 0), PRESET_MAX)
 
 
+def clamp_preset(value):
+    return min(max(value, 0), PRESET_MAX)
+
+
+def lfsr_next(state, steps=LFSR_STEPS):
+    """The 16-bit Fibonacci LFSR x^16 + x^14 + x^13 + x^11 + 1, shifted right steps times."""
+    for _ in range(steps):
+        feedback = (state ^ state >> 2 ^ state >> 3 ^ state >> 5) & 1
+        state = state >> 1 | feedback << 15
+    return state
+
+
+def dither_of(state):
+    """u in -12 to +12 from the low five bits r of the LFSR: r - 12, and r - 28 for the seven r above 24.
+
+    The seven fold onto -3 to +3, so u stays symmetric about zero.
+    """
+    bits = state & 0b11111
+    return bits - DITHER_SPAN if bits <= 2 * DITHER_SPAN else bits - 28
+
+
+@dataclass(frozen=True)
+class Calibration:
+    """The calibration's constants. The defaults are the product's; the logic bench runs a short setting.
+
+    Calibration n (counted from 1 after reset or after calibrate rises) updates g with a step of 2^-shift,
+    shift being acquire_shift for n up to acquire_calibrations and track_shift after, and decides on the
+    trim when n is a multiple of the stage's interval. Intervals are powers of two and acquire_calibrations
+    is a multiple of track_interval, so a counter that wraps keeps the same decisions.
+    """
+    period: int = 16                  # predicted conversions from one calibration conversion to the next
+    acquire_shift: int = 16
+    track_shift: int = 20
+    acquire_calibrations: int = 8192
+    acquire_interval: int = 512
+    track_interval: int = 2048
+    window: int = 64                  # calibrations a block of the activity check
+    band: int = round(0.006 * ONE)    # |g - 1| that starts a move, the largest trim step
+    step: int = round(0.0056 * ONE)   # nominal gamma step of one trim code, which g follows on a move
+
+
+# STAGES OF THE TRIM DECISION
+ACQUIRE, SEEK, TRY, HOLD = "acquire", "seek", "try", "hold"
+
+
 @dataclass
 class Conversion:
     code: int
@@ -32,24 +90,75 @@ class Conversion:
     preset: int | None          # S, or None while fewer than two valid codes exist
     miss: bool                  # the full search landed more than 300 codes from S
     trials: list = field(default_factory=list)  # (sub, err) of each decision, in order
+    trim: int = TRIM_MID        # trim code in use
+    calibration: bool = False   # a calibration conversion: dithered preset, then the full search
+    error_code: int = 0         # error bits kept by the error search
+    updated: bool = False       # the calibration stepped the estimate
+    estimate: int = 0           # g - 1 after this conversion, in units of 2^-FRACTION_BITS
 
 
 class Search:
-    """The predictive search of whinchat_ctrl, one conversion a call.
+    """The predictive search and the calibration of whinchat_ctrl, one conversion a call.
 
     decide(sub, err) returns the comparator's decision for the DAC held at those codes: True when the input
-    lies above the trial, so the trial bit is kept.
+    lies above the trial, so the trial bit is kept. calibrate and trim are the pins, taken at the start of
+    track; trim_in_use is the code that the core sees in this conversion.
     """
 
-    def __init__(self):
+    def __init__(self, calibration=Calibration()):
+        self.calibration = calibration
         self.previous = 0
         self.older = 0
         self.valid_codes = 0
+        self.predicted = 0      # predicted conversions since the history became valid, modulo the period
+        self.lfsr = LFSR_SEED
+        self.calibrate = False
+        self.trim_in_use = 0
+        self.restart(0)
 
-    def convert(self, decide):
+    def restart(self, trim):
+        """Calibration from the start: g = 1, the trim at the pins, every count and the activity window."""
+        self.estimate = 0
+        self.trim_decided = trim
+        self.pending = None     # trim decided, and the track starts still to pass before it is applied
+        self.calibrations = 0
+        self.stage = ACQUIRE
+        self.saved = 0          # |g - 1| before the neighbouring code was tried
+        self.direction = 0
+        self.block_count = 0
+        self.block_low = 0
+        self.block_high = 0
+        self.active_before = False
+
+    def track_start(self, calibrate, trim):
+        """The pins are taken, and a decided trim applied, at the rising edge that starts track."""
+        if not calibrate:
+            self.trim_in_use = trim
+            self.pending = None
+        elif not self.calibrate:
+            self.restart(trim)
+            self.trim_in_use = trim
+        elif self.pending is not None:
+            code, waits = self.pending
+            self.pending = (code, waits - 1) if waits > 1 else None
+            if waits == 1:
+                self.trim_in_use = code
+        self.calibrate = calibrate
+
+    def convert(self, decide, calibrate=False, trim=TRIM_MID):
+        self.track_start(calibrate, trim)
         trials = []
         predict = self.valid_codes == 2
-        preset = preset_of(self.previous, self.older)
+        calibration = predict and self.calibrate and self.predicted == 0
+        if predict:
+            self.predicted = (self.predicted + 1) % self.calibration.period
+
+        # PRESET, DITHERED IN A CALIBRATION CONVERSION
+        extrapolation = 2 * self.previous - self.older - WINDOW_OFFSET
+        if calibration:
+            self.lfsr = lfsr_next(self.lfsr)
+            extrapolation += dither_of(self.lfsr)
+        preset = clamp_preset(extrapolation)
 
         # ERROR SEARCH ON THE PRESET
         error_code = 0
@@ -63,7 +172,7 @@ class Search:
                     error_code |= 1 << (bit - 1)
 
         # FULL SEARCH
-        full = not predict or error_code in ERROR_SATURATED
+        full = not predict or calibration or error_code in ERROR_SATURATED
         if full:
             sub_code = MID_CODE
             for bit in range(9, -1, -1):
@@ -81,14 +190,94 @@ class Search:
         self.older, self.previous = self.previous, code
         if miss:
             self.valid_codes = 0
+            self.predicted = 0
         elif not predict:
             self.valid_codes += 1
-        return Conversion(code, full, preset if predict else None, miss, trials)
+
+        conversion = Conversion(code, full, preset if predict else None, miss, trials, self.trim_in_use, calibration,
+                                error_code)
+        if calibration:
+            conversion.updated = self.learn(error_sum(error_code), code - preset, code, miss)
+        conversion.estimate = self.estimate
+        return conversion
+
+    def learn(self, error, residue, code, miss):
+        """One calibration: the activity window, the LMS step on y = D_f - S against E, and the trim decision.
+
+        g <- g + 2^-K (y - g E) E, with g = 1 + estimate / 2^FRACTION_BITS and the product floored.
+        """
+        setting = self.calibration
+        self.calibrations += 1
+        acquiring = self.calibrations <= setting.acquire_calibrations
+
+        # ACTIVITY
+        if self.block_count == 0:
+            self.block_low = self.block_high = code
+        else:
+            self.block_low = min(self.block_low, code)
+            self.block_high = max(self.block_high, code)
+        moving = self.block_high - self.block_low >= SPAN_ACTIVE
+        active = self.active_before or moving
+        self.block_count = (self.block_count + 1) % setting.window
+        if self.block_count == 0:
+            self.active_before = moving
+
+        # LMS STEP
+        residual = residue * ONE - (ONE + self.estimate) * error
+        updated = (ERROR_USABLE[0] <= error <= ERROR_USABLE[1] and not miss and abs(residual) <= RESIDUAL_LIMIT
+                   and active)
+        if updated:
+            shift = setting.acquire_shift if acquiring else setting.track_shift
+            self.estimate += (residual * error) >> shift
+
+        # TRIM DECISION
+        interval = setting.acquire_interval if acquiring else setting.track_interval
+        if self.calibrations % interval == 0:
+            self.decide_trim(acquiring)
+        return updated
+
+    def decide_trim(self, acquiring):
+        """Acquisition moves towards g = 1 while |g - 1| exceeds the band. Tracking does too, then within the
+        band tries the neighbouring code once, keeps the better of the two and holds until the band is left."""
+        distance = abs(self.estimate)
+        towards = 1 if self.estimate > 0 else -1  # a higher code lowers gamma
+        outside = distance > self.calibration.band
+        if acquiring:
+            if outside:
+                self.move(towards)
+            return
+        if self.stage == ACQUIRE:
+            self.stage = SEEK
+        if self.stage == TRY:
+            if distance >= self.saved:
+                self.move(-self.direction)
+            self.stage = HOLD
+        elif outside:
+            self.move(towards)
+            self.stage = SEEK
+        elif self.stage == SEEK:
+            if self.estimate != 0 and self.can_move(towards):
+                self.saved = distance
+                self.direction = towards
+                self.move(towards)
+                self.stage = TRY
+            else:
+                self.stage = HOLD
+
+    def can_move(self, direction):
+        return 0 <= self.trim_decided + direction <= TRIM_HIGHEST
+
+    def move(self, direction):
+        """One trim code, applied at the second track start from now, with g moved by the nominal step."""
+        if not self.can_move(direction):
+            return
+        self.trim_decided += direction
+        self.estimate -= direction * self.calibration.step
+        self.pending = (self.trim_decided, 2)
 
 
 # PARAMETERS OF ONE CORNER AND MISMATCH SAMPLE
 TRIM_BITS = 4
-TRIM_MID = 8
 MEASURED_TRIMS = (0, 1, 2, 4, 8)
 
 
@@ -218,7 +407,7 @@ def noise_seed(sample_seed=None):
 
 
 class Model:
-    """The converter as the comparator sees it, for one corner, mismatch sample and trim code.
+    """The converter as the comparator sees it, for one corner, mismatch sample and trim pins.
 
     For the DAC held at (sub, err) the comparator sees
 
@@ -226,14 +415,16 @@ class Model:
         M(sub, err) = lsb (sum_b (sub_b - mid_b) w_b + gamma(trim) / gamma(8) sum_e err_e w_e)
 
     where T is the switch's transfer, mid code is sub = 512 and err = 0, at which the DAC rests in track,
-    and the weights w are those of the bit-weight run at trim code 8. Raising a bit moves topp down and
+    and the weights w are those of the bit-weight run at trim code 8. trim is the code in use in each
+    conversion, the pins' or, with calibrate high, the control's own. Raising a bit moves topp down and
     topn up, so M grows with the code, and the decision is 1 (the bit is kept) when d > 0. n_ktc is drawn
     once a sample and n_comparator once a decision; with seed None both are zero.
     """
 
-    def __init__(self, parameters, trim=TRIM_MID, seed=None):
+    def __init__(self, parameters, trim=TRIM_MID, seed=None, calibration=Calibration()):
         self.parameters = parameters
         self.trim = trim
+        self.calibration = calibration
         self.noisy = seed is not None
         self.random = np.random.default_rng(seed) if self.noisy else None
         lsb = parameters.lsb_v
@@ -242,33 +433,53 @@ class Model:
         if subtraction.size != SUBTRACTION_BITS or error.size != ERROR_BITS:
             raise MeasurementError(f"{subtraction.size} subtraction and {error.size} error weights, "
                                    f"not {SUBTRACTION_BITS} and {ERROR_BITS}")
-        scale = parameters.gamma_at(trim) / parameters.gamma_at(TRIM_MID)
         self.subtraction_move = lsb * (_bits(SUBTRACTION_BITS) - _bits(SUBTRACTION_BITS)[MID_CODE]) @ subtraction
-        self.error_move = lsb * scale * _bits(ERROR_BITS) @ error
+        self.error_unscaled = lsb * _bits(ERROR_BITS) @ error
+        self.error_moves = {}
+        self.error_move = self.error_move_at(trim)
 
-    def move_v(self, sub, err):
-        return self.subtraction_move[sub] + self.error_move[err]
+    def error_move_at(self, trim):
+        """Error-array move of every error code at this trim code, gamma scaled from the bit-weight run's code 8."""
+        if trim not in self.error_moves:
+            scale = self.parameters.gamma_at(trim) / self.parameters.gamma_at(TRIM_MID)
+            self.error_moves[trim] = (self.error_unscaled * scale).tolist()
+        return self.error_moves[trim]
 
-    def decides(self, held, sub, err, noise=0.0):
-        return held - self.move_v(sub, err) - self.parameters.comparator_offset_v + noise > 0
+    def move_v(self, sub, err, trim=None):
+        moves = self.error_move if trim is None else self.error_move_at(trim)
+        return self.subtraction_move[sub] + moves[err]
 
-    def convert(self, inputs, slopes=None):
-        """Run the predictive search over a record of sampled inputs (V) and their slopes (V/s)."""
+    def decides(self, held, sub, err, noise=0.0, trim=None):
+        return held - self.move_v(sub, err, trim) - self.parameters.comparator_offset_v + noise > 0
+
+    def convert(self, inputs, slopes=None, calibrate=False, search=None):
+        """Run the predictive search over a record of sampled inputs (V) and their slopes (V/s).
+
+        A search passed in goes on from its state, so that one part can be run through several records.
+        """
         inputs = measure._series(inputs, "inputs", 1)
         slopes = np.zeros(inputs.size) if slopes is None else measure._series(slopes, "slopes", 1)
         if slopes.size != inputs.size:
             raise MeasurementError(f"{inputs.size} inputs against {slopes.size} slopes")
-        held = self.parameters.transfer.held(inputs, slopes)
+        held = self.parameters.transfer.held(inputs, slopes) - self.parameters.comparator_offset_v
         comparator = np.zeros((inputs.size, DECISIONS_MOST))
         if self.noisy:
             held = held + self.random.normal(0.0, self.parameters.ktc_noise_v, inputs.size)
             comparator = self.random.normal(0.0, self.parameters.comparator_noise_estimate_v, comparator.shape)
 
-        search = Search()
+        search = Search(self.calibration) if search is None else search
+        subtraction = self.subtraction_move.tolist()
         conversions = []
-        for value, draws in zip(held, comparator):
+        for value, draws in zip(held.tolist(), comparator.tolist()):
             noise = iter(draws)
-            conversions.append(search.convert(lambda sub, err: self.decides(value, sub, err, next(noise))))
+            moves = []
+
+            def decide(sub, err):
+                if not moves:
+                    moves.append(self.error_move_at(search.trim_in_use))
+                return value - subtraction[sub] - moves[0][err] + next(noise) > 0
+
+            conversions.append(search.convert(decide, calibrate, self.trim))
         return conversions
 
 
