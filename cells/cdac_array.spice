@@ -38,26 +38,28 @@ xep0 bridgep ep0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4 $ 1 L
 * P SIDE BRIDGE
 * Cb centres gamma between the cap corners at trim code 7.5, from the extracted Cp, Cx and unit overlaps.
 * Its bottom plate faces the top plate, where 140 fF of parasitics are allowed, not the bridge node.
-xcbp bridgep topp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=58 mult=58
+xcbp bridgep topp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=60 mult=60
 
 * The p bridge node sits at vrefp in track because error trials pull its plates down from vrefp: a node
 * reset to vss would go 1 V below ground and its off switches would conduct.
 xinvs sampleb sample vdd vss cdac_inv
 xmrp bridgep sampleb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 kohm, 30 tau in track
 
-* P SIDE TRIM, 0.55% of gamma a step
-xtp0 bridgep tp0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=1 mult=1 $ 5.15 fF, a 0.55% step with its overlap
-xtp1 bridgep tp1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2 mult=2
-xtp2 bridgep tp2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=4 mult=4
-xtp3 bridgep tp3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=8 mult=8
+* P SIDE TRIM, 0.53 to 0.59% of gamma a step
+* Bit b has 2^b units, a switch 2^b times as wide and, in the drawing, a vss load on its line, so an open bit's
+* series capacitance and every step are binary.
+xtp0 bridgep tp0 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=1 mult=1 $ 6.0 fF
+xtp1 bridgep tp1 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=2 mult=2
+xtp2 bridgep tp2 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=4 mult=4
+xtp3 bridgep tp3 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=8 mult=8
 xinvt0 trimb0 trim0 vdd vss cdac_inv
 xinvt1 trimb1 trim1 vdd vss cdac_inv
 xinvt2 trimb2 trim2 vdd vss cdac_inv
 xinvt3 trimb3 trim3 vdd vss cdac_inv
-xmtp0 tp0 trimb0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least junction when off
-xmtp1 tp1 trimb1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtp2 tp2 trimb2 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtp3 tp3 trimb3 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtp0 tp0 trimb0 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp1 tp1 trimb1 vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtp2 tp2 trimb2 vrefp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtp3 tp3 trimb3 vrefp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * N SIDE SUBTRACTION ARRAY
 xsn9 topn bn9 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=512 mult=512
@@ -81,18 +83,18 @@ xen1 bridgen en1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=8 mult=8
 xen0 bridgen en0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=4 mult=4
 
 * N SIDE BRIDGE
-xcbn bridgen topn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=58 mult=58
+xcbn bridgen topn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 m=60 mult=60
 xmrn bridgen sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 3 kohm at ss_cold
 
 * N SIDE TRIM
-xtn0 bridgen tn0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=1 mult=1
-xtn1 bridgen tn1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2 mult=2
-xtn2 bridgen tn2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=4 mult=4
-xtn3 bridgen tn3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=8 mult=8
-xmtn0 tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn0 bridgen tn0 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=1 mult=1
+xtn1 bridgen tn1 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=2 mult=2
+xtn2 bridgen tn2 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=4 mult=4
+xtn3 bridgen tn3 sky130_fd_pr__cap_mim_m3_1 w=1.59 l=1.59 m=8 mult=8
+xmtn0 tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * DUMMIES
 * Both plates on vss, so they load nothing; the counts are those drawn in each half.

@@ -1,6 +1,9 @@
 # TABLE
-set bridge_units 58          ;# re-chosen by whinchat/sizing.py from the extracted Cp and Cx
-set trim_side 1.45           ;# trim capacitor side in um, re-chosen with the bridge
+set bridge_units 60          ;# re-chosen by whinchat/sizing.py from the extracted Cp and Cx
+set trim_side 1.59           ;# trim capacitor side in um, re-chosen with the bridge
+set trim_gap 3.2            ;# MIM to MIM between trim pieces, for a vss bar 1.4 um from each (capm.11)
+set trim_switch 0.42         ;# bit 0's switch width; bit b's is 2^b times it, so its junction follows its capacitor
+set trim_loads {1 {1 0.6 2.48} 2 {-1 1.40 7.95} 3 {-1 4.31 7.95}}   ;# bit {side of its row, height, length in um}
 
 set unit_side 1.2
 set strip_pitch 2.04         ;# units on one met3 plate, capm.2a
@@ -188,9 +191,10 @@ proc slice {name y line_u input rail_u p_side switch_width} {
         source_drain [expr {$u + 3.22}] $y
         source_drain [expr {$u + 5.78}] $y
         rect m2 [expr {$u + 3.09}] [expr {$y - 0.13}] [expr {$u + 5.91}] [expr {$y + 0.13}]
-        rect m1 [expr {$u - 0.115}] [expr {$y + $pad + 0.05}] [expr {$u + 0.115}] [expr {$y + 2.315}]
-        rect m1 [expr {$u - 0.115}] [expr {$y + 2.085}] [expr {$u + 4.615}] [expr {$y + 2.315}]
-        rect m1 [expr {$u + 4.385}] $y [expr {$u + 4.615}] [expr {$y + 2.315}]
+        set high [expr {$y + max(2.2, [guard_half pfet $switch_width] + 0.45)}]
+        rect m1 [expr {$u - 0.115}] [expr {$y + $pad + 0.05}] [expr {$u + 0.115}] [expr {$high + 0.115}]
+        rect m1 [expr {$u - 0.115}] [expr {$high - 0.115}] [expr {$u + 4.615}] [expr {$high + 0.115}]
+        rect m1 [expr {$u + 4.385}] $y [expr {$u + 4.615}] [expr {$high + 0.115}]
         via1 [expr {$u + 4.5}] $y
 
         # inverter input
@@ -205,17 +209,40 @@ proc slice {name y line_u input rail_u p_side switch_width} {
         rect m1 [expr {$u + 6.905}] [expr {$y - 0.115}] [lindex $rail_u 2] [expr {$y + 0.115}]
         via1 [lindex $rail_u 2] $y
     } else {
-        device ${name}_switch sky130_fd_pr__nfet_01v8 0.42 $u $y
+        device ${name}_switch sky130_fd_pr__nfet_01v8 $switch_width $u $y
         rect m2 $line_u [expr {$y - 0.13}] [expr {$u - 0.22}] [expr {$y + 0.13}]
         source_drain [expr {$u - 0.22}] $y
         rect m1 [expr {$u + 0.335}] [expr {$y - 0.13}] [expr {$u + 0.675}] [expr {$y + 0.13}]
         rect m1 [expr {$u + 0.905}] [expr {$y - 0.115}] [lindex $rail_u 2] [expr {$y + 0.115}]
         via1 [lindex $rail_u 2] $y
-        set high [expr {$y + 2.2}]
-        rect m1 [expr {$u - 0.115}] [expr {$y + [gate_pad nfet 0.42] + 0.05}] [expr {$u + 0.115}] [expr {$high + 0.115}]
+        set high [expr {$y + max(2.2, [guard_half nfet $switch_width] + 0.45)}]
+        rect m1 [expr {$u - 0.115}] [expr {$y + [gate_pad nfet $switch_width] + 0.05}] [expr {$u + 0.115}] [expr {$high + 0.115}]
         rect m1 [expr {$u - 0.115}] [expr {$high - 0.115}] $input [expr {$high + 0.115}]
         via1 $input $high
     }
+}
+
+# TRIM LOADS
+# A trim line's wiring outside its capacitor and switch is about 1 fF whatever the bit, so an open bit 3 would
+# carry 1/8 of bit 0's wiring a unit, and the step from code 7 to 8 would be about 1.4 times the others. Bits 1 to 3
+# get a met3 plate between met2 and met4 sheets on vss beside their slices, about (2^b - 1) fF, so the load is
+# wiring and holds at every corner. The sizes were set on the extraction and the gamma bench at tt, and also
+# take up bit 0's larger share of junction perimeter and of coupling from the error lines.
+proc trim_load {u row where height length ring_u} {
+    set near [expr {$row + $where * 3.0}]
+    set far [expr {$near + $where * $height}]
+    set y0 [expr {min($near, $far)}]
+    set y1 [expr {max($near, $far)}]
+    set middle [expr {($y0 + $y1) / 2.0}]
+    set end [expr {$u - 0.95 + $length}]
+    rect m3 [expr {$u - 0.95}] $y0 $end $y1
+    rect m3 [expr {$u - 0.95}] [expr {min($row, $near)}] [expr {$u - 0.65}] [expr {max($row, $near)}]
+    via2 [expr {$u - 0.8}] $row
+    rect m2 [expr {$u - 0.95}] [expr {$y0 - 0.2}] [expr {$end + 1.2}] [expr {$y1 + 0.2}]
+    rect m4 [expr {$ring_u - 0.405}] [expr {$y0 - 0.2}] [expr {$end + 1.2}] [expr {$y1 + 0.2}]
+    rect m3 [expr {$end + 0.4}] [expr {$middle - 0.3}] [expr {$end + 1.0}] [expr {$middle + 0.3}]
+    via2 [expr {$end + 0.7}] $middle
+    via3 [expr {$end + 0.7}] $middle
 }
 
 # HALF OF THE ARRAY
@@ -223,8 +250,9 @@ proc slice {name y line_u input rail_u p_side switch_width} {
 proc draw_half {p_side} {
     global side bridge_units trim_side unit_side strip_pitch net_pitch mim_clearance rows ring_pitch ring_row
     global outer_columns mixed_pieces error_columns error_pieces trim_pieces trim_exit shield_width guard_width
+    global trim_gap
     global track_pitch slot_overhang
-    global bus_top bus_pitch rail_top reset_row slice_u
+    global bus_top bus_pitch rail_top reset_row slice_u trim_switch trim_loads
     if {$p_side} {
         set side -1; set s p; set top topp; set bridge bridgep
     } else {
@@ -365,17 +393,24 @@ proc draw_half {p_side} {
     }
 
     # TRIM CAPACITORS
+    # A vss bar lies across each gap between pieces and beyond both ends, into the ring's met3. Without the bars
+    # the pieces' ends couple 0.1 fF from bit to bit, and a floating bit's load then hangs on the others' states.
     set pitch [expr {$trim_side + 0.84}]
-    set y [grid [expr {-(11 * $pitch + 3 * ($trim_side + 1.48) + $trim_side) / 2.0}]]
+    set y [grid [expr {-(11 * $pitch + 3 * ($trim_side + $trim_gap) + $trim_side) / 2.0}]]
     set trim_rows {}
     set trim_top [expr {-$y}]
+    set bars [list [expr {$y - $trim_gap / 2.0}]]
     foreach {k count} $trim_pieces {
         set low $y
-        set y [expr {[strip $trim_u $y $count $trim_side] + $trim_side + 1.48 - $trim_side}]
-        rect m3 [expr {$trim_edge + 0.1}] [expr {$low - 0.14}] [expr {$trim_edge + 0.5}] [expr {$y - 1.34}]
+        set y [expr {[strip $trim_u $y $count $trim_side] + $trim_gap}]
+        rect m3 [expr {$trim_edge + 0.1}] [expr {$low - 0.14}] [expr {$trim_edge + 0.5}] [expr {$y - $trim_gap + 0.14}]
         set row [expr {$low + [dict get $trim_exit $k] * $pitch + $trim_side / 2.0}]
         via2 [expr {$trim_edge + 0.3}] $row
         dict set trim_rows $k $row
+        lappend bars [expr {$y - $trim_gap / 2.0}]
+    }
+    foreach bar $bars {
+        rect m3 [expr {$trim_u - $trim_side / 2.0 - 0.14}] [expr {$bar - 0.2}] [expr {$ring_out - 0.5}] [expr {$bar + 0.2}]
     }
 
     # DUMMY RING
@@ -420,6 +455,9 @@ proc draw_half {p_side} {
     rect m4 [expr {$bridge_a - 0.74}] [expr {-$mixed_top}] [expr {$bridge_b + 0.74}] [expr {$bridge_top + 0.14}]
     rect m4 [expr {[lindex $error_u 0] - 0.74}] [expr {-$mixed_top}] [expr {$error_last + 0.74}] [expr {-$column_bottom + 0.14}]
     rect m4 [expr {$error_last}] [expr {$reset_row - 0.2}] [expr {$trim_edge + 0.14}] [expr {$trim_top + 0.14}]
+    foreach bar $bars {
+        rect m4 [expr {$trim_u - $trim_side / 2.0 - 0.5}] [expr {$bar - 0.9}] [expr {$trim_edge + 0.2}] [expr {$bar + 0.9}] erase
+    }
     rect m4 [expr {$bridge_b}] [expr {-$mixed_top}] [lindex $error_u 0] [expr {-$mixed_top + 1.84}]
     pin $bridge m4 [lindex $error_u 0] 0
     rect m3 [expr {$trim_u - 0.3}] [expr {$reset_row - 0.35}] [expr {$trim_u + 0.3}] [expr {$reset_row + 0.65}]
@@ -456,8 +494,13 @@ proc draw_half {p_side} {
     set slice_u [expr {$ring_out + 3.3}]
     set rail_u {}
     for {set i 0} {$i < 8} {incr i} { lappend rail_u [expr {$slice_u + 9.0 + $i}] }
-    set slices [list reset $reset_row $trim_u sample 1.0]
-    foreach k {0 1 2 3} { lappend slices trim$k [dict get $trim_rows $k] [expr {$trim_edge + 0.3}] trim$k 0.42 }
+    set slices [list reset $reset_row $trim_u sample [expr {$p_side ? 1.0 : 0.42}]]
+    foreach k {0 1 2 3} {
+        lappend slices trim$k [dict get $trim_rows $k] [expr {$trim_edge + 0.3}] trim$k [expr {$trim_switch * (1 << $k)}]
+    }
+    dict for {k load} $trim_loads {
+        trim_load $slice_u [dict get $trim_rows $k] {*}$load $ring_out
+    }
     set highest -1000
     foreach {name y line_u input width} $slices {
         set input_u [lindex $rail_u [expr {$input eq "sample" ? 3 : 4 + [string index $input end]}]]
