@@ -38,7 +38,8 @@ ATTENUATION_MIN = 0.91
 BRIDGE_PARASITIC_MAX_UNITS = 6  # Cp once drawn
 BRIDGE_COUPLING_MAX = 3e-15  # Cx once drawn
 TRIM_BITS = 4
-TRIM_STEP = 0.0055  # effective, on minus off, as a share of gamma
+TRIM_STEP_MOST = 0.0057  # step at code 0, the largest, at the worst cap corner; 0.03% under the 0.6% line
+TRIM_STEP_LEAST = 0.0045
 TRIM_CENTRE_CODE = 7.5
 
 # COMPARATOR NOISE
@@ -57,7 +58,8 @@ SWITCH_DRAIN = 6e-15
 COMPARATOR_GATE = 4e-15
 BRIDGE_WIRE = 10e-15
 RESET_JUNCTION = 0.6e-15
-TRIM_OFF = 0.6e-15  # an open trim switch's junction, in series with its capacitor
+TRIM_OFF = 1.7e-15  # bit 0's open switch and line to vss, in series with its capacitor; bit b's is 2^b times it
+TRIM_JUNCTION = 0.3e-15  # bit 0's switch junction, which a C-only extraction leaves to the device model
 
 
 def unit_capacitance(width_um, corner="typ"):
@@ -114,6 +116,7 @@ class Parasitics:
     reference_overlap_f: float = 0.0  # per unit of bits 5, 2, 1 and 0, which the gamma bench steps
     error_overlap_f: float = 0.0  # per unit
     trim_overlap_f: float = 0.0  # per trim unit
+    trim_off_f: float = TRIM_OFF  # per trim unit, switch open
     top_f: float = TOP_WIRE  # top plate to vss and unrelated nets
 
 
@@ -134,12 +137,18 @@ class Array:
         return self.parasitics.bridge_f + RESET_JUNCTION
 
     def trim_on(self, code, corner="typ"):
-        """Trim capacitance that code adds to the bridge node."""
-        scale = MIM_AREA_F[corner] / MIM_AREA_F["typ"]
+        """Trim capacitance that code adds to the bridge node.
+
+        Bit b is 2^b units with 2^b times bit 0's switch and line, so an open bit's series capacitance, and with
+        it every step, is binary.
+        """
+        side = capacitance_for(self.trim_unit_f)
+        scale = unit_capacitance(side, corner) / self.trim_unit_f
         total = 0.0
         for bit in range(TRIM_BITS):
             part = (2 ** bit) * (self.trim_unit_f * scale + self.parasitics.trim_overlap_f)
-            total += part if code >> bit & 1 else part * TRIM_OFF / (part + TRIM_OFF)
+            off = (2 ** bit) * self.parasitics.trim_off_f
+            total += part if code >> bit & 1 else part * off / (part + off)
         return total
 
     def gamma(self, code=8, corner="typ"):
@@ -150,6 +159,15 @@ class Array:
         bridge = self.bridge_units * unit + extra.coupling_f
         node = bridge + self.bridge_parasitic_f + self.error_units * error_unit + self.trim_on(code, corner)
         return self.enlargement * error_unit / (unit + extra.reference_overlap_f) * bridge / node
+
+    def step(self, code, corner="typ"):
+        """Relative fall of gamma from code to code + 1."""
+        return 1 - self.gamma(code + 1, corner) / self.gamma(code, corner)
+
+    def reach(self, corner="typ"):
+        """How far codes 0 and 15 move gamma up and down from code 8, as shares of it."""
+        middle = self.gamma(8, corner)
+        return self.gamma(0, corner) / middle - 1, 1 - self.gamma(2 ** TRIM_BITS - 1, corner) / middle
 
     def top_capacitance(self, corner="typ"):
         """Subtraction array, bridge branch and parasitics on one top plate."""
@@ -172,6 +190,10 @@ def read_parasitics(path, side="p"):
     top = extracted.couplings(path, f"top{side}")
     error = sum(value for name, value in bridge.items() if re.fullmatch(f"e{side}[0-5]", name))
     trim = sum(value for name, value in bridge.items() if re.fullmatch(f"t{side}[0-3]", name))
+    trim_off = 0.0
+    for bit in range(TRIM_BITS):
+        plate = extracted.couplings(path, f"t{side}{bit}")
+        trim_off += sum(value for name, value in plate.items() if name != f"bridge{side}")
     coupling = bridge.get(f"top{side}", 0.0)
     lines = sum(value for name, value in top.items() if re.fullmatch(f"b{side}[0-9]", name))
     reference = sum(top.get(f"b{side}{bit}", 0.0) for bit in (5, 2, 1, 0))
@@ -182,6 +204,7 @@ def read_parasitics(path, side="p"):
         reference_overlap_f=reference / 39,
         error_overlap_f=error / (sum(ERROR_WEIGHTS) * 4),
         trim_overlap_f=trim / (2 ** TRIM_BITS - 1),
+        trim_off_f=trim_off / (2 ** TRIM_BITS - 1) + TRIM_JUNCTION,
         top_f=sum(top.values()) - lines - coupling,
     )
 
@@ -228,12 +251,21 @@ def choose_bridge(unit_um, enlargement, sides=None):
 
 
 def trim_unit_for(array):
-    """Trim LSB whose on-minus-off step is TRIM_STEP of gamma at tt."""
-    unit = unit_capacitance(array.unit_um)
-    node = (array.bridge_units * unit + array.parasitics.coupling_f) * array.enlargement
-    wanted = TRIM_STEP * node
-    # step = C - C Coff / (C + Coff) = C^2 / (C + Coff), and C holds the trim plate's own overlap
-    return (wanted + math.sqrt(wanted ** 2 + 4 * wanted * TRIM_OFF)) / 2 - array.parasitics.trim_overlap_f
+    """Largest trim unit whose step at code 0 stays within TRIM_STEP_MOST at every cap corner.
+
+    1/gamma is linear in the bridge node's capacitance, so with binary steps the step as a share of gamma is
+    largest at code 0, and the reach down from code 8 is the least of the two reaches.
+    """
+    def largest_step(unit_f):
+        array.trim_unit_f = unit_f
+        return max(array.step(0, corner) for corner in ("low", "typ", "high"))
+
+    low, high = 0.1e-15, 50e-15
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if largest_step(middle) <= TRIM_STEP_MOST else (low, middle)
+    array.trim_unit_f = low
+    return low
 
 
 def integration_product(noise_rms, temperature=HOT_K, gamma_noise=1.0):
@@ -277,6 +309,8 @@ def report(extraction=None):
         + (" from the estimates" if sides is None else ""),
         f"trim unit                            {array.trim_unit_f * 1e15:.3f} fF, "
         f"{capacitance_for(array.trim_unit_f):.3f} um square, drawn at {round(capacitance_for(array.trim_unit_f), 2):.2f} um",
+        f"trim unit open                       {array.parasitics.trim_off_f * 1e15:.2f} fF in series, 2^b times it on bit b"
+        + (" from the estimate" if sides is None else ", from the extraction and the junction estimate"),
     ]
     for side, parasitics in zip("pn", sides or []):
         limit = BRIDGE_PARASITIC_MAX_UNITS * unit_capacitance(unit_um)
@@ -294,6 +328,11 @@ def report(extraction=None):
     for corner in ("low", "typ", "high"):
         lines.append(f"gamma at cap {corner:<5}                  code 0 {array.gamma(0, corner):.4f}  code 8 "
                      f"{array.gamma(8, corner):.4f}  code 15 {array.gamma(15, corner):.4f}")
+    for corner in ("low", "typ", "high"):
+        steps = [array.step(code, corner) * 100 for code in range(2 ** TRIM_BITS - 1)]
+        up, down = array.reach(corner)
+        lines.append(f"trim at cap {corner:<5}                   steps {min(steps):.3f} to {max(steps):.3f} %, "
+                     f"reach +{up * 100:.2f} % and -{down * 100:.2f} % from code 8")
     for corner in ("low", "typ", "high"):
         lines.append(f"attenuation a at cap {corner:<5}          {array.attenuation(corner):.4f}, "
                      f"top plate {array.top_capacitance(corner) * 1e12:.3f} pF")
