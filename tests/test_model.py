@@ -109,6 +109,43 @@ class Gamma(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             model.gamma_of_trim({code: 1.0 for code in model.MEASURED_TRIMS}, 16)
 
+    def test_binary_steps_shrink_as_the_code_rises(self):
+        # 1/gamma = (221.5 + 1.3 c) / 240 with 1.4 on and 0.1 off a unit
+        measured = {code: self.array(self.node(code)) for code in model.MEASURED_TRIMS}
+        steps = model.trim_steps(measured)
+        self.assertEqual(len(steps), 15)
+        for code, step in enumerate(steps):
+            self.assertAlmostEqual(step, 1.3 / (221.5 + 1.3 * (code + 1)), places=12)
+        up, down = model.trim_reach(measured)
+        self.assertAlmostEqual(up, 8 * 1.3 / 221.5, places=12)
+        self.assertAlmostEqual(down, 7 * 1.3 / (221.5 + 15 * 1.3), places=12)
+
+    def test_uneven_bit_gives_the_worst_step_either_way(self):
+        def measured(bit3_on):
+            def node(code):
+                return 160 + sum((bit3_on if bit == 3 and code & 8 else 1.4 if code >> bit & 1 else 0.1) * 2 ** bit
+                                 for bit in range(4))
+            return {code: self.array(node(code)) for code in model.MEASURED_TRIMS}
+        heavy = model.trim_steps(measured(1.5))
+        light = model.trim_steps(measured(1.3))
+        self.assertEqual(heavy.index(max(heavy)), 7)
+        self.assertEqual(light.index(min(light)), 7)
+        self.assertNotEqual(heavy.index(min(heavy)), 7)
+        self.assertNotEqual(light.index(max(light)), 7)
+
+    def test_missing_or_garbled_trim_fails(self):
+        measured = {code: self.array(self.node(code)) for code in model.MEASURED_TRIMS}
+        for code, value in ((4, None), (2, math.nan), (8, 0.0), (0, -1.0)):
+            broken = dict(measured)
+            if value is None:
+                del broken[code]
+            else:
+                broken[code] = value
+            with self.assertRaises(MeasurementError):
+                model.trim_steps(broken)
+            with self.assertRaises(MeasurementError):
+                model.trim_reach(broken)
+
     def test_trim_choice_nearest_one_from_either_side(self):
         def measured(start):
             return {code: 1 / (1 / start + 0.0055 * code) for code in model.MEASURED_TRIMS}

@@ -179,6 +179,26 @@ def gamma_of_trim(measured, code):
     return float(1 / inverse)
 
 
+def every_trim(measured):
+    """gamma at each trim code of 0 to 15; a measured gamma that is not a positive number fails."""
+    for code, value in measured.items():
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"gamma at trim code {code} reads {value}")
+    return [gamma_of_trim(measured, code) for code in range(2 ** TRIM_BITS)]
+
+
+def trim_steps(measured):
+    """Fall of gamma from each trim code to the next, (gamma(c) - gamma(c + 1)) / gamma(c), for c of 0 to 14."""
+    gamma = every_trim(measured)
+    return [(gamma[code] - gamma[code + 1]) / gamma[code] for code in range(2 ** TRIM_BITS - 1)]
+
+
+def trim_reach(measured):
+    """How far codes 0 and 15 move gamma from code 8: gamma(0) / gamma(8) - 1 and 1 - gamma(15) / gamma(8)."""
+    gamma = every_trim(measured)
+    return gamma[0] / gamma[8] - 1, 1 - gamma[-1] / gamma[8]
+
+
 def trim_choice(measured):
     """The trim code whose gamma lies nearest 1; the lower code on a tie."""
     return min(range(2 ** TRIM_BITS), key=lambda code: (abs(gamma_of_trim(measured, code) - 1), code))
