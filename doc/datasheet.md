@@ -66,6 +66,10 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | record_mismatch | at most 2 LSB | 0.5029 LSB | tt sample 1 | extraction | record | met |
 | bit_weight | at most 0.25 LSB | 0.1094 LSB | ff_cold | extraction | bit_weight | met |
 | bridge_leak | at most 0.1 LSB | 0.00884 LSB | ff_cold | extraction | bridge_leak | met |
+| trim_step_max | at most 0.6 % | | | | gamma | not run |
+| trim_step_min | at least 0.45 % | | | | gamma | not run |
+| trim_reach_up | at least 4 % | | | | gamma | not run |
+| trim_reach_down | at least 4 % | | | | gamma | not run |
 | switch_stress | at most 1.95 V | 1.913 V | ff_cold | extraction | switch | met |
 | comparator_decision | at most 6 ns | 1.838 ns | ss_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | tt | extraction | comparator | met |
@@ -91,6 +95,10 @@ The block benches at the crossed corners, in signoff/crossings.toml:
 | switch_linearity | at most 0.15 LSB | 0.0094 LSB | ss_cold_passives_low | extraction | switch | met |
 | switch_stress | at most 1.95 V | 1.921 V | ss_cold_high_supply | extraction | switch | met |
 | gamma_untrimmed | at most 4 % | 2.107 % | ss_cold_passives_low | extraction | gamma | met |
+| trim_step_max | at most 0.6 % | | | | gamma | not run |
+| trim_step_min | at least 0.45 % | | | | gamma | not run |
+| trim_reach_up | at least 4 % | | | | gamma | not run |
+| trim_reach_down | at least 4 % | | | | gamma | not run |
 | comparator_decision | at most 6 ns | 1.761 ns | fs_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | ff_hot_low_supply | extraction | comparator | met |
 | comparator_noise | at most 450 uV | 361.4 uV | ff_hot_low_supply | extraction | comparator_noise | met |
