@@ -62,10 +62,10 @@ sizing: layout
 	signoff extract signoff/cdac.toml cdac_array
 	$(PYTHON) -m whinchat.sizing --extracted build/extracted/cdac_array.spice
 
-# Design review R8: the array redrawn in a copy with Cb altered for gamma of about 0.96 (56 units) and 1.04
-# (62 units) at code 8, then the gamma bench with the model's trim choice at three corners. The results are
-# recorded in the datasheet.
-TRIM_REACH_UNITS := 56 62
+# Design review R8: the array redrawn in a copy with Cb altered for gamma of about 0.96 (57 units) and 1.04
+# (63 units) at code 8 at tt, then the gamma bench with the model's trim choice at three corners. The results
+# are recorded in the datasheet.
+TRIM_REACH_UNITS := 57 63
 TRIM_REACH_CORNERS := tt,ss_cold,ff_hot
 TRIM_REACH_DIR := build/trim_reach
 
@@ -79,7 +79,7 @@ trim-reach:
 	  grep -q "^set bridge_units $$units " $$copy/layout/cdac.tcl; \
 	  $(MAKE) -C $$copy layout; \
 	  commit=$$($(PYTHON) -c "from whinchat import figures; print(figures.commit_of())"); \
-	  (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $(TRIM_REACH_CORNERS) --samples 0) \
+	  (cd $$copy && signoff sim signoff/whinchat.toml gamma --corner $(TRIM_REACH_CORNERS) --samples 0 -j $(JOBS)) \
 	    | tee $(TRIM_REACH_DIR)/bridge_$$units.log; \
 	  echo "$$commit" > $$copy/build/signoff/whinchat.sim.gamma/commit.txt; \
 	done

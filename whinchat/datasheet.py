@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("whinchat", "cdac", "crossings", "frontend")
 DRAWN = ("sampling_switch", "cdac_array", "dac_drivers", "comparator")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-TRIM_REACH = {"trim_reach_56": 56, "trim_reach_62": 62}
+TRIM_REACH_LABEL = re.compile(r"trim_reach_(\d+)")  # make trim-reach, one label a bridge size
 TRIM_REACH_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # The model bench's record, and the sweeps of the plots
@@ -628,14 +629,21 @@ def codes_text(found, bench):
 
 def trim_reach(found):
     """The bridge redrawn for gamma of about 0.96 and 1.04 at code 8, and trimmed (design review R8)."""
-    commits = sorted({found.value(label, "run", "commit", "") for label in TRIM_REACH})
+    runs = {}
+    for row in found.rows:
+        if match := TRIM_REACH_LABEL.fullmatch(row["configuration"]):
+            runs[row["configuration"]] = int(match[1])
+    if not runs:
+        raise figures.FiguresError("the figures hold no run of make trim-reach")
+    runs = dict(sorted(runs.items(), key=lambda item: item[1]))
+    commits = sorted({found.value(label, "run", "commit", "") for label in runs})
     lines = ["Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge "
-             "with 56 and 62 units in a copy and runs the gamma bench on each extraction (run on commit "
-             + " and ".join(commits) + "):", "",
+             f"with {' and '.join(str(units) for units in runs.values())} units in a copy and runs the gamma bench "
+             "on each extraction (run on commit " + " and ".join(commits) + "):", "",
              "| Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |",
              "|---|---|---|---|---|---|"]
     misses = []
-    for label, units in TRIM_REACH.items():
+    for label, units in runs.items():
         for corner in TRIM_REACH_CORNERS:
             gamma8 = found.value(label, "gamma", "gamma_code8", corner)
             trim = found.value(label, "gamma", "trim_code", corner)

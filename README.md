@@ -86,7 +86,7 @@ A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 21 to 1005 in the
 | vdd, vss | supply | 1.7 to 1.9 V analog supply and ground |
 | clk | in | 48 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
-| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by about 0.52% (gamma bench at tt) |
+| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by 0.53 to 0.58% (gamma bench at tt) |
 | dout[9:0] | out | offset-binary code |
 | dvalid | out | high for one cycle at the end of every conversion |
 | fallback | out | the code came from a full search |
@@ -98,7 +98,7 @@ A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, 
 | Block | File | Contents |
 |---|---|---|
 | sampling_switch | cells/sampling_switch.spice | bootstrapped NMOS switch (10/0.15 um) with a 0.5 pF boost capacitor, a double-cascoded gate pull-down, and a bottom plate held at vss into the first ns of track; drawn |
-| cdac_array | cells/cdac_array.spice | both sides: 1024-unit subtraction arrays, 39 L error arrays (L = 4), 58-unit bridges, bridge-node reset switches, 4-bit trim, dummy columns and ring; drawn |
+| cdac_array | cells/cdac_array.spice | both sides: 1024-unit subtraction arrays, 39 L error arrays (L = 4), 60-unit bridges, bridge-node reset switches, 4-bit trim, dummy columns and ring; drawn |
 | dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40.7 pF of reference decoupling and 10.9 pF on vdd; drawn |
 | comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch; drawn |
 | whinchat_core | cells/whinchat_core.spice | wires the four blocks, with its own wires as loads from the floorplan |
@@ -129,12 +129,14 @@ The reference decoupling (21 plates of 30 x 32 um) and the vdd decoupling (6 pla
 
 | Parasitic | Extracted | Budget |
 |---|---|---|
-| Bridge node to everything but the top plate, error lines and trim plates (Cp) | 21.1 fF | 6 Cu, 21.9 fF |
-| Bridge node to the top plate outside the MIM (Cx) | 18.5 fF, over | 3 fF |
+| Bridge node to everything but the top plate, error lines and trim plates (Cp) | 21.6 fF | 6 Cu, 21.9 fF |
+| Bridge node to the top plate outside the MIM (Cx) | 19.1 fF, over | 3 fF |
 | Top plate to vss and unrelated nets, with the switch and comparator estimates | 109 fF | 140 fF |
 | Top plate to a unit's own bit line, in parallel with every unit | 0.38 fF a unit | |
 
-Cx is met4 over met3 inside the bridge units themselves (0.32 fF a unit), which every unit of the array carries alike, and the sizing counts it in the bridge. With these figures the sizing chooses 58 bridge units and a 1.45 um trim unit (5.1 fF), and the drawing follows. As extracted, gamma at trim code 8 is 0.979 at ff_hot, 0.990 at tt and 0.999 at ss_cold, and codes 0 and 15 reach 1.026 and 0.944 at ff_hot, 1.038 and 0.954 at tt, and 1.046 and 0.962 at ss_cold (array_gamma bench in signoff/cdac.toml). The sizing equations put the centre of the cap corners at 0.996, while the extraction puts it at 0.989, so the sizing misses about 0.7% that the trim takes up.
+Cx is met4 over met3 inside the bridge units themselves (0.32 fF a unit), which every unit of the array carries alike, and the sizing counts it in the bridge. With these figures the sizing chooses 60 bridge units and a 1.59 um trim unit (6.0 fF), and the drawing follows. As extracted, gamma at trim code 8 is 0.989 at ff_hot, 1.001 at tt and 1.011 at ss_cold, and codes 0 and 15 reach 1.033 and 0.953 at ff_hot, 1.048 and 0.964 at tt, and 1.059 and 0.973 at ss_cold (gamma bench in signoff/whinchat.toml). The sizing equations give 0.986 and 1.010 at cap low and cap high.
+
+Each trim bit b has 2^b units, a switch 2^b times as wide as bit 0's (0.42 um) and, on bits 1 to 3, a met3 load plate between vss sheets on its line, so an open bit's series capacitance and every step are binary. Vss bars lie across the gaps between the trim pieces. The step falls from 0.577% at code 0 to 0.533% at code 14 at tt, because 1/gamma is linear in the bridge node's capacitance, and the largest step over the corners is 0.590% (ff_hot_passives_high). Holding every step under 0.6% leaves at most 3.87% of reach below code 8, and the drawn trim reaches 3.62 to 3.80% there and 4.48 to 4.73% above, so trim_reach_down is open in signoff/pending.
 
 ## Control timing
 
@@ -184,7 +186,7 @@ Run the tests of the product code (the command that .ci/run calls before `signof
 
 `bash .ci/run` builds everything and runs the tests and `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
-After a whole run, `make figures` keeps the run's figures in doc/figures.csv and `make datasheet` writes doc/datasheet.md and its plots from them. `make trim-reach` redraws the bridge in a copy with 56 and 62 units, for gamma of about 0.96 and 1.04 at code 8, and runs the gamma bench with the model's trim choice at three corners. Its results are in the datasheet, and `make figures` reads them from build/trim_reach.
+After a whole run, `make figures` keeps the run's figures in doc/figures.csv and `make datasheet` writes doc/datasheet.md and its plots from them. `make trim-reach` redraws the bridge in a copy with 57 and 63 units, for gamma of about 0.96 and 1.04 at code 8 at tt, and runs the gamma bench with the model's trim choice at three corners. Its results are in the datasheet, and `make figures` reads them from build/trim_reach.
 
 ## Run time
 

@@ -69,7 +69,7 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | trim_step_max | at most 0.6 % | | | | gamma | not run |
 | trim_step_min | at least 0.45 % | | | | gamma | not run |
 | trim_reach_up | at least 4 % | | | | gamma | not run |
-| trim_reach_down | at least 4 % | | | | gamma | not run |
+| trim_reach_down | at least 4 % | | | | gamma | pending, not run |
 | switch_stress | at most 1.95 V | 1.913 V | ff_cold | extraction | switch | met |
 | comparator_decision | at most 6 ns | 1.838 ns | ss_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | tt | extraction | comparator | met |
@@ -98,7 +98,7 @@ The block benches at the crossed corners, in signoff/crossings.toml:
 | trim_step_max | at most 0.6 % | | | | gamma | not run |
 | trim_step_min | at least 0.45 % | | | | gamma | not run |
 | trim_reach_up | at least 4 % | | | | gamma | not run |
-| trim_reach_down | at least 4 % | | | | gamma | not run |
+| trim_reach_down | at least 4 % | | | | gamma | pending, not run |
 | comparator_decision | at most 6 ns | 1.761 ns | fs_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | ff_hot_low_supply | extraction | comparator | met |
 | comparator_noise | at most 450 uV | 361.4 uV | ff_hot_low_supply | extraction | comparator_noise | met |

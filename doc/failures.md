@@ -72,6 +72,15 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Bit 9 light by 0.9 LSB.** The top-plate met4 sheet ended at the edge of the outer plates, so the outer columns lost fringe. The sheet overhangs them by 1 um.
 - **Small bits heavy by 1.6 fF in all.** In the extraction, the met2 tracks of bits 0 to 4 coupled past the edges of their met3 shield to the top plate (bit 0 carried 0.76 fF a unit against 0.38 for a full column), and each split piece of the mixed column added about 0.065 fF through its tab, stub and link. This made bit 9 read 0.27 LSB light at ff_hot. A vss met2 guard on each side of the track bundle and openings in the top-plate met4 over the splits bring the excess to 0.06 fF.
 - **A trim side off the drawing grid.** A trim side of 1.465 um put half-grid edges into the trim column and LVS lost the trim switches. sizing.py now rounds the drawn side to 0.01 um.
+- **Trim steps that were not binary, 0.8% from code 7 to 8.** Every trim switch was 0.42 um wide, so bit 3's step was 4.58% against 8 x 0.52% and the estimate would have hunted between codes 7 and 8. Bit b's switch is now 2^b times as wide, with its junction areas.
+- **Wider switches alone left the steps 1.4 times apart.** In the extraction each trim line carried about 1 fF of wiring whatever its bit (its met2 line past the ring, its tab and its switch's pads) beside 0.43 fF a unit that scales, so the open bits read 1.40, 1.83, 2.74 and 4.51 fF against 1.4, 2.8, 5.6 and 11.2 for binary. Bits 1 to 3 now carry a met3 plate between met2 and met4 sheets on vss beside their slices. Being wiring, the load holds at every corner, where a MIM or a junction would move with the corner.
+- **One bit's load hung on another's state.** The ends of neighbouring trim pieces coupled 0.1 fF across their 1.48 um gaps, so an open bit 0 saw bit 2 or 3 as ground or as a floating plate. gamma at codes 5, 9, 11 and 15 missed the sum of its bits by 120 to 320 ppm (a run of all 16 codes at tt). The gaps are 3.2 um with a vss bar across each and beyond both ends, with the bridge node's met4 cut over them so that Cp stays within 6 Cu (21.6 fF). All 16 codes now agree with the sum of their bits within 80 ppm.
+- **Bits 1 to 3 heavy by 0.7 to 1.2% against bit 0 with the loads sized on the extraction.** The gamma bench steps the error lines, which couple into the open trim plates (0.07 fF a unit on bit 0 against about 0.10 on the others), and bit 0 carries a larger share of junction perimeter. The loads were sized again on the gamma bench at tt, after which every step from code 0 to 14 falls smoothly from 0.574% to 0.532% (run of all 16 codes).
+- **Reach below code 8 under 4%, by analysis.** 1/gamma is linear in the bridge node's capacitance, so with binary steps the step at code c is x / (1 + (c + 1) x) for a step capacitance x of the node. Holding the largest step, at code 0, to 0.6% bounds x at 0.604%, and the seven steps below code 8 then reach at most 7x / (1 + 15x) = 3.87%. The trim unit's ratio to the array unit moves with the cap corner through the MIM edge term and the fixed open capacitance, by about ±2.5%, so the step is held under 0.6% with 0.01% of margin at cap high. Attempts, from the gamma bench (codes 0 to 15 measured where named):
+  - 1.45 um unit, 58 bridge units, scaled switches and first loads, no bars: steps 0.453 to 0.510% at tt with the additive error above, reach +3.96% and -3.21% (all 16 codes).
+  - 1.45 um unit with the bars: steps 0.452 to 0.498% at tt, bits 2 and 3 1.1% heavy, reach +3.92% and -3.19% (all 16 codes).
+  - 1.59 um unit, 60 bridge units, loads sized on the extraction: steps 0.532 to 0.583% at tt with the 3 to 4 step largest, reach +4.67% and -3.76% (all 16 codes).
+  - 1.59 um unit with the loads sized on the gamma bench: largest step 0.577% at tt, 0.587% at ss_cold and 0.590% at ff_hot_passives_high, smallest 0.517% at ss_cold_passives_low, reach up 4.48 to 4.73% and down 3.62 to 3.80% over the five corners and the crossed ones. By the step's scaling with the unit, a 1.60 um unit would take the largest step to about 0.598% (not run). trim_reach_down stays open with these figures.
 - **A layout folder that hid the target.** `make layout` did nothing once layout/ existed. The target is phony.
 - **Magic exits 0 after a script error.** A failed build looked like a success. The script catches its own errors and exits 1, and the Makefile removes the GDS files first and checks for them after.
 - **Reference decoupling that did not tile.** 22 plates of 30 x 30 um left a ragged last row. It is 21 plates of 30 x 32 um (40.7 pF at tt).
