@@ -38,7 +38,9 @@ ATTENUATION_MIN = 0.91
 BRIDGE_PARASITIC_MAX_UNITS = 6  # Cp once drawn
 BRIDGE_COUPLING_MAX = 3e-15  # Cx once drawn
 TRIM_BITS = 4
-TRIM_STEP_MOST = 0.0057  # step at code 0, the largest, at the worst cap corner; 0.03% under the 0.6% line
+# The step at code 0, the largest, at the worst cap corner. The gamma bench reads about 3% more than this model,
+# because the error lines couple into the open trim plates, and gave 0.590% at worst against the 0.6% line.
+TRIM_STEP_MOST = 0.0057
 TRIM_STEP_LEAST = 0.0045
 TRIM_CENTRE_CODE = 7.5
 
