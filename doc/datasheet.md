@@ -63,6 +63,8 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | mirror_record | at most 2 LSB | 0.1224 LSB | tt | extraction | record_mirror | met |
 | mirror_power | at most 60 uW | 43.73 uW | tt | extraction | record_mirror | met |
 | mirror_power_stretch | at most 30 uW | 43.73 uW | tt | extraction | record_mirror | stretch, missed |
+| record_calibrate_code | at most 2 LSB | | | | record_calibrate | not run |
+| record_calibrate_residual | at most 2 LSB | | | | record_calibrate | not run |
 | record_mismatch | at most 2 LSB | 0.5029 LSB | tt sample 1 | extraction | record | met |
 | bit_weight | at most 0.25 LSB | 0.1094 LSB | ff_cold | extraction | bit_weight | met |
 | bridge_leak | at most 0.1 LSB | 0.00884 LSB | ff_cold | extraction | bridge_leak | met |
