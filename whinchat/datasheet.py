@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whinchat import blocks, figures, measure, model, sizing, spectrum, sweeps
+from whinchat import blocks, calibration, figures, measure, model, sizing, spectrum, sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("whinchat", "cdac", "crossings", "frontend")
@@ -227,6 +227,146 @@ def plots(curves, folder):
     figure.tight_layout()
     figure.savefig(folder / "model_sndr.png", dpi=100, metadata=metadata)
     pyplot.close(figure)
+
+
+# CALIBRATION FROM RESET
+CALIBRATION_FIGURES = (
+    ("Conversions to a settled trim", "calibration_settle_conversions", lambda value: f"{value:,.0f}"),
+    ("\\|gamma - 1\\| at the settled code, %", "calibration_gamma_error_pct", lambda value: f"{value:.2f}"),
+    ("Estimate against gamma_ls, %", "calibration_estimate_error_pct", lambda value: f"{value:.3f}"),
+    ("Trim moves at a static input", "calibration_static_trim_moves", lambda value: f"{value:.0f}"),
+    ("SNDR with calibrate high, dB", "calibration_sndr_db", lambda value: f"{value:.1f}"),
+    ("SFDR with calibrate high, dB", "calibration_sfdr_db", lambda value: f"{value:.1f}"),
+)
+
+
+def calibration_runs():
+    """Label, trim pins and nominal frequency of each of the model bench's calibration runs."""
+    return [(f"trim{trim}_{frequency / 1e3:.0f}khz", trim, frequency)
+            for trim in calibration.TRIM_PINS for frequency in calibration.TONE_CYCLES]
+
+
+def slowest_calibration(found):
+    """The sample with the longest settle, and its slowest run; None when the run printed no calibration figures."""
+    try:
+        settle = found.values("whinchat", "model", "calibration_settle_conversions")
+    except figures.FiguresError:
+        return None
+    where = max(sorted(settle), key=settle.get)
+    label, trim, frequency = max(calibration_runs(), key=lambda run: found.value(
+        "whinchat", "model", f"calibration_settle_{run[0]}", where))
+    return where, label, trim, frequency
+
+
+def calibration_curves(found):
+    """The estimate g and the trim code from reset in the slowest run, with the model rebuilt at its sample."""
+    slowest = slowest_calibration(found)
+    if slowest is None:
+        return None
+    where, label, trim, frequency = slowest
+    parameters, _, seed, printed = model_at(found, where)
+    _, trace, settled = calibration.settle(model.Model(parameters, trim, seed), calibration.settle_frequency(frequency))
+    again = len(trace.trims) + 1 if settled is None else settled[0]
+    if again != printed[f"calibration_settle_{label}"]:
+        raise DatasheetError(f"the rebuilt model settles after {again} conversions at {where}, "
+                             f"the run printed {printed[f'calibration_settle_{label}']:.0f}")
+    return dict(where=where, trim=trim, frequency=frequency, settle=again,
+                estimate=1 + np.array(trace.estimates) / model.ONE, trims=np.array(trace.trims))
+
+
+def calibration_plot(curves, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    conversions = np.arange(curves["trims"].size) / 1e3
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 3.6), sharex=True)
+    upper.plot(conversions, curves["estimate"], linewidth=0.8)
+    upper.axhline(1, color="grey", linestyle="--", linewidth=0.8)
+    upper.set(ylabel="Estimate g", title=f"Model, {curves['where']}, trim pins {curves['trim']}, "
+                                         f"{curves['frequency'] / 1e3:.0f} kHz at -1 dBFS, calibrate high from reset")
+    upper.title.set_fontsize(8)
+    lower.step(conversions, curves["trims"], where="post", linewidth=0.8)
+    lower.axvline(curves["settle"] / 1e3, color="grey", linestyle=":", linewidth=0.8)
+    lower.set(xlabel="Conversions from reset (thousands)", ylabel="Trim code", ylim=(-0.5, 15.5))
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "calibration.png", dpi=100, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def trim_steps(found):
+    """Rows of the trim's step from each code to the next, in % of gamma at the lower code, at every corner.
+
+        step(c) = (gamma(c) - gamma(c + 1)) / gamma(c) x 100, gamma from the measured codes by gamma_of_trim
+    """
+    measured = {where: {trim: found.value("whinchat", "model", f"gamma_code{trim}", where)
+                        for trim in model.MEASURED_TRIMS}
+                for where in found.values("whinchat", "model", "gamma_code8")}
+    rows = []
+    for code in range(model.TRIM_HIGHEST):
+        steps = {where: (model.gamma_of_trim(gamma, code) - model.gamma_of_trim(gamma, code + 1))
+                 / model.gamma_of_trim(gamma, code) * 100 for where, gamma in measured.items()}
+        rows.append((f"{code} to {code + 1}", by_corner(steps, lambda value: f"{value:.2f}")))
+    return rows
+
+
+def calibration_section(found, commit):
+    lines = [
+        "## Calibration",
+        "",
+        "With calibrate high, the control estimates gamma in the background and sets the trim itself. Every 16th "
+        "predicted conversion is a calibration conversion, whose dithered preset spreads the error E across the "
+        "window and whose full search gives D_f, and an LMS fit of y = D_f - S against E gives the estimate g. "
+        "The trim follows g towards 1, first in an acquisition stage and then in a tracking stage that tries the "
+        "neighbouring code once and holds the better.",
+        "",
+    ]
+    slowest = slowest_calibration(found)
+    if slowest is None:
+        return lines + [
+            f"The run of commit {commit} predates the model bench's calibration runs and printed none of their "
+            "figures, so this section gives the trim's steps alone.",
+            "",
+            *trim_step_lines(found),
+        ]
+    where, label, trim, frequency = slowest
+    lines += [
+        "The model bench runs the calibration from reset at every corner and mismatch sample after its own record: "
+        "trim pins at 0 and at 15, each with a -1 dBFS tone at 1, 60 and 95 kHz until the trim has held through "
+        f"two tracking intervals, then {calibration.STATIC_CONVERSIONS:,} conversions of a static input, then the "
+        "95 kHz record with calibrate high. Each figure is the worst of the six runs (model).",
+        "",
+        corner_table("Corner", [(name, by_corner(found.values("whinchat", "model", figure), text))
+                                for name, figure, text in CALIBRATION_FIGURES]),
+        "",
+        "The settle count runs from reset to the last trim change. The estimate is judged against gamma_ls, the "
+        "least-squares ratio of the bit-weight run's error elements to their nominal weights over the E that "
+        "updated g, because the LMS weighs each element by how often it is kept and so settles below the gamma "
+        "runs' ratio (design review F2).",
+        "",
+        f"The plot rebuilds the model from the figures that the model bench printed at the sample with the longest "
+        f"settle ({where}) and repeats its slowest run, from trim pins {trim} with the "
+        f"{frequency / 1e3:.0f} kHz tone. The dotted line marks the settled trim.",
+        "",
+        "![Estimate and trim code from reset](calibration.png)",
+        "",
+        *trim_step_lines(found),
+    ]
+    return lines
+
+
+def trim_step_lines(found):
+    return [
+        "The trim's step from each code to the next, in % of gamma at the lower code, comes from gamma at codes "
+        "0, 1, 2, 4 and 8 of the model bench's gamma runs (extraction), because 1/gamma is linear in the trim "
+        "capacitance. Mismatch samples show a range.",
+        "",
+        corner_table("Codes", trim_steps(found)),
+        "",
+    ]
 
 
 # KEY PARAMETERS
@@ -575,6 +715,7 @@ def render(commit, found, curves, root=ROOT):
         f"{found.value('whinchat', 'gamma', 'trim_step_pct_b0', 'tt'):.2f}% at tt.",
         "",
         trim_reach(found),
+        *calibration_section(found, commit),
         "## Error model",
         "",
         "The model runs the control's search over the sampled input, with the switch's transfer and aperture, "
@@ -665,6 +806,9 @@ def main():
     if not arguments.no_plots:
         plots(curves, Path(arguments.output).parent)
         sweep_plots(found, Path(arguments.output).parent)
+        settling = calibration_curves(found)
+        if settling is not None:
+            calibration_plot(settling, Path(arguments.output).parent)
 
 
 if __name__ == "__main__":

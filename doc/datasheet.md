@@ -75,6 +75,12 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | gamma_untrimmed_mismatch | at most 4 % | 2.097 % | ff_hot sample 2 | extraction | gamma | met |
 | comparator_offset | -30 to 30 mV | -16.93 mV | tt sample 23 | extraction | comparator_offset | met |
 | comparator_offset_3sigma | -30 to 30 mV | 20.91 mV | tt, 3sigma of 30 samples | extraction | comparator_offset | met |
+| calibration_settle | at most 400000 conversions | | | | model | not run |
+| calibration_gamma | at most 0.5 % | | | | model | not run |
+| calibration_estimate | at most 0.1 % | | | | model | not run |
+| calibration_static_moves | at most 0 | | | | model | not run |
+| calibration_sndr | at least 57 dB | | | | model | not run |
+| calibration_sfdr | at least 68 dB | | | | model | not run |
 | model_sndr_typical | at least 57 dB | 60.98 dB | tt | model | model | met |
 
 The drawn cells alone, in signoff/cdac.toml:
@@ -181,6 +187,32 @@ Design review R8 asks whether the trim reaches far enough. `make trim-reach` red
 | 62 | ff_hot | 1.0286 | 13 | 1.0022 | 0.22% |
 
 The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with 62 units at ss_cold (gamma 1.049 at code 8, 1.16% left at code 15).
+
+## Calibration
+
+With calibrate high, the control estimates gamma in the background and sets the trim itself. Every 16th predicted conversion is a calibration conversion, whose dithered preset spreads the error E across the window and whose full search gives D_f, and an LMS fit of y = D_f - S against E gives the estimate g. The trim follows g towards 1, first in an acquisition stage and then in a tracking stage that tries the neighbouring code once and holds the better.
+
+The run of commit 49d08ac482cf predates the model bench's calibration runs and printed none of their figures, so this section gives the trim's steps alone.
+
+The trim's step from each code to the next, in % of gamma at the lower code, comes from gamma at codes 0, 1, 2, 4 and 8 of the model bench's gamma runs (extraction), because 1/gamma is linear in the trim capacitance. Mismatch samples show a range.
+
+| Codes | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 to 1 | 0.52 | 0.53 | 0.53 | 0.51 | 0.51 |
+| 1 to 2 | 0.58 | 0.58 | 0.58 | 0.57 | 0.57 |
+| 2 to 3 | 0.51 to 0.52 | 0.52 | 0.52 | 0.50 | 0.50 |
+| 3 to 4 | 0.69 | 0.67 | 0.67 to 0.68 | 0.70 to 0.71 | 0.71 |
+| 4 to 5 | 0.51 | 0.52 | 0.52 | 0.50 | 0.50 |
+| 5 to 6 | 0.56 to 0.57 | 0.56 to 0.57 | 0.56 to 0.57 | 0.56 | 0.56 |
+| 6 to 7 | 0.50 | 0.51 | 0.51 | 0.49 | 0.49 |
+| 7 to 8 | 0.79 to 0.81 | 0.76 to 0.77 | 0.76 to 0.77 | 0.83 to 0.84 | 0.83 to 0.85 |
+| 8 to 9 | 0.50 | 0.50 to 0.51 | 0.50 to 0.51 | 0.49 | 0.49 |
+| 9 to 10 | 0.55 | 0.55 | 0.55 | 0.54 to 0.55 | 0.54 to 0.55 |
+| 10 to 11 | 0.49 | 0.50 | 0.50 | 0.48 | 0.48 |
+| 11 to 12 | 0.66 | 0.64 | 0.64 to 0.65 | 0.67 to 0.68 | 0.67 to 0.68 |
+| 12 to 13 | 0.49 | 0.49 | 0.49 | 0.48 | 0.47 to 0.48 |
+| 13 to 14 | 0.54 | 0.54 | 0.54 | 0.53 to 0.54 | 0.53 to 0.54 |
+| 14 to 15 | 0.48 | 0.49 | 0.49 | 0.47 | 0.47 |
 
 ## Error model
 
