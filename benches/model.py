@@ -28,7 +28,7 @@ def calibrated(parameters, seed):
         for frequency in calibration.TONE_CYCLES:
             result, trace = calibration.run(parameters, seed, trim, frequency, tone())
             runs.append(result)
-            conversions += len(trace.trims) + calibration.STATIC_CONVERSIONS + SAMPLES
+            conversions += len(trace.trims) + calibration.static_conversions() + SAMPLES
             label = f"trim{trim}_{frequency / 1e3:.0f}khz"
             figures[f"calibration_settle_{label}"] = result["settle_conversions"]
             figures[f"calibration_code_{label}"] = result["settled_code"]

@@ -104,6 +104,46 @@ class Worst(unittest.TestCase):
                 calibration.worst(runs)
 
 
+SHORT = model.Calibration(acquire_shift=12, track_shift=14, acquire_calibrations=128, acquire_interval=32,
+                          track_interval=64, window=8)
+
+
+def ideal_part(gamma_at_mid=1.0125, inverse_step=0.0055):
+    """Nominal weights, no switch error, and 1/gamma rising by inverse_step a trim code."""
+    gamma = {code: 1 / (1 / gamma_at_mid + inverse_step * (code - model.TRIM_MID)) for code in model.MEASURED_TRIMS}
+    return model.Parameters(transfer=model.Transfer(0.0, 1.0, 0.0, 0.0), attenuation=1.0,
+                            subtraction_weights=tuple(float(1 << bit) for bit in range(9, -1, -1)),
+                            error_weights=tuple(gamma_at_mid * weight for weight in (16, 8, 8, 4, 2, 1)),
+                            gamma=gamma, ktc_noise_v=0.0,
+                            comparator_offset_v=0.0, comparator_noise_estimate_v=1e-4)
+
+
+def short_record():
+    return calibration.tone(97 / 1024 * calibration.RATE, 0, 1024)
+
+
+class Run(unittest.TestCase):
+    def test_settles_on_the_code_nearest_one_from_either_end(self):
+        # gamma is 1.0069, 1.0013 and 0.9959 at codes 9, 10 and 11
+        parameters = ideal_part()
+        for pins in calibration.TRIM_PINS:
+            figures, trace = calibration.run(parameters, 7, pins, 60e3, short_record(), SHORT)
+            self.assertEqual(figures["settled_code"], 10, pins)
+            self.assertAlmostEqual(figures["gamma_error_pct"], abs(parameters.gamma_at(figures["settled_code"]) - 1) * 100)
+            self.assertLess(figures["gamma_error_pct"], 0.5)
+            self.assertLessEqual(figures["settle_conversions"], len(trace.trims) - calibration.margin(SHORT))
+            self.assertEqual(trace.trims[0], pins)
+            self.assertEqual(figures["static_trim_moves"], 0)
+            self.assertAlmostEqual(figures["gamma_ls"], parameters.gamma_at(figures["settled_code"]), places=12)
+            self.assertLess(figures["estimate_error_pct"], 0.5)
+            self.assertGreater(figures["sndr_db"], 55)
+
+    def test_a_part_that_has_not_settled_fails_its_budget(self):
+        figures, trace = calibration.run(ideal_part(), 7, 0, 60e3, short_record(), SHORT, limit=1000)
+        self.assertEqual(figures["settle_conversions"], len(trace.trims) + 1)
+        self.assertGreater(figures["settle_conversions"], 1000)
+
+
 class Margin(unittest.TestCase):
     def test_two_tracking_intervals_of_the_product(self):
         self.assertEqual(calibration.margin(), 65_536)

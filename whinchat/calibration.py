@@ -14,12 +14,17 @@ TONE_CYCLES = {1e3: 263, 60e3: 15727, 95e3: 24907}  # 1.003, 59.99 and 95.01 kHz
 AMPLITUDE = sizing.FULL_SCALE / 2 * 10 ** (-1 / 20)
 TRIM_PINS = (0, model.TRIM_HIGHEST)
 CHUNK = 4096
-STATIC_CONVERSIONS = 65_600     # two tracking decisions of 2,048 calibrations, and the two track starts after
+STATIC_AFTER = 64               # conversions beyond two tracking intervals, so that a decided move lands
 
 
 def margin(setting=model.Calibration()):
     """Conversions that the stage must hold, with one trim code, before the trim counts as settled."""
     return 2 * setting.track_interval * setting.period
+
+
+def static_conversions(setting=model.Calibration()):
+    """Conversions of the static input: two tracking decisions, then the track starts that apply a move."""
+    return margin(setting) + STATIC_AFTER
 
 
 def tone(frequency, first, count, amplitude=AMPLITUDE, phase=SETTLE_PHASE):
@@ -179,7 +184,7 @@ def settle(converter, frequency, limit=SETTLE_LIMIT):
     return search, trace, found
 
 
-def run(parameters, seed, trim_pins, nominal_frequency, record):
+def run(parameters, seed, trim_pins, nominal_frequency, record, setting=model.Calibration(), limit=SETTLE_LIMIT):
     """One part from reset with calibrate high: a settle tone, a static input, then a record (inputs, slopes).
 
     The static input stands at the record's first input, so that the record starts without a step.
@@ -187,12 +192,11 @@ def run(parameters, seed, trim_pins, nominal_frequency, record):
     A part that does not settle is judged where its settle tone stopped, and its settle count is the length of
     that tone plus one, beyond the budget.
     """
-    converter = model.Model(parameters, trim_pins, seed)
-    search, trace, found = settle(converter, settle_frequency(nominal_frequency))
+    converter = model.Model(parameters, trim_pins, seed, setting)
+    search, trace, found = settle(converter, settle_frequency(nominal_frequency), limit)
     if found is None:
         end = len(trace.trims)
-        first = end - next(index for index, code in enumerate(reversed(trace.trims)) if code != trace.trims[-1]) \
-            if len(set(trace.trims)) > 1 else 0
+        first = max((index for index in range(1, end) if trace.trims[index] != trace.trims[index - 1]), default=0)
         figures = {"settle_conversions": end + 1}
     else:
         first, end = found
@@ -201,6 +205,9 @@ def run(parameters, seed, trim_pins, nominal_frequency, record):
     # ESTIMATE AT THE END OF THE SETTLED STRETCH
     code = trace.trims[end - 1]
     error_codes = [error for error, updated in zip(trace.error_codes[first:end], trace.updated[first:end]) if updated]
+    if found is None and not error_codes:
+        # A part stopped just after a move has no update at its last code, so the whole run's E stand in.
+        error_codes = [error for error, updated in zip(trace.error_codes, trace.updated) if updated]
     ratio = gamma_ls(error_codes, parameters.error_weights,
                      parameters.gamma_at(code) / parameters.gamma_at(model.TRIM_MID))
     estimate = 1 + trace.estimates[end - 1] / model.ONE
@@ -209,7 +216,7 @@ def run(parameters, seed, trim_pins, nominal_frequency, record):
 
     # STATIC INPUT, THEN THE RECORD
     before = trace.trims[-1]
-    static = converter.convert(np.full(STATIC_CONVERSIONS, record[0][0]), calibrate=True, search=search)
+    static = converter.convert(np.full(static_conversions(setting), record[0][0]), calibrate=True, search=search)
     figures["static_trim_moves"] = trim_moves([conversion.trim for conversion in static], before)
     codes = [conversion.code for conversion in converter.convert(*record, calibrate=True, search=search)]
     figures.update({name: value for name, value in spectrum.figures(codes).items() if name != "tone_bin"})

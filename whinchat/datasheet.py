@@ -336,7 +336,7 @@ def calibration_section(found, commit):
     lines += [
         "The model bench runs the calibration from reset at every corner and mismatch sample after its own record: "
         "trim pins at 0 and at 15, each with a -1 dBFS tone at 1, 60 and 95 kHz until the trim has held through "
-        f"two tracking intervals, then {calibration.STATIC_CONVERSIONS:,} conversions of a static input, then the "
+        f"two tracking intervals, then {calibration.static_conversions():,} conversions of a static input, then the "
         "95 kHz record with calibrate high. Each figure is the worst of the six runs (model).",
         "",
         corner_table("Corner", [(name, by_corner(found.values("whinchat", "model", figure), text))
