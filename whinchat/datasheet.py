@@ -349,7 +349,7 @@ def calibration_section(found, commit):
         "",
         f"The plot rebuilds the model from the figures that the model bench printed at the sample with the longest "
         f"settle ({where}) and repeats its slowest run, from trim pins {trim} with the "
-        f"{frequency / 1e3:.0f} kHz tone. The dotted line marks the settled trim.",
+        f"{frequency / 1e3:.0f} kHz tone. The dotted line marks the last trim change.",
         "",
         "![Estimate and trim code from reset](calibration.png)",
         "",
