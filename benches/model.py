@@ -21,7 +21,7 @@ def tone():
 
 
 def calibrated(parameters, seed):
-    """The six calibration runs from reset, their worst figures, each run's settle count and code, and the speed."""
+    """The six calibration runs from reset: their worst figures, each run's settle count and code, and the speed."""
     runs, figures, conversions = [], {}, 0
     started = time.process_time()
     for trim in calibration.TRIM_PINS:
@@ -32,8 +32,9 @@ def calibrated(parameters, seed):
             label = f"trim{trim}_{frequency / 1e3:.0f}khz"
             figures[f"calibration_settle_{label}"] = result["settle_conversions"]
             figures[f"calibration_code_{label}"] = result["settled_code"]
-    speed = conversions / (time.process_time() - started)
-    return calibration.worst(runs), figures, speed
+    spent = time.process_time() - started
+    figures["calibration_cpu_s"] = f"{spent:.1f}"
+    return calibration.worst(runs), figures, conversions / spent
 
 
 def main():
