@@ -138,6 +138,20 @@ class Run(unittest.TestCase):
             self.assertLess(figures["estimate_error_pct"], 0.5)
             self.assertGreater(figures["sndr_db"], 55)
 
+    def test_search_by_chunks_agrees_with_the_whole_trace(self):
+        # Short chunks leave the settled code in use from before the searched window, which is traced back.
+        chunk = calibration.CHUNK
+        try:
+            for calibration.CHUNK in (256, 4096):
+                for pins in calibration.TRIM_PINS:
+                    converter = model.Model(ideal_part(), pins, 7, SHORT)
+                    _, trace, found = calibration.settle(converter, calibration.settle_frequency(60e3))
+                    whole = calibration.settling(trace.trims, np.array(trace.holding), calibration.margin(SHORT))
+                    self.assertIsNotNone(found)
+                    self.assertEqual(found, whole, (calibration.CHUNK, pins))
+        finally:
+            calibration.CHUNK = chunk
+
     def test_a_part_that_has_not_settled_fails_its_budget(self):
         figures, trace = calibration.run(ideal_part(), 7, 0, 60e3, short_record(), SHORT, limit=1000)
         self.assertEqual(figures["settle_conversions"], len(trace.trims) + 1)

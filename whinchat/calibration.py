@@ -175,12 +175,25 @@ def settle(converter, frequency, limit=SETTLE_LIMIT):
     least = margin(converter.calibration)
     search = RecordedSearch(converter.calibration)
     trace = Trace()
+    trims, holding = np.zeros(0, dtype=int), np.zeros(0, dtype=bool)
     found = None
-    while found is None and len(trace.trims) < limit + least:
-        start = len(trace.trims)
+    while found is None and trims.size < limit + least:
+        start = trims.size
         conversions = converter.convert(*tone(frequency, start, CHUNK), calibrate=True, search=search)
         trace.add(conversions, search.stages[start:])
-        found = settling(trace.trims, np.array(trace.holding), least)
+        trims = np.concatenate((trims, trace.trims[start:]))
+        holding = np.concatenate((holding, trace.holding[start:]))
+
+        # Every stretch that ended before this chunk was already too short, so only the last chunk and the
+        # stretch before it are searched. A settled code reaching back to that window's start is traced further.
+        low = max(0, start - least)
+        found = settling(trims[low:], holding[low:], least)
+        if found is not None:
+            first = low + found[0]
+            if found[0] == 0:
+                changes = np.nonzero(trims[1:first + 1] != trims[:first])[0]
+                first = int(changes[-1]) + 1 if changes.size else 0
+            found = first, low + found[1]
     return search, trace, found
 
 
