@@ -144,6 +144,8 @@ flow/whinchat_ctrl holds the design's configuration and SDC for the stock OpenRO
 
 whinchat/model.py runs the control's search exactly as the RTL does, over sampled inputs, with the switch's transfer and aperture delay, kT/C, the weight of every subtraction bit and error element, gamma at every trim code, the comparator's offset and its noise (an estimate from .noise). The model bench (benches/model.py) measures these on the extraction at its corner and mismatch sample, chooses the trim code whose gamma lies nearest 1, and converts 8192 samples of a -1 dBFS tone at 94.97 kHz (389 cycles). whinchat/spectrum.py computes SNDR and SFDR. The datasheet rebuilds the model from the printed parameters for its plots.
 
+The same bench then runs the control's calibration from reset with the same parameters (whinchat/calibration.py). Six parts start from trim pins 0 and 15, each with a -1 dBFS tone of about 1, 60 or 95 kHz, and run until the stage has held one trim code for two tracking intervals (65,536 conversions), or until 465,536 conversions have run. Each part then converts 65,600 samples of a static input and the 95 kHz record with calibrate high. The calibration rows take the worst of the six parts: the conversions from reset to the last trim change, |gamma - 1| at that code, the estimate at the end of the held stretch against gamma_ls, the trim moves at the static input, and SNDR and SFDR. gamma_ls is the least-squares ratio of the bit-weight run's error elements, scaled to the code in use, to their nominal weights over the E that updated the estimate. The runs convert about two million samples. In `signoff sim` of the model bench at tt on commit ebcf8c2, on a shared machine, they took 44 to 47 s of CPU a run (calibration_cpu_s) at 43,000 to 46,000 samples a second (model_samples_per_s), and the whole bench 201 to 238 s.
+
 ## Using it
 
 The tools are the sky130A PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (PYTHON_EXE), Python 3 with NumPy, cocotb and Matplotlib (requirements.txt), GNU make and g++, and `signoff`, the sign-off command installed on this machine. The project needs `signoff`: its last line is the verdict, and only SIGNOFF PASS is signed off.
