@@ -4,10 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it and who worked concrete cases through it. A second
 reading of the plan and the specification added cases S1 and S2. The first landing was then read with its waveforms
 (cases V1 to V7), and the plan for the drawn core against the kit's rule decks and generators (cases W1 to
-W5). The converter that landed with every row met was read again and measured (cases G1, G2 and G4; G3 belongs to
-the calibration mode and is not built yet). Each row gives the failing case, its severity, the fix that the design
+W5). The converter that landed with every row met was read again and measured (cases G1 to G4), and the plan for the calibration mode was read
+with behavioural scripts of the control's search (cases F1 to F6). Each row gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it in this project. Rows R1 to W5 quote one run of CI from a clean clone
-of 381f700, on the extracted array and drivers with the switches and comparator as schematics. Rows G1 to G4 quote
+of 381f700, on the extracted array and drivers with the switches and comparator as schematics. Rows G1, G2 and G4 quote
 the run of CI of 49d08ac, with all four analog leaves extracted, and the make targets that they name. Model
 figures come from the error model with its parameters from block runs on the extraction.
 
@@ -80,18 +80,16 @@ figures come from the error model with its parameters from block runs on the ext
    * - R8
      - An open trim switch still adds its junction, so the steps below code 8 shrink.
      - minor
-     - The trim unit is sized for an on-minus-off step of 0.55% with a 0.6 fF junction.
-     - The gamma bench prints the step of each trim bit (0.52% for the LSB at tt) and trims to 0.20% at
-       worst (gamma_trimmed). Codes 0 and 15 reach +4.8% and -3.6% from code 8. make trim-reach redraws
-       the bridge with 56 and 62 units (gamma 0.964 and 1.040 at code 8 at tt) and trims both to
-       0.02% and 0.31% at tt. With 62 units at ss_cold gamma is 1.049, beyond the reach of code 15,
-       which leaves 1.16%. The datasheet records the sweep.
+     - Each trim switch and its line load scale with the bit, so an open bit's capacitance is binary too
+       (G3).
+     - See G3.
    * - R9
      - dvalid pulsed only when dout changed, so a DC input stopped the host's samples.
      - minor
      - dvalid is high for one cycle at the end of every conversion.
-     - The record reads four dvalid pulses. The logic bench's DC case (100 conversions) counts exactly
-       one dvalid a conversion, and a missing or extra dvalid counts as a failure in every case.
+     - The logic bench's DC case (100 conversions) counts exactly one dvalid a conversion, and a missing or
+       extra dvalid counts as a failure in every case. The co-simulated control keeps dvalid inside (F1),
+       so the record reads each code in its fixed result cycle.
    * - R10
      - The layout fault could not fail LVS in a configuration of kind models.
      - minor
@@ -254,3 +252,65 @@ figures come from the error model with its parameters from block runs on the ext
      - ``make power-sweep`` on 49d08ac at tt (extraction): the worst of 17 static levels is -0.18 V, code
        450, at 54.5 uW, within 60 uW. The lower half climbs from 39.2 uW at code 19 to that level, and the
        upper half stays between 26.8 and 28.4 uW. The datasheet plots the curve.
+   * - G3
+     - The trim reached +4.8% and -3.6% from code 8, and the step from code 7 to 8 was about 0.8%,
+       because every trim switch had the same junction.
+     - major
+     - Bit b of the trim has a switch 2^b times as wide as bit 0's and, on bits 1 to 3, a met3 load
+       plate between vss sheets, so every open bit's capacitance and every step are binary. The trim
+       unit is 1.59 um (6.0 fF) with 60 bridge units, the largest whose step stays under 0.6% at every
+       cap corner.
+     - The gamma bench prints every code's step and the reach either side of code 8, with rows on each
+       (trim_step_max, trim_step_min, trim_reach_up, trim_reach_down) at every corner and at the
+       crossed corners. RUN_G3. trim_reach_down is open in signoff/pending: with 1/gamma linear in the
+       bridge node's capacitance, steps of at most 0.6% reach at most 3.87% in the seven codes below
+       code 8. ``make trim-reach`` with 57 and 63 bridge units trims parts at gamma 0.965 and 1.039 at
+       tt to 0.19% and 0.08%, and at ff_hot to 0.38% and 0.03%. With 63 units at ss_cold gamma is 1.049,
+       beyond 4%, and code 15 leaves 0.99%.
+   * - F1
+     - Driving trim_code into the core takes the co-simulated output vector to 34 bits, and ngspice's
+       shim wraps bits 32 and 33 onto bits 0 and 1.
+     - major
+     - The co-simulated wrapper drops dvalid and fallback and keeps 32 bits (sample, comp_en, sub, err,
+       trim_code, dout). The record bench reads each code in its result cycle and fallback from comp_en
+       in the full search's first cycle.
+     - Every record bench runs on the 32-bit vector with the control's trim_code driving the core's
+       trim. RUN_F1
+   * - F2
+     - The LMS weighs each error element by how often its E occurs, so g settles 0.09 to 0.19% below the
+       gamma bench's ratio, and a 0.1% row against that ratio fails.
+     - major
+     - The estimate is judged against gamma_ls, the least-squares ratio of the bit-weight run's element
+       weights to their nominal weights over the E that updated it.
+     - calibration_estimate at every corner and seed (0.1% at most). RUN_F2
+   * - F3
+     - With unequal trim steps, a fixed band of half a step made the trim hunt between codes 7 and 8.
+     - major
+     - Binary steps (G3) and a decision in two stages: acquisition over 8,192 calibrations with a step of
+       2^-16 and a move every 512 calibrations while |g - 1| exceeds 0.6%, then tracking with 2^-20 that
+       moves while above 0.6%, tries the neighbouring code once within it, keeps the better and holds.
+     - calibration_settle and calibration_gamma at every corner and seed, from trim pins 0 and 15 with
+       tones at 1, 60 and 95 kHz. RUN_F3 The logic bench runs the decision with a short setting through
+       moves, a return and a hold, bit for bit against the model.
+   * - F4
+     - The plan's calibration benches would have added about 50 CPU-minutes against a saving of about 20.
+     - major
+     - No trim-step record. The calibration runs sit in the model bench, which already makes the block runs
+       that they need, the calibration record runs at tt only, and the logic bench runs the control with
+       a short setting of its parameters.
+     - CI's CPU-minutes against the run of c37d361 on the same machine. RUN_F4
+   * - F5
+     - The first calibration could have come at conversion 18, and the record's prediction errors of 10
+       to 14 codes saturate E for a dither of -6 or less.
+     - minor
+     - The first predicted conversion after reset or a history clear is a calibration conversion, and the
+       LFSR's seed (0xACE1) gives it a dither of -5.
+     - record_calibrate at tt prints E, D_f and S of its third conversion, with rows on its code error and
+       on |y - gamma E| (2 LSB each). RUN_F5
+   * - F6
+     - A static input biases the estimate by its fraction of an LSB, by up to 1.6%.
+     - major
+     - The estimate steps only while the full-search codes of the current block of 64 calibrations, or of
+       the block before it, span at least 2 codes.
+     - calibration_static_moves (none) at every corner and seed, after settling, over 65,600 conversions of
+       a static input. The model's tests hold a static input's estimate at exactly 1. RUN_F6

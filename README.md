@@ -86,12 +86,34 @@ A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 21 to 1005 in the
 | vdd, vss | supply | 1.7 to 1.9 V analog supply and ground |
 | clk | in | 48 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
-| trim[3:0] | in | bridge trim code, static; 8 is the untrimmed setting and each step lowers gamma by 0.53 to 0.58% (gamma bench at tt) |
+| trim[3:0] | in | bridge trim code; 8 is the untrimmed setting and each step lowers gamma by 0.53 to 0.58% (gamma bench at tt). Taken at the start of each track, so it may change at any time |
+| calibrate | in | 0: the trim is trim[3:0]. 1: the control runs calibration conversions and sets the trim itself |
 | dout[9:0] | out | offset-binary code |
 | dvalid | out | high for one cycle at the end of every conversion |
 | fallback | out | the code came from a full search |
+| trim_code[3:0] | out | the trim code in use, which the core sees |
 
 A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, and 10 more for a full search when one is needed. dout changes and dvalid is high in cycle 22. The first two conversions after reset, and the two after an input step of more than 300 codes, are full searches.
+
+## Calibration
+
+With calibrate high the control estimates the bridge ratio gamma in the background and moves the trim itself, so a part needs no stored trim code and follows temperature. The first predicted conversion after reset or after a history clear, and every 16th predicted conversion after it, is a calibration conversion. Its preset is moved by a dither u of -12 to +12 codes from a 16-bit LFSR with a fixed seed, its error search gives E, and a full search from mid code follows and gives D_f. The host sees D_f with fallback high, so a calibration conversion reads as an ordinary full search. The full search uses the subtraction array alone, so y = D_f - S equals gamma E plus quantisation, and the control steps its estimate g by LMS:
+
+    g <- g + 2^-K (y - g E) E
+
+A calibration steps g only when E lies within 1 to 38, |y - g E| is 4 LSB or less, the full search landed within 300 codes of S, and the input is moving (the full-search codes of the current block of 64 calibrations, or of the block before it, span 2 codes or more). A static input would otherwise bias g by its fraction of an LSB.
+
+The trim follows g in two stages. In acquisition, the first 8,192 calibrations after reset or after calibrate rises, K is 16 and every 512 calibrations the trim moves one code towards g = 1 while |g - 1| exceeds 0.6%. In tracking, K is 20 and every 2,048 calibrations the trim moves while |g - 1| exceeds 0.6%. Within 0.6% it tries the neighbouring code once, keeps whichever gave the smaller |g - 1|, and holds until |g - 1| exceeds 0.6% again. g moves by the nominal step (0.56%) with every trim move. A decided trim is applied at the second track start after its calibration conversion, because the LMS arithmetic runs serially in the conversion between, and every change of trim, from g or from the pins, lands at the rising edge that starts track while the bridge nodes are held at their rails.
+
+| Mode change | Effect at the next track start |
+|---|---|
+| calibrate rises | g restarts at 1, the trim at trim[3:0], and the calibration count and the activity window restart |
+| calibrate falls | the trim returns to trim[3:0] |
+| rst_n low | as calibrate rising, and the history and the LFSR restart too |
+
+A host reads what calibration chose on trim_code[3:0]. Once the trim has settled the code can be stored and applied on trim[3:0] with calibrate low, or calibrate can stay high to follow temperature. With calibrate low the converter behaves exactly as it did without the calibration mode, and every record of the specification runs that way.
+
+CALIBRATION_FIGURES
 
 ## Blocks
 
