@@ -18,8 +18,10 @@ TRIM_HIGHEST = 15
 
 # CALIBRATION ARITHMETIC OF THE CONTROL
 # The estimate g is held as its distance from 1 in FRACTION_BITS fractional bits, so that it resets to zero.
+# The control keeps ESTIMATE_BITS of it in two's complement, so g - 1 lies within +-1/8 and wraps beyond.
 FRACTION_BITS = 24
 ONE = 1 << FRACTION_BITS
+ESTIMATE_BITS = 22
 RESIDUAL_LIMIT = 4 * ONE  # |y - g E| in LSB, beyond which a calibration is an outlier
 ERROR_USABLE = (1, 38)
 LFSR_SEED = 0xACE1
@@ -50,6 +52,12 @@ def lfsr_next(state, steps=LFSR_STEPS):
     return state
 
 
+def wrap_estimate(value):
+    """g - 1 as the control's ESTIMATE_BITS-bit register holds it."""
+    half = 1 << (ESTIMATE_BITS - 1)
+    return (value + half) % (2 * half) - half
+
+
 def dither_of(state):
     """u in -12 to +12 from the low five bits r of the LFSR: r - 12, and r - 28 for the seven r above 24.
 
@@ -65,8 +73,9 @@ class Calibration:
 
     Calibration n (counted from 1 after reset or after calibrate rises) updates g with a step of 2^-shift,
     shift being acquire_shift for n up to acquire_calibrations and track_shift after, and decides on the
-    trim when n is a multiple of the stage's interval. Intervals are powers of two and acquire_calibrations
-    is a multiple of track_interval, so a counter that wraps keeps the same decisions.
+    trim when n is a multiple of the stage's interval. acquire_calibrations, the intervals and the window are
+    powers of two from 2, none above acquire_calibrations, so one counter that wraps serves them all. The period is at
+    least 3, because the control finishes a calibration's arithmetic in the conversion after it.
     """
     period: int = 16                  # predicted conversions from one calibration conversion to the next
     acquire_shift: int = 16
@@ -77,6 +86,15 @@ class Calibration:
     window: int = 64                  # calibrations a block of the activity check
     band: int = round(0.006 * ONE)    # |g - 1| that starts a move, the largest trim step
     step: int = round(0.0056 * ONE)   # nominal gamma step of one trim code, which g follows on a move
+
+    def __post_init__(self):
+        counts = (self.acquire_calibrations, self.acquire_interval, self.track_interval, self.window)
+        if any(count < 2 or count & (count - 1) or count > self.acquire_calibrations for count in counts):
+            raise ValueError(f"calibration counts {counts} must be powers of two from 2 up to acquire_calibrations")
+        if self.period < 3:
+            raise ValueError(f"calibration period {self.period} is below 3")
+        if not (0 < self.step < 1 << (ESTIMATE_BITS - 1) and 0 < self.band < 1 << (ESTIMATE_BITS - 1)):
+            raise ValueError(f"step {self.step} and band {self.band} must be positive and within the estimate's range")
 
 
 # STAGES OF THE TRIM DECISION
@@ -228,7 +246,7 @@ class Search:
                    and active)
         if updated:
             shift = setting.acquire_shift if acquiring else setting.track_shift
-            self.estimate += (residual * error) >> shift
+            self.estimate = wrap_estimate(self.estimate + ((residual * error) >> shift))
 
         # TRIM DECISION
         interval = setting.acquire_interval if acquiring else setting.track_interval
@@ -272,7 +290,7 @@ class Search:
         if not self.can_move(direction):
             return
         self.trim_decided += direction
-        self.estimate -= direction * self.calibration.step
+        self.estimate = wrap_estimate(self.estimate - direction * self.calibration.step)
         self.pending = (self.trim_decided, 2)
 
 
