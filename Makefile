@@ -8,9 +8,12 @@ LAYOUT_DIR := build/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout picture test record logic flow sizing trim-reach spectrum power-sweep figures datasheet clean
+.PHONY: all lint cosim layout picture test record logic flow sizing trim-reach spectrum power-sweep figures datasheet clean
 
-all: cosim layout
+all: lint cosim layout
+
+lint:
+	verilator --lint-only -Wall --top-module whinchat_cosim $(RTL)
 
 cosim: $(COSIM_LIB)
 

@@ -1,12 +1,25 @@
-// Conversion control and predictor of the whinchat ADC.
-module whinchat_ctrl (
+// Conversion control, predictor and background calibration of the whinchat ADC.
+module whinchat_ctrl #(
+    parameter int PERIOD               = 16,      // predicted conversions from one calibration to the next
+    parameter int ACQUIRE_SHIFT        = 16,
+    parameter int TRACK_SHIFT          = 20,
+    parameter int ACQUIRE_CALIBRATIONS = 8192,
+    parameter int ACQUIRE_INTERVAL     = 512,
+    parameter int TRACK_INTERVAL       = 2048,
+    parameter int WINDOW               = 64,      // calibrations a block of the activity check
+    parameter int BAND                 = 100663,  // 0.6% in units of 2^-24
+    parameter int STEP                 = 93952    // 0.56% in units of 2^-24
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       decision,
+    input  logic       calibrate,
+    input  logic [3:0] trim,
     output logic       sample,
     output logic       comp_en,
     output logic [9:0] sub,
     output logic [5:0] err,
+    output logic [3:0] trim_code,
     output logic [9:0] dout,
     output logic       dvalid,
     output logic       fallback
@@ -29,6 +42,23 @@ module whinchat_ctrl (
   localparam logic [11:0] PRESET_MAX    = 12'd984;
   localparam logic [10:0] MISS_DISTANCE = 11'd300;
 
+  // CALIBRATION
+  localparam int          PERIOD_BITS   = $clog2(PERIOD);
+  localparam int          COUNT_BITS    = $clog2(ACQUIRE_CALIBRATIONS);
+  localparam int          SAVED_BITS    = $clog2(BAND + 1);
+  localparam logic [15:0] LFSR_SEED     = 16'hACE1;
+  localparam logic [5:0]  ERROR_FULL    = 6'd39;
+  localparam logic [1:0]  SEEK          = 2'd0;
+  localparam logic [1:0]  TRY           = 2'd1;
+  localparam logic [1:0]  HOLD          = 2'd2;
+
+  // LMS steps, by cycle of the conversion after a calibration
+  localparam logic [4:0]  ADD_RESIDUE   = 5'd0;
+  localparam logic [4:0]  GATE          = 5'd3;
+  localparam logic [4:0]  UPDATE        = 5'd18;
+  localparam logic [4:0]  DECIDE        = 5'd19;
+  localparam logic [4:0]  MOVE          = 5'd20;
+
   logic [4:0] cycle;
   logic [4:0] next_cycle;               // cycle entered at the next rising edge
   logic       running;                  // set at the first rising edge after reset
@@ -41,6 +71,32 @@ module whinchat_ctrl (
   logic [9:0] predicted;                // preset of this conversion, for the miss check
   logic [1:0] valid_codes;              // saturates at 2
 
+  logic                   calibrating;   // calibrate as taken at the last track start
+  logic                   calibration;   // this conversion calibrates
+  logic [PERIOD_BITS-1:0] phase;         // predicted conversions since the last calibration, modulo PERIOD
+  logic [15:0]           lfsr_offset;    // LFSR state XOR LFSR_SEED
+  logic [3:0]            trim_decided;
+  logic                  pending;        // trim_decided lands at the next track start
+  logic signed [21:0]    estimate;       // g - 1 in units of 2^-24
+  logic [5:0]            error_value;    // E of the calibration
+  logic [35:0]           product;        // multiplier below bit 28, partial sum above
+  logic                  booth_low;      // multiplier bit shifted out last
+  logic                  learning;
+  logic                  learning_late;  // the arithmetic has reached the next conversion
+  logic                  update_ok;
+  logic [COUNT_BITS-1:0] calibrations;   // modulo ACQUIRE_CALIBRATIONS
+  logic                  tracking;
+  logic [1:0]            stage;
+  logic [SAVED_BITS-1:0] saved;          // |g - 1| before the neighbouring code was tried
+  logic                  direction_up;   // direction of the tried code
+  logic                  move;
+  logic                  move_up;
+  logic [9:0]            block_first;    // first full-search code of the activity block
+  logic                  seen_above;     // a code one above block_first
+  logic                  seen_below;     // a code one below block_first
+  logic                  seen_far;       // a code two or more from block_first
+  logic                  active_before;  // the last whole block moved
+
   logic        predict;
   logic [9:0]  preset;
   logic [9:0]  sub_next;
@@ -52,12 +108,41 @@ module whinchat_ctrl (
   assign next_cycle = (!running || cycle == LAST) ? 5'd0 : cycle + 5'd1;
   assign predict = (valid_codes == 2'd2);
 
+  // DITHER
+  // u runs from -12 to +12: r - 12 for the low five bits r of the LFSR up to 24, and r - 28 above, so the
+  // window offset and u together are r - 32 or r - 48.
+  logic [15:0] lfsr_state;
+  logic [15:0] lfsr_advanced;
+  logic [4:0]  dither_bits;
+  logic [11:0] preset_offset;
+
+  function automatic logic [15:0] lfsr_shift(input logic [15:0] state);
+    logic [15:0] shifted;
+    shifted = state;
+    for (int count = 0; count < 5; count++)
+      shifted = {shifted[0] ^ shifted[2] ^ shifted[3] ^ shifted[5], shifted[15:1]};
+    return shifted;
+  endfunction
+
+  assign lfsr_state = lfsr_offset ^ LFSR_SEED;
+  assign lfsr_advanced = lfsr_shift(lfsr_state);
+  assign dither_bits = lfsr_state[4:0];
+
+  always_comb begin
+    if (!calibration)
+      preset_offset = -WINDOW_OFFSET;
+    else if (dither_bits <= 5'd24)
+      preset_offset = {7'b1111111, dither_bits};
+    else
+      preset_offset = {7'b1111111, dither_bits} - 12'd16;
+  end
+
   // PREDICTOR
   logic [11:0] extrapolation;
   logic [11:0] lowered;
 
   assign extrapolation = {1'b0, previous, 1'b0} - {2'b00, older};
-  assign lowered = extrapolation - WINDOW_OFFSET;
+  assign lowered = extrapolation + preset_offset;
 
   assign preset = lowered[11]             ? 10'd0
                 : (lowered > PRESET_MAX) ? PRESET_MAX[9:0]
@@ -71,6 +156,8 @@ module whinchat_ctrl (
 
   assign sub_resolved = 10'd1 << (RESULT - next_cycle);
   assign err_resolved = 6'd1 << (FULL_FIRST - next_cycle);
+
+  logic [5:0] err_search;                // error code before the full search clears it
 
   always_comb begin
     sub_next = sub_code;
@@ -88,9 +175,11 @@ module whinchat_ctrl (
       err_next = (decision ? err_code : err_code & ~err_resolved) | (err_resolved >> 1);
     end
 
-    // E = 0 or E = 39 means the input lies outside the window.
+    // E = 0 or E = 39 means the input lies outside the window. A calibration
+    // always follows its error search with the full search.
+    err_search = err_next;
     start_full = (next_cycle == FULL_FIRST)
-                 && (!predict || err_next == 6'b000000 || err_next == 6'b111111);
+                 && (!predict || calibration || err_next == 6'b000000 || err_next == 6'b111111);
     if (start_full) begin
       sub_next = MID_CODE;
       err_next = '0;
@@ -98,14 +187,15 @@ module whinchat_ctrl (
   end
 
   // RESULT AND MISS
-  logic [5:0]  error_sum;
   logic [10:0] difference;
   logic [10:0] distance;
 
-  assign error_sum = {err_code[5], 4'b0000} + {2'b00, err_code[4], 3'b000}
-                   + {2'b00, err_code[3], 3'b000} + {3'b000, err_code[2], 2'b00}
-                   + {4'b0000, err_code[1], 1'b0} + {5'b00000, err_code[0]};
-  assign result = full ? sub_next : sub_code + {4'b0000, error_sum};
+  function automatic logic [5:0] error_sum(input logic [5:0] code);
+    return {code[5], 4'b0000} + {2'b00, code[4], 3'b000} + {2'b00, code[3], 3'b000}
+         + {3'b000, code[2], 2'b00} + {4'b0000, code[1], 1'b0} + {5'b00000, code[0]};
+  endfunction
+
+  assign result = full ? sub_next : sub_code + {4'b0000, error_sum(err_code)};
 
   // The miss is judged one cycle after the result, from registers, so the last
   // decision of a full search does not have to reach valid_codes through the
@@ -114,11 +204,102 @@ module whinchat_ctrl (
   assign distance = difference[10] ? -difference : difference;
   assign miss = full && predict && (distance > MISS_DISTANCE);
 
+  // LMS ARITHMETIC
+  // The residual y - g E and the step (y - g E) E are two radix-4 Booth
+  // products with E as the multiplicand, so the adder is only nine bits wide.
+  // The first multiplies 1 + g, taken from the estimate at the start of the
+  // full search, and subtracts; y = D_f - S enters at 2^24 before its last two
+  // steps. The second multiplies the residual, left in the low bits.
+  logic        learn_first;
+  logic        learn_second;
+  logic        add_residue;
+  logic [1:0]  booth_bits;
+  logic        booth_one;
+  logic        booth_two;
+  logic        booth_negative;
+  logic [8:0]  booth_magnitude;
+  logic [8:0]  partial_addend;
+  logic        partial_carry;
+  logic [8:0]  partial_sum;
+  logic [27:0] multiplier_first;
+  logic        residue_ok;
+  logic        residual_ok;
+  logic        error_ok;
+
+  assign learn_first  = learning && (learning_late ? (cycle != ADD_RESIDUE && cycle < GATE) : cycle >= FULL_FIRST);
+  assign learn_second = learning_late && cycle > GATE && cycle < UPDATE;
+  assign add_residue  = learning_late && cycle == ADD_RESIDUE;
+
+  assign booth_bits      = product[1:0];
+  assign booth_one       = booth_bits[0] ^ booth_low;
+  assign booth_two       = (booth_bits == 2'b10 && !booth_low) || (booth_bits == 2'b01 && booth_low);
+  assign booth_negative  = booth_bits[1] ^ learn_first;
+  assign booth_magnitude = booth_two ? {2'b00, error_value, 1'b0}
+                         : booth_one ? {3'b000, error_value}
+                         :             9'd0;
+
+  assign partial_addend = add_residue    ? {{2{difference[6]}}, difference[6:0]}
+                        : booth_negative ? ~booth_magnitude
+                        :                  booth_magnitude;
+  assign partial_carry  = !add_residue && booth_negative;
+  assign partial_sum    = {product[35], product[35:28]} + partial_addend + {8'd0, partial_carry};
+
+  // 1 + g for g - 1 within +-1/8
+  assign multiplier_first = {3'b000, !estimate[21], {3{estimate[21]}}, estimate[20:0]};
+
+  assign residue_ok  = difference[10:6] == 5'b00000 || difference[10:6] == 5'b11111;
+  assign residual_ok = product[35:26] == 10'd0 || product[35:26] == 10'h3FF || product == 36'd1 << 26;
+  assign error_ok    = error_value != 6'd0 && error_value != ERROR_FULL;
+
+  // ACTIVITY
+  // The codes of a block span two or more exactly when one lies two or more
+  // from the block's first code, or one lies on each side of it.
+  logic [COUNT_BITS-1:0] calibrations_next;
+  logic                  block_start;
+  logic [10:0]           from_first;
+  logic                  above_now;
+  logic                  below_now;
+  logic                  far_now;
+  logic                  moving;
+  logic                  active;
+
+  assign calibrations_next = calibrations + 1'b1;
+  assign block_start = (calibrations & COUNT_BITS'(WINDOW - 1)) == '0;
+  assign from_first  = {1'b0, previous} - {1'b0, block_first};
+  assign above_now   = seen_above || from_first == 11'd1;
+  assign below_now   = seen_below || from_first == 11'h7FF;
+  assign far_now     = seen_far || (from_first != 11'd0 && from_first != 11'd1 && from_first != 11'h7FF);
+  assign moving      = !block_start && (far_now || (above_now && below_now));
+  assign active      = active_before || moving;
+
+  // TRIM DECISION
+  logic signed [35:0] product_signed;
+  logic [21:0]        step_update;
+  logic [21:0]        distance_estimate;
+  logic               towards_up;
+  logic               outside;
+  logic               decide;
+  logic               can_move;
+  logic [21:0]        estimate_addend;
+  logic [21:0]        estimate_sum;
+
+  assign product_signed    = product;
+  assign step_update       = tracking ? 22'(product_signed >>> TRACK_SHIFT) : 22'(product_signed >>> ACQUIRE_SHIFT);
+  assign distance_estimate = estimate[21] ? -estimate : estimate;
+  assign towards_up        = !estimate[21] && estimate != '0;
+  assign outside           = distance_estimate > 22'(BAND);
+  assign decide            = (calibrations & COUNT_BITS'((tracking ? TRACK_INTERVAL : ACQUIRE_INTERVAL) - 1)) == '0;
+  assign can_move          = move_up ? trim_decided != 4'd15 : trim_decided != 4'd0;
+  assign estimate_addend   = cycle == UPDATE ? step_update : move_up ? -22'(STEP) : 22'(STEP);
+  assign estimate_sum      = estimate + estimate_addend;
+
   // SEQUENCER
   // Every register resets to zero. Verilator starts every register at zero
   // and, with rst_n already low at time zero, runs the reset branch only at
   // the first clock edge. A zero reset state keeps the co-simulated control
-  // correct even when rst_n rises before that edge.
+  // correct even when rst_n rises before that edge. For the same reason the
+  // calibration holds g as its distance from 1 and the LFSR as its state XOR
+  // the seed.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running     <= 1'b0;
@@ -165,6 +346,151 @@ module whinchat_ctrl (
           valid_codes <= '0;
         else if (!predict)
           valid_codes <= valid_codes + 2'd1;
+      end
+    end
+  end
+
+  // CALIBRATION SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      calibrating   <= 1'b0;
+      calibration   <= 1'b0;
+      phase         <= '0;
+      lfsr_offset   <= '0;
+      trim_code     <= '0;
+      trim_decided  <= '0;
+      pending       <= 1'b0;
+      estimate      <= '0;
+      error_value   <= '0;
+      product       <= '0;
+      booth_low     <= 1'b0;
+      learning      <= 1'b0;
+      learning_late <= 1'b0;
+      update_ok     <= 1'b0;
+      calibrations  <= '0;
+      tracking      <= 1'b0;
+      stage         <= SEEK;
+      saved         <= '0;
+      direction_up  <= 1'b0;
+      move          <= 1'b0;
+      move_up       <= 1'b0;
+      block_first   <= '0;
+      seen_above    <= 1'b0;
+      seen_below    <= 1'b0;
+      seen_far      <= 1'b0;
+      active_before <= 1'b0;
+    end else begin
+
+      // PINS AND TRIM AT THE TRACK START
+      if (next_cycle == 5'd0) begin
+        calibrating   <= calibrate;
+        calibration   <= predict && calibrate && phase == '0;
+        learning_late <= learning;
+        if (predict)
+          phase <= (phase == PERIOD_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
+        if (predict && calibrate && phase == '0)
+          lfsr_offset <= lfsr_advanced ^ LFSR_SEED;
+
+        if (!calibrate) begin
+          trim_code <= trim;
+          pending   <= 1'b0;
+        end else if (!calibrating) begin
+          trim_code     <= trim;
+          trim_decided  <= trim;
+          pending       <= 1'b0;
+          estimate      <= '0;
+          calibrations  <= '0;
+          tracking      <= 1'b0;
+          stage         <= SEEK;
+          active_before <= 1'b0;
+        end else if (pending) begin
+          trim_code <= trim_decided;
+          pending   <= 1'b0;
+        end
+      end
+
+      if (next_cycle == LAST && miss)
+        phase <= '0;
+
+      // RESIDUAL AND STEP
+      if (start_full && calibration) begin
+        learning    <= 1'b1;
+        error_value <= error_sum(err_search);
+        product     <= {8'd0, multiplier_first};
+        booth_low   <= 1'b0;
+      end
+
+      if (learn_first || learn_second) begin
+        product   <= {partial_sum[8], partial_sum, product[27:2]};
+        booth_low <= product[1];
+      end
+
+      if (add_residue)
+        product[35:28] <= partial_sum[7:0];
+
+      // GATE, ACTIVITY AND COUNT
+      if (learning_late && cycle == GATE) begin
+        update_ok      <= residue_ok && residual_ok && error_ok && active;
+        product[35:28] <= '0;
+        booth_low      <= 1'b0;
+        calibrations   <= calibrations_next;
+
+        if (block_start)
+          block_first <= previous;
+        seen_above <= above_now && !block_start;
+        seen_below <= below_now && !block_start;
+        seen_far   <= far_now && !block_start;
+        if ((calibrations_next & COUNT_BITS'(WINDOW - 1)) == '0)
+          active_before <= moving;
+      end
+
+      if (learning_late && cycle == UPDATE && update_ok)
+        estimate <= estimate_sum;
+
+      // TRIM DECISION
+      // Acquisition moves towards g = 1 while |g - 1| is outside the band.
+      // Tracking does too, and within the band tries the neighbouring code
+      // once, keeps the better of the two and holds.
+      if (learning_late && cycle == DECIDE) begin
+        move <= 1'b0;
+        if (decide) begin
+          if (!tracking) begin
+            move    <= outside;
+            move_up <= towards_up;
+          end else if (stage == TRY) begin
+            move    <= distance_estimate >= 22'(saved);
+            move_up <= !direction_up;
+            stage   <= HOLD;
+          end else if (outside) begin
+            move    <= 1'b1;
+            move_up <= towards_up;
+            stage   <= SEEK;
+          end else if (stage == SEEK) begin
+            if (estimate != '0 && (towards_up ? trim_decided != 4'd15 : trim_decided != 4'd0)) begin
+              move         <= 1'b1;
+              move_up      <= towards_up;
+              saved        <= distance_estimate[SAVED_BITS-1:0];
+              direction_up <= towards_up;
+              stage        <= TRY;
+            end else begin
+              stage <= HOLD;
+            end
+          end
+        end
+        if (calibrations == '0)
+          tracking <= 1'b1;
+      end
+
+      // The move lands at the track start after this one, the second after
+      // the calibration.
+      if (learning_late && cycle == MOVE) begin
+        learning      <= 1'b0;
+        learning_late <= 1'b0;
+        if (move && can_move) begin
+          trim_decided <= move_up ? trim_decided + 4'd1 : trim_decided - 4'd1;
+          estimate     <= estimate_sum;
+          pending      <= 1'b1;
+        end
       end
     end
   end
