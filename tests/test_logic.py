@@ -8,16 +8,25 @@ import numpy as np
 from whinchat import logic, model
 from whinchat.logic import BenchError
 
-WIDTHS = {"sample": 1, "comp_en": 1, "sub": 10, "err": 6, "dout": 10, "dvalid": 1, "fallback": 1}
+WIDTHS = {"sample": 1, "comp_en": 1, "sub": 10, "err": 6, "trim_code": 4, "dout": 10, "dvalid": 1, "fallback": 1,
+          "calibrate": 1, "trim": 4, "estimate": logic.ESTIMATE_BITS}
 
 
-def edges(levels):
-    """Outputs of a correct control at each falling edge, built from the model: two edges in reset, then conversions."""
-    search = model.Search()
-    state = {"sample": 0, "comp_en": 0, "sub": 0, "err": 0, "dout": 0, "dvalid": 0, "fallback": 0}
+def edges(levels, calibrate=False, trim=model.TRIM_MID, gamma=logic.untrimmed, calibration=model.Calibration()):
+    """Outputs of a correct control at each falling edge, built from the model: two edges in reset, then conversions.
+
+    Each state also holds the pins and the estimate, which the control holds from the conversion after a
+    calibration on.
+    """
+    search = model.Search(calibration)
+    state = {"sample": 0, "comp_en": 0, "sub": 0, "err": 0, "trim_code": 0, "dout": 0, "dvalid": 0, "fallback": 0,
+             "calibrate": int(calibrate), "trim": trim, "estimate": 0}
     result = [dict(state), dict(state)]
     for level in levels:
-        conversion = search.convert(lambda sub, err: logic.decide(level, sub, err))
+        estimate = search.estimate
+        conversion = search.convert(lambda sub, err: logic.decide(level, sub, err, gamma(search.trim_in_use)),
+                                    calibrate, trim)
+        state.update(trim_code=conversion.trim, estimate=estimate)
         predicted = conversion.preset is not None
         error_trials = conversion.trials[:6] if predicted else []
         full_trials = conversion.trials[len(error_trials):]
@@ -38,12 +47,16 @@ def edges(levels):
 
 
 def text(values):
-    return {name: format(values[name], f"0{WIDTHS[name]}b") for name in logic.OUTPUTS}
+    return {name: format(values[name] % (1 << WIDTHS[name]), f"0{WIDTHS[name]}b") for name in values}
 
 
-def check(levels, trace):
-    checker = logic.Checker(levels)
-    decisions = [checker.falling(outputs) for outputs in trace]
+def check(levels, trace, gamma=logic.untrimmed, calibration=model.Calibration()):
+    """The checker fed each state after the rising edge and again after the falling edge."""
+    checker = logic.Checker(levels, gamma, calibration)
+    decisions = []
+    for outputs in trace:
+        checker.rising(outputs)
+        decisions.append(checker.falling(outputs))
     return checker, decisions
 
 
@@ -56,6 +69,14 @@ class Comparator(unittest.TestCase):
         self.assertFalse(logic.decide(700.4, 701, 0))
         self.assertTrue(logic.decide(692.0, 680, 0b010100))  # 680 + 8 + 4
         self.assertFalse(logic.decide(691.9, 680, 0b010100))
+
+    def test_error_array_weighed_by_gamma(self):
+        self.assertFalse(logic.decide(692.0, 680, 0b010100, 1.02))  # 680 + 12.24
+        self.assertTrue(logic.decide(692.0, 680, 0b010100, 0.98))
+        gamma = logic.bridge(1.0125)
+        self.assertEqual(gamma(model.TRIM_MID), 1.0125)
+        self.assertAlmostEqual(gamma(9), 1.0125 * 0.9944)
+        self.assertGreater(gamma(0), gamma(15))
 
 
 class Levels(unittest.TestCase):
@@ -82,6 +103,13 @@ class Bits(unittest.TestCase):
         self.assertIsNone(logic.bits("01x1"))
         self.assertIsNone(logic.bits("Z"))
         self.assertIsNone(logic.bits(""))
+
+    def test_signed_values(self):
+        self.assertEqual(logic.signed("0101", 4), 5)
+        self.assertEqual(logic.signed("1011", 4), -5)
+        self.assertEqual(logic.signed("1" + "0" * 21), -(1 << 21))
+        self.assertIsNone(logic.signed("101", 4))
+        self.assertIsNone(logic.signed("1x11", 4))
 
 
 class Checker(unittest.TestCase):
@@ -130,7 +158,7 @@ class Checker(unittest.TestCase):
         trace = [text(values) for values in self.trace]
         trace[40]["sub"] = "01x0000000"
         checker, _ = check(LEVELS, trace)
-        self.assertEqual(checker.unknown, 1)
+        self.assertEqual(checker.unknown, 2)  # read after the rising and the falling edge
         self.assertGreaterEqual(checker.failures, 1)
 
     def test_short_conversion_fails(self):
@@ -138,6 +166,19 @@ class Checker(unittest.TestCase):
         del trace[2 + 3 * 24 + 15]
         checker, _ = check(LEVELS, trace)
         self.assertGreaterEqual(checker.failures, 1)
+
+    def test_trim_code_must_follow_the_pins(self):
+        trace = [text(values) for values in edges(LEVELS, trim=5)]
+        checker, _ = check(LEVELS, trace)
+        self.assertEqual((checker.failures, checker.calibrating), (0, 0), checker.notes)
+        trace[2 + 3 * 24 + 10]["trim_code"] = "0100"
+        checker, _ = check(LEVELS, trace)
+        self.assertEqual(checker.failures, 1)
+
+    def test_pins_must_be_read(self):
+        checker = logic.Checker(LEVELS)
+        with self.assertRaises(BenchError):
+            checker.falling(text(self.trace[2]))
 
     def test_outputs_held_in_reset(self):
         checker = logic.Checker(LEVELS)
@@ -151,6 +192,45 @@ class Checker(unittest.TestCase):
             check(LEVELS[:3], [text(values) for values in self.trace])
 
 
+class Calibrating(unittest.TestCase):
+    def setUp(self):
+        self.levels = logic.sine(400, 59.97e3, phase=0.4)
+        self.gamma = logic.bridge(1.0125)
+        self.trace = edges(self.levels, True, 8, self.gamma, logic.SHORT)
+
+    def test_correct_control_passes(self):
+        checker, _ = check(self.levels, [text(values) for values in self.trace], self.gamma, logic.SHORT)
+        self.assertEqual((checker.failures, checker.unknown, checker.conversions), (0, 0, 400), checker.notes)
+        self.assertEqual(checker.calibrating, 400)
+        calibrations = [conversion for _, conversion in checker.history if conversion.calibration]
+        self.assertEqual(len(calibrations), 100)
+        self.assertGreaterEqual(checker.moves, 2)
+
+    def test_wrong_estimate_fails(self):
+        trace = [text(values) for values in self.trace]
+        index = next(number for number, (_, conversion) in enumerate(check(self.levels, trace, self.gamma,
+                                                                            logic.SHORT)[0].history)
+                     if conversion.calibration and conversion.estimate)
+        state = trace[2 + (index + 1) * logic.CYCLES + logic.RESULT]
+        state["estimate"] = text({"estimate": logic.signed(state["estimate"]) + 1})["estimate"]
+        checker, _ = check(self.levels, trace, self.gamma, logic.SHORT)
+        self.assertEqual(checker.failures, 1)
+
+    def test_unknown_estimate_fails(self):
+        trace = [text(values) for values in self.trace]
+        for state in trace:
+            state["estimate"] = "x" * logic.ESTIMATE_BITS
+        checker, _ = check(self.levels, trace, self.gamma, logic.SHORT)
+        self.assertGreaterEqual(checker.unknown, 1)
+        self.assertEqual(checker.failures, checker.unknown)
+
+    def test_short_setting_matches_the_build(self):
+        self.assertEqual(logic.PARAMETERS["PERIOD"], logic.SHORT.period)
+        self.assertEqual(logic.PARAMETERS["ACQUIRE_CALIBRATIONS"], logic.SHORT.acquire_calibrations)
+        self.assertEqual(logic.PARAMETERS["BAND"], model.Calibration().band)
+        self.assertEqual(logic.PARAMETERS["STEP"], model.Calibration().step)
+
+
 class Summary(unittest.TestCase):
     def write(self, entries, extra=""):
         path = Path(tempfile.mkdtemp()) / "summary.jsonl"
@@ -158,18 +238,21 @@ class Summary(unittest.TestCase):
         return path
 
     def entries(self):
-        return [{"case": case, "conversions": 100 + index, "failures": index, "unknown": 0, "notes": []}
+        return [{"case": case, "conversions": 100 + index, "failures": index, "unknown": 0, "calibrating": 10,
+                 "moves": 1, "returns": 0, "holds": index % 2, "notes": []}
                 for index, case in enumerate(logic.CASES)]
 
     def test_totals_over_the_cases(self):
         totals, _ = logic.read_summary(self.write(self.entries()))
-        self.assertEqual(totals, {"conversions": 615, "failures": 15, "unknown": 0})
+        self.assertEqual(totals, {"conversions": 1045, "failures": 45, "unknown": 0, "calibrating": 100, "moves": 10,
+                                  "returns": 0, "holds": 5})
 
     def test_missing_duplicate_and_garbled_cases_fail(self):
         entries = self.entries()
         for path in (self.write(entries[:-1]), self.write(entries + entries[:1]), self.write(entries, "{oops\n"),
                      self.write(entries[:-1] + [dict(entries[-1], failures=-1)]),
                      self.write(entries[:-1] + [dict(entries[-1], conversions="many")]),
+                     self.write(entries[:-1] + [{key: value for key, value in entries[-1].items() if key != "holds"}]),
                      Path(tempfile.mkdtemp()) / "absent.jsonl"):
             with self.assertRaises(BenchError):
                 logic.read_summary(path)

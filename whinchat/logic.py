@@ -17,8 +17,21 @@ RESULT = 22
 MID_CODE = model.MID_CODE
 CODES = 1024
 
-OUTPUTS = ("sample", "comp_en", "sub", "err", "dout", "dvalid", "fallback")
-CASES = ("sine_60k", "sine_95k", "dc", "step", "reset", "random")
+OUTPUTS = ("sample", "comp_en", "sub", "err", "trim_code", "dout", "dvalid", "fallback")
+PINS = ("calibrate", "trim")
+ESTIMATE_BITS = model.ESTIMATE_BITS
+CASES = ("sine_60k", "sine_95k", "dc", "step", "reset", "random", "calibrate_tone", "calibrate_static",
+         "calibrate_pins", "reset_calibrating")
+COUNTS = ("conversions", "failures", "unknown", "calibrating", "moves", "returns", "holds")
+
+# SHORT CALIBRATION
+# The bench builds the control with these parameters, so that the trim moves, returns and holds within a few
+# thousand conversions.
+SHORT = model.Calibration(period=4, acquire_shift=11, track_shift=13, acquire_calibrations=64, acquire_interval=16,
+                          track_interval=32, window=8)
+PARAMETERS = {"PERIOD": SHORT.period, "ACQUIRE_SHIFT": SHORT.acquire_shift, "TRACK_SHIFT": SHORT.track_shift,
+              "ACQUIRE_CALIBRATIONS": SHORT.acquire_calibrations, "ACQUIRE_INTERVAL": SHORT.acquire_interval,
+              "TRACK_INTERVAL": SHORT.track_interval, "WINDOW": SHORT.window, "BAND": SHORT.band, "STEP": SHORT.step}
 
 
 class BenchError(RuntimeError):
@@ -26,9 +39,19 @@ class BenchError(RuntimeError):
 
 
 # COMPARATOR
-def decide(level, sub, err):
-    """Decision of an ideal comparator for an input of level codes: True keeps the trial bit."""
-    return level >= sub + model.error_sum(err)
+def decide(level, sub, err, gamma=1.0):
+    """Decision of an ideal comparator for an input of level codes, with the error array weighed by gamma: True
+    keeps the trial bit."""
+    return level >= sub + gamma * model.error_sum(err)
+
+
+def bridge(at_mid, step=0.0056):
+    """gamma against the trim code in use, at_mid at code 8, each code above it one step lower."""
+    return lambda trim: at_mid * (1 - step) ** (trim - model.TRIM_MID)
+
+
+def untrimmed(trim):
+    return 1.0
 
 
 # INPUT LEVELS
@@ -62,27 +85,43 @@ def bits(text):
     return int(text, 2)
 
 
+def signed(text, width=ESTIMATE_BITS):
+    """The two's complement value of a bit string of width bits, or None when it holds X or Z."""
+    value = bits(text)
+    if value is None or len(str(text).strip()) != width:
+        return None
+    return value - (value >> (width - 1) << width)
+
+
 class Checker:
     """Checks whinchat_ctrl's outputs, read at each falling edge of clk, against model.Search.
 
-    The checker gives the comparator's decision for the trial that the outputs hold while comp_en is high. Each
-    conversion takes its level when sample falls, and the model converts the same level with the same decisions.
+    The checker gives the comparator's decision for the trial that the outputs hold while comp_en is high, with
+    the error array weighed by gamma(trim_code). Each conversion takes its level and the pins that the control
+    took at the rising edge that started its track. The estimate of a calibration conversion is read at the
+    result of the next conversion, by when the control's serial arithmetic has finished.
     """
 
-    def __init__(self, levels, comparator=decide):
+    def __init__(self, levels, gamma=untrimmed, calibration=model.Calibration()):
         self.levels = [float(level) for level in levels]
-        self.comparator = comparator
+        self.gamma = gamma
+        self.calibration = calibration
         self.taken = 0               # levels used, reset sequences included
         self.conversions = 0         # conversions that reached their last cycle
+        self.calibrating = 0         # of them, conversions with calibrate high
         self.failures = 0
         self.unknown = 0
+        self.moves = 0               # trim changes between conversions that both calibrate
+        self.returns = 0             # of them, changes against the direction of the last
+        self.holds = 0               # tracking decisions that held the trim
         self.notes = []
         self.history = []            # level and expected conversion of every hold
+        self.pins = None
         self.restart()
 
     def restart(self):
         """The control was reset: its history is empty and the next conversion starts at the next track."""
-        self.search = model.Search()
+        self.search = model.Search(self.calibration)
         self.cycle = None
         self.sample = 0
         self.expected = None
@@ -90,6 +129,9 @@ class Checker:
         self.trials = []
         self.dvalids = 0
         self.since_reset = 0
+        self.estimate_due = None     # estimate of the last calibration conversion, still to be read
+        self.last_trim = None        # trim code and calibrate of the last conversion
+        self.direction = 0
 
     def fail(self, text, count=1):
         self.failures += count
@@ -106,8 +148,10 @@ class Checker:
         return values
 
     def rising(self, outputs):
-        """Outputs after a rising edge: only X and Z are looked for."""
+        """Outputs and pins after a rising edge: X and Z are looked for, and the pins that the edge took kept."""
         self.read(outputs)
+        pins = {name: bits(outputs[name]) for name in PINS if name in outputs}
+        self.pins = (bool(pins["calibrate"]), pins["trim"]) if len(pins) == len(PINS) else None
 
     def held_in_reset(self, outputs):
         """Outputs while rst_n is low must hold their reset values, all zero."""
@@ -130,13 +174,14 @@ class Checker:
             self.cycle = 0
             self.trials = []
             self.dvalids = 0
+            self.hold()
         elif self.cycle is not None:
             self.cycle += 1
         self.sample = values["sample"]
 
         if self.cycle is None:
-            if values["comp_en"] or values["dvalid"]:
-                self.fail(f"comp_en or dvalid before the first track: {values}")
+            if values["comp_en"] or values["dvalid"] or values["trim_code"]:
+                self.fail(f"comp_en, dvalid or trim_code before the first track: {values}")
             return None
 
         # TRACK AND HOLD
@@ -146,8 +191,8 @@ class Checker:
         dac = (values["sub"], values["err"])
         if cycle <= TRACK_LAST and (dac != (MID_CODE, 0) or values["comp_en"]):
             self.fail(f"DAC at {dac} or comp_en high in track cycle {cycle}")
-        if cycle == PRESET:
-            self.hold()
+        if self.expected is not None and values["trim_code"] != self.expected.trim:
+            self.fail(f"trim_code {values['trim_code']} for {self.expected.trim} in cycle {cycle}")
 
         # FULL SEARCH WITHOUT A PRESET
         if (self.expected is not None and self.expected.preset is None and PRESET <= cycle <= ERROR_LAST
@@ -157,7 +202,7 @@ class Checker:
         # RESULT
         if values["dvalid"]:
             self.dvalids += 1
-            self.result(values)
+            self.result(values, outputs)
         if cycle == CYCLES - 1 and self.expected is not None:
             self.finish()
 
@@ -168,20 +213,39 @@ class Checker:
             self.fail(f"comp_en high in cycle {cycle} before the sample was held")
             return None
         self.trials.append(dac)
-        return bool(self.comparator(self.level, *dac))
+        return bool(decide(self.level, *dac, self.gamma(values["trim_code"])))
 
     def hold(self):
         if self.taken >= len(self.levels):
             raise BenchError(f"no input level left for conversion {self.taken + 1}")
+        if self.pins is None:
+            raise BenchError("the pins at the track start were not read")
         level = self.levels[self.taken]
         self.taken += 1
         self.level = level
-        self.expected = self.search.convert(lambda sub, err: self.comparator(level, sub, err))
+        search = self.search
+        calibrate, trim = self.pins
+        self.expected = search.convert(lambda sub, err: decide(level, sub, err, self.gamma(search.trim_in_use)),
+                                       calibrate, trim)
         self.history.append((level, self.expected))
         if self.since_reset < 2 and self.expected.preset is not None:
             self.fail(f"conversion {self.since_reset + 1} after reset was predicted")
 
-    def result(self, values):
+        # TRIM MOVES AND HOLDS
+        code = self.expected.trim
+        if calibrate and self.last_trim is not None and self.last_trim[1] and code != self.last_trim[0]:
+            direction = 1 if code > self.last_trim[0] else -1
+            self.moves += 1
+            self.returns += direction == -self.direction
+            self.direction = direction
+        self.last_trim = (code, calibrate)
+        setting = self.calibration
+        if (self.expected.calibration and search.calibrations > setting.acquire_calibrations
+                and search.calibrations % setting.track_interval == 0 and search.stage == model.HOLD
+                and search.pending is None):
+            self.holds += 1
+
+    def result(self, values, outputs):
         expected = self.expected
         if expected is None or self.cycle != RESULT:
             self.fail(f"dvalid in cycle {self.cycle}")
@@ -193,17 +257,30 @@ class Checker:
         if self.trials != expected.trials:
             self.fail(f"trials {self.trials} for {expected.trials} at level {self.level:.2f}")
 
+        # ESTIMATE OF THE LAST CALIBRATION
+        if self.estimate_due is not None:
+            estimate = signed(outputs["estimate"]) if "estimate" in outputs else None
+            if estimate is None:
+                self.unknown += 1
+                self.fail(f"the estimate reads {outputs.get('estimate')!r}")
+            elif estimate != self.estimate_due:
+                self.fail(f"estimate {estimate} for {self.estimate_due} after the calibration")
+            self.estimate_due = None
+        if expected.calibration:
+            self.estimate_due = expected.estimate
+
     def finish(self):
         if self.dvalids != 1:
             self.fail(f"{self.dvalids} dvalid pulses in one conversion", max(1, self.dvalids - 1))
         self.conversions += 1
+        self.calibrating += self.search.calibrate
         self.since_reset += 1
         self.expected = None
         self.level = None
 
     def summary(self, case):
-        return {"case": case, "conversions": self.conversions, "failures": self.failures, "unknown": self.unknown,
-                "notes": self.notes}
+        counts = {name: getattr(self, name) for name in COUNTS}
+        return {"case": case, **counts, "notes": self.notes}
 
 
 # RESULTS
@@ -217,7 +294,7 @@ def read_summary(path, cases=CASES):
         try:
             entry = json.loads(line)
             name = entry["case"]
-            counts = [entry[key] for key in ("conversions", "failures", "unknown")]
+            counts = [entry[key] for key in COUNTS]
         except (ValueError, KeyError, TypeError) as error:
             raise BenchError(f"{path} line {number} is garbled: {error}") from None
         if not all(isinstance(count, int) and count >= 0 for count in counts):
@@ -228,7 +305,7 @@ def read_summary(path, cases=CASES):
     missing = [case for case in cases if case not in found]
     if missing:
         raise BenchError(f"{path} has no result for {', '.join(missing)}")
-    return {key: sum(found[case][key] for case in cases) for key in ("conversions", "failures", "unknown")}, found
+    return {key: sum(found[case][key] for case in cases) for key in COUNTS}, found
 
 
 def read_figures(text, names):

@@ -8,15 +8,21 @@ module reset_test;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       decision = 1'b0;
+  logic       calibrate = 1'b0;
+  logic [3:0] trim = 4'd5;
   logic       sample;
   logic       comp_en;
   logic [9:0] sub;
   logic [5:0] err;
+  logic [3:0] trim_code;
   logic [9:0] dout;
   logic       dvalid;
   logic       fallback;
 
-  whinchat_ctrl control (.*);
+  // The third conversion after each release calibrates, so with calibrate high
+  // every reset of the fourth lands in the arithmetic that follows it.
+  whinchat_ctrl #(.PERIOD(4), .ACQUIRE_SHIFT(11), .TRACK_SHIFT(13), .ACQUIRE_CALIBRATIONS(64),
+                  .ACQUIRE_INTERVAL(16), .TRACK_INTERVAL(32), .WINDOW(8)) control (.*);
 
   always #HALF_PERIOD clk = ~clk;
 
@@ -46,15 +52,15 @@ module reset_test;
   logic   armed = 1'b0;
 
   task automatic check(input string moment);
-    logic [6:0] unknown;
+    logic [7:0] unknown;
     unknown = {$isunknown(sample), $isunknown(comp_en), $isunknown(sub), $isunknown(err),
-               $isunknown(dout), $isunknown(dvalid), $isunknown(fallback)};
+               $isunknown(trim_code), $isunknown(dout), $isunknown(dvalid), $isunknown(fallback)};
     checks += 1;
     unknown_outputs += $countones(unknown);
     if (unknown != 0)
-      $display("%t: unknown output after %s: sample %b comp_en %b sub %b err %b dout %b dvalid %b fallback %b",
-               $realtime, moment, sample, comp_en, sub, err, dout, dvalid, fallback);
-    if (rst_n === 1'b0 && {sample, comp_en, sub, err, dout, dvalid, fallback} !== '0) begin
+      $display("%t: unknown output after %s: sample %b comp_en %b sub %b err %b trim_code %b dout %b dvalid %b fallback %b",
+               $realtime, moment, sample, comp_en, sub, err, trim_code, dout, dvalid, fallback);
+    if (rst_n === 1'b0 && {sample, comp_en, sub, err, trim_code, dout, dvalid, fallback} !== '0) begin
       reset_failures += 1;
       $display("%t: outputs off their reset values after %s", $realtime, moment);
     end
@@ -91,10 +97,7 @@ module reset_test;
     #width rst_n = 1'b1;
   endtask
 
-  initial begin
-    #2.0 rst_n = 1'b0;
-    #30.0 rst_n = 1'b1;
-
+  task automatic run_pulses;
     pulse(8, 3.0, 25.0, 7);       // error search, across a rising edge
     pulse(15, 12.0, 4.0, 181);    // full search, within the low phase
     pulse(22, 2.0, 7.0, 7);       // result, while dvalid is high
@@ -103,6 +106,8 @@ module reset_test;
     pulse(11, 10.3, 0.3, 7);      // last error decision, a glitch across the falling edge
     pulse(23, 5.0, 60.0, 181);    // spare cycle, about three cycles
     pulse(0, 1.0, 15.0, 7);       // first track cycle, across the falling edge
+    pulse(19, 4.0, 2.0, 7);       // the trim decision after a calibration
+    pulse(20, 6.0, 20.0, 7);      // the decided trim's move, across a rising edge
 
     slope = 7;
     results = 0;
@@ -111,6 +116,20 @@ module reset_test;
       reset_failures += 1;
       $display("%t: %0d results in the three conversions after the last release", $realtime, results);
     end
+  endtask
+
+  initial begin
+    #2.0 rst_n = 1'b0;
+    #30.0 rst_n = 1'b1;
+    run_pulses;
+
+    // CALIBRATION
+    // The pins change in the low phase, away from the rising edge that takes them.
+    @(negedge clk);
+    #3.0;
+    calibrate = 1'b1;
+    trim = 4'd11;
+    run_pulses;
 
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

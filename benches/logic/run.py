@@ -37,7 +37,7 @@ def cocotb_bench(folder):
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, always=True, clean=True,
-                     timescale=("1ns", "1ps"), log_file=folder / "cocotb_build.log")
+                     parameters=logic.PARAMETERS, timescale=("1ns", "1ps"), log_file=folder / "cocotb_build.log")
         results = runner.test(test_module="control_bench", hdl_toplevel=TOP, build_dir=build, test_dir=build,
                               seed=SEED, extra_env={"WHINCHAT_LOGIC_SUMMARY": str(summary), "PYTHONPATH": path},
                               log_file=folder / "cocotb.log")
@@ -91,6 +91,10 @@ def main():
     print(f"reset_failures = {reset['reset_failures']}")
     print(f"failures = {bench['failures'] + reset['reset_failures']}")
     print(f"conversions = {bench['conversions']}")
+    print(f"conversions_calibrating = {bench['calibrating']}")
+    print(f"trim_moves = {bench['moves']}")
+    print(f"trim_returns = {bench['returns']}")
+    print(f"trim_holds = {bench['holds']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
