@@ -45,7 +45,7 @@ module whinchat_ctrl #(
   // CALIBRATION
   localparam int          PERIOD_BITS   = $clog2(PERIOD);
   localparam int          COUNT_BITS    = $clog2(ACQUIRE_CALIBRATIONS);
-  localparam int          SAVED_BITS    = $clog2(BAND + 1);
+  localparam int          SAVED_BITS    = $clog2(BAND + 1) + 1;
   localparam logic [15:0] LFSR_SEED     = 16'hACE1;
   localparam logic [5:0]  ERROR_FULL    = 6'd39;
   localparam logic [1:0]  SEEK          = 2'd0;
@@ -55,9 +55,10 @@ module whinchat_ctrl #(
   // LMS steps, by cycle of the conversion after a calibration
   localparam logic [4:0]  ADD_RESIDUE   = 5'd0;
   localparam logic [4:0]  GATE          = 5'd3;
-  localparam logic [4:0]  UPDATE        = 5'd18;
-  localparam logic [4:0]  DECIDE        = 5'd19;
-  localparam logic [4:0]  MOVE          = 5'd20;
+  localparam logic [4:0]  EXTRA_FIRST   = 5'd18;
+  localparam logic [4:0]  UPDATE        = 5'd20;
+  localparam logic [4:0]  DECIDE        = 5'd21;
+  localparam logic [4:0]  MOVE          = 5'd22;
 
   logic [4:0] cycle;
   logic [4:0] next_cycle;               // cycle entered at the next rising edge
@@ -87,7 +88,7 @@ module whinchat_ctrl #(
   logic [COUNT_BITS-1:0] calibrations;   // modulo ACQUIRE_CALIBRATIONS
   logic                  tracking;
   logic [1:0]            stage;
-  logic [SAVED_BITS-1:0] saved;          // |g - 1| before the neighbouring code was tried
+  logic [SAVED_BITS-1:0] saved;          // g - 1 before the neighbouring code was tried
   logic                  direction_up;   // direction of the tried code
   logic                  move;
   logic                  move_up;
@@ -190,9 +191,11 @@ module whinchat_ctrl #(
   logic [10:0] difference;
   logic [10:0] distance;
 
+  // E = 16 b5 + 8 (b4 + b3) + 4 b2 + 2 b1 + b0, which needs only one carry
   function automatic logic [5:0] error_sum(input logic [5:0] code);
-    return {code[5], 4'b0000} + {2'b00, code[4], 3'b000} + {2'b00, code[3], 3'b000}
-         + {3'b000, code[2], 2'b00} + {4'b0000, code[1], 1'b0} + {5'b00000, code[0]};
+    logic both;
+    both = code[4] & code[3];
+    return {code[5] & both, code[5] ^ both, code[4] ^ code[3], code[2:0]};
   endfunction
 
   assign result = full ? sub_next : sub_code + {4'b0000, error_sum(err_code)};
@@ -209,9 +212,14 @@ module whinchat_ctrl #(
   // products with E as the multiplicand, so the adder is only nine bits wide.
   // The first multiplies 1 + g, taken from the estimate at the start of the
   // full search, and subtracts; y = D_f - S enters at 2^24 before its last two
-  // steps. The second multiplies the residual, left in the low bits.
+  // steps. The second multiplies the residual, left in the low bits. While
+  // tracking, it runs one zero digit more for every two bits that the tracking
+  // shift adds, so the step is always read from the same bits.
+  localparam int EXTRA_STEPS = (TRACK_SHIFT - ACQUIRE_SHIFT) / 2;
+
   logic        learn_first;
   logic        learn_second;
+  logic        learn_extra;
   logic        add_residue;
   logic [1:0]  booth_bits;
   logic        booth_one;
@@ -220,6 +228,9 @@ module whinchat_ctrl #(
   logic [8:0]  booth_magnitude;
   logic [8:0]  partial_addend;
   logic        partial_carry;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]  partial_total;           // carry in at bit 0
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [8:0]  partial_sum;
   logic [27:0] multiplier_first;
   logic        residue_ok;
@@ -227,22 +238,25 @@ module whinchat_ctrl #(
   logic        error_ok;
 
   assign learn_first  = learning && (learning_late ? (cycle != ADD_RESIDUE && cycle < GATE) : cycle >= FULL_FIRST);
-  assign learn_second = learning_late && cycle > GATE && cycle < UPDATE;
+  assign learn_second = learning_late && cycle > GATE && cycle < EXTRA_FIRST;
+  assign learn_extra  = learning_late && tracking && cycle >= EXTRA_FIRST && cycle < EXTRA_FIRST + 5'(EXTRA_STEPS);
   assign add_residue  = learning_late && cycle == ADD_RESIDUE;
 
   assign booth_bits      = product[1:0];
   assign booth_one       = booth_bits[0] ^ booth_low;
   assign booth_two       = (booth_bits == 2'b10 && !booth_low) || (booth_bits == 2'b01 && booth_low);
-  assign booth_negative  = booth_bits[1] ^ learn_first;
-  assign booth_magnitude = booth_two ? {2'b00, error_value, 1'b0}
-                         : booth_one ? {3'b000, error_value}
-                         :             9'd0;
+  assign booth_negative  = !learn_extra && (booth_bits[1] ^ learn_first);
+  assign booth_magnitude = learn_extra ? 9'd0
+                         : booth_two   ? {2'b00, error_value, 1'b0}
+                         : booth_one   ? {3'b000, error_value}
+                         :               9'd0;
 
   assign partial_addend = add_residue    ? {{2{difference[6]}}, difference[6:0]}
                         : booth_negative ? ~booth_magnitude
                         :                  booth_magnitude;
   assign partial_carry  = !add_residue && booth_negative;
-  assign partial_sum    = {product[35], product[35:28]} + partial_addend + {8'd0, partial_carry};
+  assign partial_total  = {product[35], product[35:28], 1'b1} + {partial_addend, partial_carry};
+  assign partial_sum    = partial_total[9:1];
 
   // 1 + g for g - 1 within +-1/8
   assign multiplier_first = {3'b000, !estimate[21], {3{estimate[21]}}, estimate[20:0]};
@@ -272,26 +286,41 @@ module whinchat_ctrl #(
   assign moving      = !block_start && (far_now || (above_now && below_now));
   assign active      = active_before || moving;
 
-  // TRIM DECISION
-  logic signed [35:0] product_signed;
-  logic [21:0]        step_update;
-  logic [21:0]        distance_estimate;
-  logic               towards_up;
-  logic               outside;
-  logic               decide;
-  logic               can_move;
-  logic [21:0]        estimate_addend;
-  logic [21:0]        estimate_sum;
+  // ESTIMATE ADDER
+  // One adder takes the LMS step, compares |g - 1| with the saved distance
+  // and moves g by the nominal step. For the comparison it subtracts the saved
+  // value when both have the same sign and adds it otherwise, so the sum has
+  // the estimate's sign or is zero exactly when |g - 1| has not fallen.
+  logic [21:0] step_update;
+  logic        same_sign;
+  logic [21:0] estimate_operand;
+  logic        estimate_invert;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [22:0] estimate_total;          // carry in at bit 0
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [21:0] estimate_sum;
+  logic        not_better;
 
-  assign product_signed    = product;
-  assign step_update       = tracking ? 22'(product_signed >>> TRACK_SHIFT) : 22'(product_signed >>> ACQUIRE_SHIFT);
-  assign distance_estimate = estimate[21] ? -estimate : estimate;
-  assign towards_up        = !estimate[21] && estimate != '0;
-  assign outside           = distance_estimate > 22'(BAND);
-  assign decide            = (calibrations & COUNT_BITS'((tracking ? TRACK_INTERVAL : ACQUIRE_INTERVAL) - 1)) == '0;
-  assign can_move          = move_up ? trim_decided != 4'd15 : trim_decided != 4'd0;
-  assign estimate_addend   = cycle == UPDATE ? step_update : move_up ? -22'(STEP) : 22'(STEP);
-  assign estimate_sum      = estimate + estimate_addend;
+  assign step_update      = 22'($signed(product) >>> ACQUIRE_SHIFT);
+  assign same_sign        = estimate[21] != direction_up;
+  assign estimate_operand = cycle == UPDATE ? step_update
+                          : cycle == DECIDE ? {{(22 - SAVED_BITS){saved[SAVED_BITS-1]}}, saved}
+                          :                   22'(STEP);
+  assign estimate_invert  = cycle == DECIDE ? same_sign : cycle == MOVE && move_up;
+  assign estimate_total   = {estimate, 1'b1} + {estimate_operand ^ {22{estimate_invert}}, estimate_invert};
+  assign estimate_sum     = estimate_total[22:1];
+  assign not_better       = estimate_sum == '0 || estimate_sum[21] == estimate[21];
+
+  // TRIM DECISION
+  logic towards_up;
+  logic outside;
+  logic decide;
+  logic can_move;
+
+  assign towards_up = estimate > 0;
+  assign outside    = estimate > 22'(BAND) || estimate < -22'(BAND);
+  assign decide     = (calibrations & COUNT_BITS'((tracking ? TRACK_INTERVAL : ACQUIRE_INTERVAL) - 1)) == '0;
+  assign can_move   = move_up ? trim_decided != 4'd15 : trim_decided != 4'd0;
 
   // SEQUENCER
   // Every register resets to zero. Verilator starts every register at zero
@@ -420,7 +449,7 @@ module whinchat_ctrl #(
         booth_low   <= 1'b0;
       end
 
-      if (learn_first || learn_second) begin
+      if (learn_first || learn_second || learn_extra) begin
         product   <= {partial_sum[8], partial_sum, product[27:2]};
         booth_low <= product[1];
       end
@@ -458,7 +487,7 @@ module whinchat_ctrl #(
             move    <= outside;
             move_up <= towards_up;
           end else if (stage == TRY) begin
-            move    <= distance_estimate >= 22'(saved);
+            move    <= not_better;
             move_up <= !direction_up;
             stage   <= HOLD;
           end else if (outside) begin
@@ -469,7 +498,7 @@ module whinchat_ctrl #(
             if (estimate != '0 && (towards_up ? trim_decided != 4'd15 : trim_decided != 4'd0)) begin
               move         <= 1'b1;
               move_up      <= towards_up;
-              saved        <= distance_estimate[SAVED_BITS-1:0];
+              saved        <= estimate[SAVED_BITS-1:0];
               direction_up <= towards_up;
               stage        <= TRY;
             end else begin

@@ -211,7 +211,7 @@ class Calibrating(unittest.TestCase):
         index = next(number for number, (_, conversion) in enumerate(check(self.levels, trace, self.gamma,
                                                                             logic.SHORT)[0].history)
                      if conversion.calibration and conversion.estimate)
-        state = trace[2 + (index + 1) * logic.CYCLES + logic.RESULT]
+        state = trace[2 + (index + 1) * logic.CYCLES + logic.CYCLES - 1]
         state["estimate"] = text({"estimate": logic.signed(state["estimate"]) + 1})["estimate"]
         checker, _ = check(self.levels, trace, self.gamma, logic.SHORT)
         self.assertEqual(checker.failures, 1)

@@ -98,8 +98,8 @@ class Checker:
 
     The checker gives the comparator's decision for the trial that the outputs hold while comp_en is high, with
     the error array weighed by gamma(trim_code). Each conversion takes its level and the pins that the control
-    took at the rising edge that started its track. The estimate of a calibration conversion is read at the
-    result of the next conversion, by when the control's serial arithmetic has finished.
+    took at the rising edge that started its track. The estimate of a calibration conversion is read in the last
+    cycle of the next conversion, by when the control's serial arithmetic has finished.
     """
 
     def __init__(self, levels, gamma=untrimmed, calibration=model.Calibration()):
@@ -202,8 +202,9 @@ class Checker:
         # RESULT
         if values["dvalid"]:
             self.dvalids += 1
-            self.result(values, outputs)
+            self.result(values)
         if cycle == CYCLES - 1 and self.expected is not None:
+            self.check_estimate(outputs)
             self.finish()
 
         # DECISION
@@ -245,7 +246,7 @@ class Checker:
                 and search.pending is None):
             self.holds += 1
 
-    def result(self, values, outputs):
+    def result(self, values):
         expected = self.expected
         if expected is None or self.cycle != RESULT:
             self.fail(f"dvalid in cycle {self.cycle}")
@@ -257,7 +258,8 @@ class Checker:
         if self.trials != expected.trials:
             self.fail(f"trials {self.trials} for {expected.trials} at level {self.level:.2f}")
 
-        # ESTIMATE OF THE LAST CALIBRATION
+    def check_estimate(self, outputs):
+        """The estimate of the last calibration, read in the last cycle of the conversion after it."""
         if self.estimate_due is not None:
             estimate = signed(outputs["estimate"]) if "estimate" in outputs else None
             if estimate is None:
@@ -266,8 +268,8 @@ class Checker:
             elif estimate != self.estimate_due:
                 self.fail(f"estimate {estimate} for {self.estimate_due} after the calibration")
             self.estimate_due = None
-        if expected.calibration:
-            self.estimate_due = expected.estimate
+        if self.expected.calibration:
+            self.estimate_due = self.expected.estimate
 
     def finish(self):
         if self.dvalids != 1:
