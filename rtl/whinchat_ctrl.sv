@@ -53,12 +53,13 @@ module whinchat_ctrl #(
   localparam logic [1:0]  HOLD          = 2'd2;
 
   // LMS steps, by cycle of the conversion after a calibration
-  localparam logic [4:0]  ADD_RESIDUE   = 5'd0;
-  localparam logic [4:0]  GATE          = 5'd3;
-  localparam logic [4:0]  EXTRA_FIRST   = 5'd18;
-  localparam logic [4:0]  UPDATE        = 5'd20;
-  localparam logic [4:0]  DECIDE        = 5'd21;
-  localparam logic [4:0]  MOVE          = 5'd22;
+  localparam logic [4:0]  FIRST_LAST    = 5'd18;  // last step of the first product in the calibration
+  localparam logic [4:0]  GATE          = 5'd1;
+  localparam logic [4:0]  EXTRA_FIRST   = 5'd11;
+  localparam logic [4:0]  UPDATE        = 5'd13;
+  localparam logic [4:0]  BAND_CHECK    = 5'd14;
+  localparam logic [4:0]  DECIDE        = 5'd15;
+  localparam logic [4:0]  MOVE          = 5'd16;
 
   logic [4:0] cycle;
   logic [4:0] next_cycle;               // cycle entered at the next rising edge
@@ -80,7 +81,7 @@ module whinchat_ctrl #(
   logic                  pending;        // trim_decided lands at the next track start
   logic signed [21:0]    estimate;       // g - 1 in units of 2^-24
   logic [5:0]            error_value;    // E of the calibration
-  logic [35:0]           product;        // multiplier below bit 28, partial sum above
+  logic [25:0]           product;        // multiplier below bit 18, partial sum above
   logic                  booth_low;      // multiplier bit shifted out last
   logic                  learning;
   logic                  learning_late;  // the arithmetic has reached the next conversion
@@ -90,6 +91,7 @@ module whinchat_ctrl #(
   logic [1:0]            stage;
   logic [SAVED_BITS-1:0] saved;          // g - 1 before the neighbouring code was tried
   logic                  direction_up;   // direction of the tried code
+  logic                  outside;        // |g - 1| beyond the band
   logic                  move;
   logic                  move_up;
   logic [9:0]            block_first;    // first full-search code of the activity block
@@ -211,11 +213,13 @@ module whinchat_ctrl #(
   // The residual y - g E and the step (y - g E) E are two radix-4 Booth
   // products with E as the multiplicand, so the adder is only nine bits wide.
   // The first multiplies 1 + g, taken from the estimate at the start of the
-  // full search, and subtracts; y = D_f - S enters at 2^24 before its last two
-  // steps. The second multiplies the residual, left in the low bits. While
-  // tracking, it runs one zero digit more for every two bits that the tracking
-  // shift adds, so the step is always read from the same bits.
+  // full search, floored to 2^-14, and subtracts; y = D_f - S enters at 2^24
+  // at the result, before the last two steps. The second multiplies the
+  // residual, left in the low bits in units of 2^-14. While tracking, it runs
+  // one zero digit more for every two bits that the tracking shift adds, so
+  // the step is always read from the same bits.
   localparam int EXTRA_STEPS = (TRACK_SHIFT - ACQUIRE_SHIFT) / 2;
+  localparam int STEP_LOW    = ACQUIRE_SHIFT - 10;
 
   logic        learn_first;
   logic        learn_second;
@@ -232,15 +236,16 @@ module whinchat_ctrl #(
   logic [9:0]  partial_total;           // carry in at bit 0
   /* verilator lint_on UNUSEDSIGNAL */
   logic [8:0]  partial_sum;
-  logic [27:0] multiplier_first;
+  logic [17:0] multiplier_first;
   logic        residue_ok;
   logic        residual_ok;
   logic        error_ok;
 
-  assign learn_first  = learning && (learning_late ? (cycle != ADD_RESIDUE && cycle < GATE) : cycle >= FULL_FIRST);
+  assign learn_first  = learning && (learning_late ? cycle == 5'd0
+                                                    : (cycle >= FULL_FIRST && cycle <= FIRST_LAST) || cycle == LAST);
   assign learn_second = learning_late && cycle > GATE && cycle < EXTRA_FIRST;
   assign learn_extra  = learning_late && tracking && cycle >= EXTRA_FIRST && cycle < EXTRA_FIRST + 5'(EXTRA_STEPS);
-  assign add_residue  = learning_late && cycle == ADD_RESIDUE;
+  assign add_residue  = learning && !learning_late && cycle == RESULT;
 
   assign booth_bits      = product[1:0];
   assign booth_one       = booth_bits[0] ^ booth_low;
@@ -255,14 +260,14 @@ module whinchat_ctrl #(
                         : booth_negative ? ~booth_magnitude
                         :                  booth_magnitude;
   assign partial_carry  = !add_residue && booth_negative;
-  assign partial_total  = {product[35], product[35:28], 1'b1} + {partial_addend, partial_carry};
+  assign partial_total  = {product[25], product[25:18], 1'b1} + {partial_addend, partial_carry};
   assign partial_sum    = partial_total[9:1];
 
-  // 1 + g for g - 1 within +-1/8
-  assign multiplier_first = {3'b000, !estimate[21], {3{estimate[21]}}, estimate[20:0]};
+  // 1 + g in units of 2^-14, for g - 1 within +-1/8
+  assign multiplier_first = {3'b000, !estimate[21], {3{estimate[21]}}, estimate[20:10]};
 
   assign residue_ok  = difference[10:6] == 5'b00000 || difference[10:6] == 5'b11111;
-  assign residual_ok = product[35:26] == 10'd0 || product[35:26] == 10'h3FF || product == 36'd1 << 26;
+  assign residual_ok = product[25:16] == 10'd0 || product[25:16] == 10'h3FF || product == 26'd1 << 16;
   assign error_ok    = error_value != 6'd0 && error_value != ERROR_FULL;
 
   // ACTIVITY
@@ -287,10 +292,12 @@ module whinchat_ctrl #(
   assign active      = active_before || moving;
 
   // ESTIMATE ADDER
-  // One adder takes the LMS step, compares |g - 1| with the saved distance
-  // and moves g by the nominal step. For the comparison it subtracts the saved
-  // value when both have the same sign and adds it otherwise, so the sum has
-  // the estimate's sign or is zero exactly when |g - 1| has not fallen.
+  // One adder takes the LMS step, compares |g - 1| with the band and with the
+  // saved value, and moves g by the nominal step. Against the band it takes
+  // g - 1 - BAND - 1 or g - 1 + BAND by the estimate's sign, and against the
+  // saved value it subtracts when both have the same sign and adds otherwise,
+  // so in each case the sum keeps the estimate's sign exactly when |g - 1| is
+  // the larger (or, against the saved value, the sum is zero).
   logic [21:0] step_update;
   logic        same_sign;
   logic [21:0] estimate_operand;
@@ -301,24 +308,25 @@ module whinchat_ctrl #(
   logic [21:0] estimate_sum;
   logic        not_better;
 
-  assign step_update      = 22'($signed(product) >>> ACQUIRE_SHIFT);
+  assign step_update      = 22'($signed(product) >>> STEP_LOW);
   assign same_sign        = estimate[21] != direction_up;
-  assign estimate_operand = cycle == UPDATE ? step_update
-                          : cycle == DECIDE ? {{(22 - SAVED_BITS){saved[SAVED_BITS-1]}}, saved}
-                          :                   22'(STEP);
-  assign estimate_invert  = cycle == DECIDE ? same_sign : cycle == MOVE && move_up;
+  assign estimate_operand = cycle == UPDATE     ? step_update
+                          : cycle == BAND_CHECK ? (estimate[21] ? 22'(BAND) : 22'(BAND + 1))
+                          : cycle == DECIDE     ? {{(22 - SAVED_BITS){saved[SAVED_BITS-1]}}, saved}
+                          :                       22'(STEP);
+  assign estimate_invert  = cycle == BAND_CHECK ? !estimate[21]
+                          : cycle == DECIDE     ? same_sign
+                          :                       cycle == MOVE && move_up;
   assign estimate_total   = {estimate, 1'b1} + {estimate_operand ^ {22{estimate_invert}}, estimate_invert};
   assign estimate_sum     = estimate_total[22:1];
   assign not_better       = estimate_sum == '0 || estimate_sum[21] == estimate[21];
 
   // TRIM DECISION
   logic towards_up;
-  logic outside;
   logic decide;
   logic can_move;
 
   assign towards_up = estimate > 0;
-  assign outside    = estimate > 22'(BAND) || estimate < -22'(BAND);
   assign decide     = (calibrations & COUNT_BITS'((tracking ? TRACK_INTERVAL : ACQUIRE_INTERVAL) - 1)) == '0;
   assign can_move   = move_up ? trim_decided != 4'd15 : trim_decided != 4'd0;
 
@@ -392,6 +400,7 @@ module whinchat_ctrl #(
       estimate      <= '0;
       error_value   <= '0;
       product       <= '0;
+      outside       <= 1'b0;
       booth_low     <= 1'b0;
       learning      <= 1'b0;
       learning_late <= 1'b0;
@@ -450,17 +459,17 @@ module whinchat_ctrl #(
       end
 
       if (learn_first || learn_second || learn_extra) begin
-        product   <= {partial_sum[8], partial_sum, product[27:2]};
+        product   <= {partial_sum[8], partial_sum, product[17:2]};
         booth_low <= product[1];
       end
 
       if (add_residue)
-        product[35:28] <= partial_sum[7:0];
+        product[25:18] <= partial_sum[7:0];
 
       // GATE, ACTIVITY AND COUNT
       if (learning_late && cycle == GATE) begin
         update_ok      <= residue_ok && residual_ok && error_ok && active;
-        product[35:28] <= '0;
+        product[25:18] <= '0;
         booth_low      <= 1'b0;
         calibrations   <= calibrations_next;
 
@@ -475,6 +484,9 @@ module whinchat_ctrl #(
 
       if (learning_late && cycle == UPDATE && update_ok)
         estimate <= estimate_sum;
+
+      if (learning_late && cycle == BAND_CHECK)
+        outside <= estimate_sum[21] == estimate[21];
 
       // TRIM DECISION
       // Acquisition moves towards g = 1 while |g - 1| is outside the band.

@@ -190,11 +190,19 @@ class Calibration(unittest.TestCase):
         search.active_before = True
         search.learn(3, 2, 500, False)  # y - g E = -1 LSB
         self.assertEqual(search.estimate, -((model.ONE * 3) >> SHORT.acquire_shift))
-        search.estimate = 0
-        search.learn(1, 1, 500, False)
-        search.estimate = 1
-        search.learn(1, 1, 500, False)  # (-1 * 1) >> 8 floors to -1
-        self.assertEqual(search.estimate, 0)
+        search.estimate = 1 << model.RESIDUAL_DROP
+        search.learn(1, 1, 500, False)  # (-2^10 * 1) >> 12 floors to -1
+        self.assertEqual(search.estimate, (1 << model.RESIDUAL_DROP) - 1)
+
+    def test_residual_takes_the_estimate_in_coarse_steps(self):
+        search = model.Search(SHORT)
+        search.active_before = True
+        search.estimate = (1 << model.RESIDUAL_DROP) - 1
+        search.learn(1, 1, 500, False)  # g floored to 1, so y - g E = 0
+        self.assertEqual(search.estimate, (1 << model.RESIDUAL_DROP) - 1)
+        search.estimate = -1
+        search.learn(20, 20, 500, False)  # g floored to 1 - 2^-14, so y - g E = 20 * 2^-14
+        self.assertEqual(search.estimate, -1 + (((1 << model.RESIDUAL_DROP) * 20 * 20) >> SHORT.acquire_shift))
 
     def test_trim_moves_towards_gamma_one_returns_and_holds(self):
         search = model.Search(SHORT)

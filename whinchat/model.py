@@ -22,6 +22,7 @@ TRIM_HIGHEST = 15
 FRACTION_BITS = 24
 ONE = 1 << FRACTION_BITS
 ESTIMATE_BITS = 22
+RESIDUAL_DROP = 10  # the residual takes g in steps of 2^-14, which keeps the control's product register short
 RESIDUAL_LIMIT = 4 * ONE  # |y - g E| in LSB, beyond which a calibration is an outlier
 ERROR_USABLE = (1, 38)
 LFSR_SEED = 0xACE1
@@ -75,7 +76,8 @@ class Calibration:
     shift being acquire_shift for n up to acquire_calibrations and track_shift after, and decides on the
     trim when n is a multiple of the stage's interval. acquire_calibrations, the intervals and the window are
     powers of two from 2, none above acquire_calibrations, so one counter that wraps serves them all. The period is at
-    least 3, because the control finishes a calibration's arithmetic in the conversion after it.
+    least 3, because the control finishes a calibration's arithmetic in the conversion after it, and the tracking
+    shift lies 0, 2 or 4 above the acquisition shift, which the control reaches with extra zero digits.
     """
     period: int = 16                  # predicted conversions from one calibration conversion to the next
     acquire_shift: int = 16
@@ -93,6 +95,9 @@ class Calibration:
             raise ValueError(f"calibration counts {counts} must be powers of two from 2 up to acquire_calibrations")
         if self.period < 3:
             raise ValueError(f"calibration period {self.period} is below 3")
+        if self.acquire_shift < RESIDUAL_DROP or self.track_shift - self.acquire_shift not in (0, 2, 4):
+            raise ValueError(f"shifts {self.acquire_shift} and {self.track_shift}: the acquisition shift must be at "
+                             f"least {RESIDUAL_DROP} and the tracking shift 0, 2 or 4 above it")
         if not (0 < self.step < 1 << (ESTIMATE_BITS - 1) and 0 < self.band < 1 << (ESTIMATE_BITS - 1)):
             raise ValueError(f"step {self.step} and band {self.band} must be positive and within the estimate's range")
 
@@ -222,7 +227,8 @@ class Search:
     def learn(self, error, residue, code, miss):
         """One calibration: the activity window, the LMS step on y = D_f - S against E, and the trim decision.
 
-        g <- g + 2^-K (y - g E) E, with g = 1 + estimate / 2^FRACTION_BITS and the product floored.
+        g <- g + 2^-K (y - g E) E, with g = 1 + estimate / 2^FRACTION_BITS and the product floored. The residual
+        y - g E takes g floored to a multiple of 2^(RESIDUAL_DROP - FRACTION_BITS).
         """
         setting = self.calibration
         self.calibrations += 1
@@ -241,7 +247,7 @@ class Search:
             self.active_before = moving
 
         # LMS STEP
-        residual = residue * ONE - (ONE + self.estimate) * error
+        residual = residue * ONE - (ONE + (self.estimate >> RESIDUAL_DROP << RESIDUAL_DROP)) * error
         updated = (ERROR_USABLE[0] <= error <= ERROR_USABLE[1] and not miss and abs(residual) <= RESIDUAL_LIMIT
                    and active)
         if updated:
