@@ -65,7 +65,7 @@ module whinchat_ctrl #(
   logic [4:0] next_cycle;               // cycle entered at the next rising edge
   logic       running;                  // set at the first rising edge after reset
   logic       full;                     // this conversion runs the full search
-  logic       mask_preset;              // holds the DAC outputs at mid code
+  logic [3:0] mask_preset;              // holds the DAC outputs at mid code
   logic [9:0] sub_code;
   logic [5:0] err_code;
   logic [9:0] previous;                 // D(n-1)
@@ -542,15 +542,19 @@ module whinchat_ctrl #(
   // the outputs at mid code until the falling edge, so the bottom plates move
   // only once the switches are off. Each output bit is a single AND or OR
   // with the mask, and the mask changes only while the code registers are
-  // steady, so no output bit can glitch.
+  // steady, so no output bit can glitch. The mask is held in four flops, one
+  // for each group of outputs, so that each drives its few gates directly
+  // within the DAC's clock-to-output budget. Synthesis merges flops that
+  // share their input, so each copy takes sample with a condition that always
+  // holds in track.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
-      mask_preset <= 1'b0;
+      mask_preset <= '0;
     else
-      mask_preset <= sample;
+      mask_preset <= {sample, sample && !comp_en, sample && !dvalid, sample && cycle <= TRACK_END};
   end
 
-  assign sub = {sub_code[9] | mask_preset, sub_code[8:0] & ~{9{mask_preset}}};
-  assign err = err_code & ~{6{mask_preset}};
+  assign sub = {sub_code[9] | mask_preset[3], sub_code[8:5] & ~{4{mask_preset[3]}}, sub_code[4:0] & ~{5{mask_preset[2]}}};
+  assign err = {err_code[5:3] & ~{3{mask_preset[1]}}, err_code[2:0] & ~{3{mask_preset[0]}}};
 
 endmodule
