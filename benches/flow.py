@@ -17,7 +17,7 @@ REPORT = ROOT / "flow" / "report.tcl"
 CORES = 4
 
 GROUPS = [("sample", "rise"), ("comp_en", "rise"), ("sub", "rise"), ("err", "rise"), ("sub", "fall"), ("err", "fall"),
-          ("dout", "rise"), ("dvalid", "rise"), ("fallback", "rise")]
+          ("trim_code", "rise"), ("dout", "rise"), ("dvalid", "rise"), ("fallback", "rise")]
 
 
 def environment(name):

@@ -53,6 +53,7 @@ set groups {
   err      {err[*]}       rise
   sub      {sub[*]}       fall
   err      {err[*]}       fall
+  trim_code {trim_code[*]} rise
   dout     {dout[*]}      rise
   dvalid   {dvalid}       rise
   fallback {fallback}     rise
@@ -75,7 +76,7 @@ foreach corner {slow fast} {
 # DAC OUTPUT EDGES
 # The largest 20-80% transition of any DAC output at either corner.
 set slew 0.0
-foreach port [get_ports {sample comp_en sub[*] err[*]}] {
+foreach port [get_ports {sample comp_en sub[*] err[*] trim_code[*]}] {
   foreach property {slew_max_rise slew_max_fall} {
     set slew [expr {max($slew, [get_property $port $property])}]
   }

@@ -18,6 +18,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
+# PORTS
+# Only the inputs are buffered. Each DAC output leaves from its own mask gate,
+# because an output buffer adds about 0.25 ns at the slow corner to a path
+# whose budget is 2.6 ns.
+export BUFFER_PORTS_ARGS = -inputs
+
 
 # SIZING
 # The platform holds resizing to cells of the same footprint, which leaves the

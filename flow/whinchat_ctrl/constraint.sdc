@@ -19,11 +19,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set dac_outputs [get_ports {sample comp_en sub[*] err[*]}]
+set dac_outputs [get_ports {sample comp_en sub[*] err[*] trim_code[*]}]
 set masked_outputs [get_ports {sub[*] err[*]}]
 set host_outputs [get_ports {dout[*] dvalid fallback}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n decision}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n decision calibrate trim[*]}]
 set_load 0.01 [all_outputs]
 set_max_fanout 16 [current_design]
 
@@ -32,10 +32,11 @@ set_max_fanout 16 [current_design]
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports decision]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports decision]
 
-# RESET
-# rst_n is released by a host register on the rising edge.
-set_input_delay -clock clk -max 2.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0 [get_ports rst_n]
+# HOST INPUTS
+# rst_n, calibrate and trim come from host registers on the rising edge.
+set host_inputs [get_ports {rst_n calibrate trim[*]}]
+set_input_delay -clock clk -max 2.0 $host_inputs
+set_input_delay -clock clk -min 0 $host_inputs
 
 # DAC OUTPUTS
 set_output_delay -clock dac_rise -max [expr {$period - $dac_budget}] $dac_outputs
