@@ -15,6 +15,7 @@ TOP = "whinchat_ctrl"
 SEED = 20240
 MINUTES = 10
 RESET_CHECKS = 1000  # fewer checks mean the reset sequence was cut short
+EXERCISE = {"moves": 2, "returns": 1, "holds": 1}  # least trim activity with calibrate high
 
 
 def simulators():
@@ -86,10 +87,14 @@ def main():
     bench = cocotb_bench(folder)
     reset = reset_test(folder)
 
+    # A bench whose short calibration never moved, returned or held the trim has not compared the trim decision.
+    shortfall = sum(max(0, least - bench[name]) for name, least in EXERCISE.items())
+
     print(f"bench_failures = {bench['failures']}")
     print(f"bench_unknown_outputs = {bench['unknown']}")
     print(f"reset_failures = {reset['reset_failures']}")
-    print(f"failures = {bench['failures'] + reset['reset_failures']}")
+    print(f"exercise_shortfall = {shortfall}")
+    print(f"failures = {bench['failures'] + reset['reset_failures'] + shortfall}")
     print(f"conversions = {bench['conversions']}")
     print(f"conversions_calibrating = {bench['calibrating']}")
     print(f"trim_moves = {bench['moves']}")
