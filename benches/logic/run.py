@@ -15,6 +15,7 @@ TOP = "whinchat_ctrl"
 SEED = 20240
 MINUTES = 10
 RESET_CHECKS = 1000  # fewer checks mean the reset sequence was cut short
+EXERCISE = {"moves": 2, "returns": 1, "holds": 1}  # least trim activity with calibrate high
 
 
 def simulators():
@@ -37,7 +38,7 @@ def cocotb_bench(folder):
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, always=True, clean=True,
-                     timescale=("1ns", "1ps"), log_file=folder / "cocotb_build.log")
+                     parameters=logic.PARAMETERS, timescale=("1ns", "1ps"), log_file=folder / "cocotb_build.log")
         results = runner.test(test_module="control_bench", hdl_toplevel=TOP, build_dir=build, test_dir=build,
                               seed=SEED, extra_env={"WHINCHAT_LOGIC_SUMMARY": str(summary), "PYTHONPATH": path},
                               log_file=folder / "cocotb.log")
@@ -86,11 +87,19 @@ def main():
     bench = cocotb_bench(folder)
     reset = reset_test(folder)
 
+    # A bench whose short calibration never moved, returned or held the trim has not compared the trim decision.
+    shortfall = sum(max(0, least - bench[name]) for name, least in EXERCISE.items())
+
     print(f"bench_failures = {bench['failures']}")
     print(f"bench_unknown_outputs = {bench['unknown']}")
     print(f"reset_failures = {reset['reset_failures']}")
-    print(f"failures = {bench['failures'] + reset['reset_failures']}")
+    print(f"exercise_shortfall = {shortfall}")
+    print(f"failures = {bench['failures'] + reset['reset_failures'] + shortfall}")
     print(f"conversions = {bench['conversions']}")
+    print(f"conversions_calibrating = {bench['calibrating']}")
+    print(f"trim_moves = {bench['moves']}")
+    print(f"trim_returns = {bench['returns']}")
+    print(f"trim_holds = {bench['holds']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
