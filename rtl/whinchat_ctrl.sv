@@ -331,12 +331,14 @@ module whinchat_ctrl #(
   assign can_move   = move_up ? trim_decided != 4'd15 : trim_decided != 4'd0;
 
   // SEQUENCER
-  // Every register resets to zero. Verilator starts every register at zero
-  // and, with rst_n already low at time zero, runs the reset branch only at
-  // the first clock edge. A zero reset state keeps the co-simulated control
-  // correct even when rst_n rises before that edge. For the same reason the
+  // Every register that can reach an output or a decision before it is
+  // written resets to zero. Verilator starts every register at zero and, with
+  // rst_n already low at time zero, runs the reset branch only at the first
+  // clock edge. A zero reset state keeps the co-simulated control correct
+  // even when rst_n rises before that edge. For the same reason the
   // calibration holds g as its distance from 1 and the LFSR as its state XOR
-  // the seed.
+  // the seed. The registers without a reset are written before they are read
+  // and map to enabled flops of a single cell.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running     <= 1'b0;
@@ -349,9 +351,6 @@ module whinchat_ctrl #(
       dout        <= '0;
       dvalid      <= 1'b0;
       fallback    <= 1'b0;
-      previous    <= '0;
-      older       <= '0;
-      predicted   <= '0;
       valid_codes <= '0;
     end else begin
       running  <= 1'b1;
@@ -373,9 +372,6 @@ module whinchat_ctrl #(
       if (next_cycle == RESULT) begin
         dout     <= result;
         fallback <= full;
-        previous  <= result;
-        older     <= previous;
-        predicted <= preset;
       end
 
       if (next_cycle == LAST) begin
@@ -387,6 +383,15 @@ module whinchat_ctrl #(
     end
   end
 
+  // HISTORY
+  // Read only once two results follow the reset.
+  always_ff @(posedge clk)
+    if (next_cycle == RESULT) begin
+      previous  <= result;
+      older     <= previous;
+      predicted <= preset;
+    end
+
   // CALIBRATION SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -395,28 +400,9 @@ module whinchat_ctrl #(
       phase         <= '0;
       lfsr_offset   <= '0;
       trim_code     <= '0;
-      trim_decided  <= '0;
       pending       <= 1'b0;
-      estimate      <= '0;
-      error_value   <= '0;
-      product       <= '0;
-      outside       <= 1'b0;
-      booth_low     <= 1'b0;
       learning      <= 1'b0;
       learning_late <= 1'b0;
-      update_ok     <= 1'b0;
-      calibrations  <= '0;
-      tracking      <= 1'b0;
-      stage         <= SEEK;
-      saved         <= '0;
-      direction_up  <= 1'b0;
-      move          <= 1'b0;
-      move_up       <= 1'b0;
-      block_first   <= '0;
-      seen_above    <= 1'b0;
-      seen_below    <= 1'b0;
-      seen_far      <= 1'b0;
-      active_before <= 1'b0;
     end else begin
 
       // PINS AND TRIM AT THE TRACK START
@@ -429,18 +415,9 @@ module whinchat_ctrl #(
         if (predict && calibrate && phase == '0)
           lfsr_offset <= lfsr_advanced ^ LFSR_SEED;
 
-        if (!calibrate) begin
+        if (!calibrate || !calibrating) begin
           trim_code <= trim;
           pending   <= 1'b0;
-        end else if (!calibrating) begin
-          trim_code     <= trim;
-          trim_decided  <= trim;
-          pending       <= 1'b0;
-          estimate      <= '0;
-          calibrations  <= '0;
-          tracking      <= 1'b0;
-          stage         <= SEEK;
-          active_before <= 1'b0;
         end else if (pending) begin
           trim_code <= trim_decided;
           pending   <= 1'b0;
@@ -450,91 +427,110 @@ module whinchat_ctrl #(
       if (next_cycle == LAST && miss)
         phase <= '0;
 
-      // RESIDUAL AND STEP
-      if (start_full && calibration) begin
-        learning    <= 1'b1;
-        error_value <= error_sum(err_search);
-        product     <= {8'd0, multiplier_first};
-        booth_low   <= 1'b0;
-      end
-
-      if (learn_first || learn_second || learn_extra) begin
-        product   <= {partial_sum[8], partial_sum, product[17:2]};
-        booth_low <= product[1];
-      end
-
-      if (add_residue)
-        product[25:18] <= partial_sum[7:0];
-
-      // GATE, ACTIVITY AND COUNT
-      if (learning_late && cycle == GATE) begin
-        update_ok      <= residue_ok && residual_ok && error_ok && active;
-        product[25:18] <= '0;
-        booth_low      <= 1'b0;
-        calibrations   <= calibrations_next;
-
-        if (block_start)
-          block_first <= previous;
-        seen_above <= above_now && !block_start;
-        seen_below <= below_now && !block_start;
-        seen_far   <= far_now && !block_start;
-        if ((calibrations_next & COUNT_BITS'(WINDOW - 1)) == '0)
-          active_before <= moving;
-      end
-
-      if (learning_late && cycle == UPDATE && update_ok)
-        estimate <= estimate_sum;
-
-      if (learning_late && cycle == BAND_CHECK)
-        outside <= estimate_sum[21] == estimate[21];
-
-      // TRIM DECISION
-      // Acquisition moves towards g = 1 while |g - 1| is outside the band.
-      // Tracking does too, and within the band tries the neighbouring code
-      // once, keeps the better of the two and holds.
-      if (learning_late && cycle == DECIDE) begin
-        move <= 1'b0;
-        if (decide) begin
-          if (!tracking) begin
-            move    <= outside;
-            move_up <= towards_up;
-          end else if (stage == TRY) begin
-            move    <= not_better;
-            move_up <= !direction_up;
-            stage   <= HOLD;
-          end else if (outside) begin
-            move    <= 1'b1;
-            move_up <= towards_up;
-            stage   <= SEEK;
-          end else if (stage == SEEK) begin
-            if (estimate != '0 && (towards_up ? trim_decided != 4'd15 : trim_decided != 4'd0)) begin
-              move         <= 1'b1;
-              move_up      <= towards_up;
-              saved        <= estimate[SAVED_BITS-1:0];
-              direction_up <= towards_up;
-              stage        <= TRY;
-            end else begin
-              stage <= HOLD;
-            end
-          end
-        end
-        if (calibrations == '0)
-          tracking <= 1'b1;
-      end
+      if (start_full && calibration)
+        learning <= 1'b1;
 
       // The move lands at the track start after this one, the second after
       // the calibration.
       if (learning_late && cycle == MOVE) begin
         learning      <= 1'b0;
         learning_late <= 1'b0;
-        if (move && can_move) begin
-          trim_decided <= move_up ? trim_decided + 4'd1 : trim_decided - 4'd1;
-          estimate     <= estimate_sum;
-          pending      <= 1'b1;
-        end
+        if (move && can_move)
+          pending <= 1'b1;
       end
     end
   end
+
+  // CALIBRATION ARITHMETIC
+  // Every calibration state restarts when calibrate rises, and no calibration
+  // runs before that after a reset.
+  always_ff @(posedge clk) begin
+    if (next_cycle == 5'd0 && calibrate && !calibrating) begin
+      trim_decided  <= trim;
+      estimate      <= '0;
+      calibrations  <= '0;
+      tracking      <= 1'b0;
+      stage         <= SEEK;
+      active_before <= 1'b0;
+    end
+
+    // RESIDUAL AND STEP
+    if (start_full && calibration) begin
+      error_value <= error_sum(err_search);
+      product     <= {8'd0, multiplier_first};
+      booth_low   <= 1'b0;
+    end
+
+    if (learn_first || learn_second || learn_extra) begin
+      product   <= {partial_sum[8], partial_sum, product[17:2]};
+      booth_low <= product[1];
+    end
+
+    if (add_residue)
+      product[25:18] <= partial_sum[7:0];
+
+    // GATE, ACTIVITY AND COUNT
+    if (learning_late && cycle == GATE) begin
+      update_ok      <= residue_ok && residual_ok && error_ok && active;
+      product[25:18] <= '0;
+      booth_low      <= 1'b0;
+      calibrations   <= calibrations_next;
+
+      if (block_start)
+        block_first <= previous;
+      seen_above <= above_now && !block_start;
+      seen_below <= below_now && !block_start;
+      seen_far   <= far_now && !block_start;
+      if ((calibrations_next & COUNT_BITS'(WINDOW - 1)) == '0)
+        active_before <= moving;
+    end
+
+    if (learning_late && cycle == UPDATE && update_ok)
+      estimate <= estimate_sum;
+
+    if (learning_late && cycle == BAND_CHECK)
+      outside <= estimate_sum[21] == estimate[21];
+
+    // TRIM DECISION
+    // Acquisition moves towards g = 1 while |g - 1| is outside the band.
+    // Tracking does too, and within the band tries the neighbouring code
+    // once, keeps the better of the two and holds.
+    if (learning_late && cycle == DECIDE) begin
+      move <= 1'b0;
+      if (decide) begin
+        if (!tracking) begin
+          move    <= outside;
+          move_up <= towards_up;
+        end else if (stage == TRY) begin
+          move    <= not_better;
+          move_up <= !direction_up;
+          stage   <= HOLD;
+        end else if (outside) begin
+          move    <= 1'b1;
+          move_up <= towards_up;
+          stage   <= SEEK;
+        end else if (stage == SEEK) begin
+          if (estimate != '0 && (towards_up ? trim_decided != 4'd15 : trim_decided != 4'd0)) begin
+            move         <= 1'b1;
+            move_up      <= towards_up;
+            saved        <= estimate[SAVED_BITS-1:0];
+            direction_up <= towards_up;
+            stage        <= TRY;
+          end else begin
+            stage <= HOLD;
+          end
+        end
+      end
+      if (calibrations == '0)
+        tracking <= 1'b1;
+    end
+
+    if (learning_late && cycle == MOVE && move && can_move) begin
+      trim_decided <= move_up ? trim_decided + 4'd1 : trim_decided - 4'd1;
+      estimate     <= estimate_sum;
+    end
+  end
+
 
   // PRESET AT THE FALLING EDGE OF CYCLE 5
   // The code registers take the preset at the rising edge, while the sampling
