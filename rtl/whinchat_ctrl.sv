@@ -68,7 +68,7 @@ module whinchat_ctrl #(
   logic [3:0] mask_preset;              // holds the DAC outputs at mid code
   logic [9:0] sub_code;
   logic [5:0] err_code;
-  logic [9:0] previous;                 // D(n-1)
+  logic [9:0] previous;                 // D(n-1), held in dout
   logic [9:0] older;                    // D(n-2)
   logic [9:0] predicted;                // preset of this conversion, for the miss check
   logic [1:0] valid_codes;              // saturates at 2
@@ -385,9 +385,10 @@ module whinchat_ctrl #(
 
   // HISTORY
   // Read only once two results follow the reset.
+  assign previous = dout;
+
   always_ff @(posedge clk)
     if (next_cycle == RESULT) begin
-      previous  <= result;
       older     <= previous;
       predicted <= preset;
     end

@@ -29,3 +29,8 @@ export BUFFER_PORTS_ARGS = -inputs
 # The platform holds resizing to cells of the same footprint, which leaves the
 # output paths about 0.1 ns slower at the slow corner.
 override export MATCH_CELL_FOOTPRINT = 0
+
+# CLOCK TREE
+# No dummy loads are added to balance the tree's leaves. They took about 20
+# cells, and the skew left without them is within the hold margin.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
