@@ -113,18 +113,22 @@ module whinchat_ctrl #(
 
   // DITHER
   // u runs from -12 to +12: r - 12 for the low five bits r of the LFSR up to 24, and r - 28 above, so the
-  // window offset and u together are r - 32 or r - 48. The LFSR takes its five shifts one a cycle, at the
-  // track start and in the next four cycles, so the dither is ready for the preset.
+  // window offset and u together are r - 32 or r - 48.
   logic [15:0] lfsr_state;
   logic [15:0] lfsr_advanced;
-  logic        lfsr_shift;
   logic [4:0]  dither_bits;
   logic [11:0] preset_offset;
 
+  function automatic logic [15:0] lfsr_shift(input logic [15:0] state);
+    logic [15:0] shifted;
+    shifted = state;
+    for (int count = 0; count < 5; count++)
+      shifted = {shifted[0] ^ shifted[2] ^ shifted[3] ^ shifted[5], shifted[15:1]};
+    return shifted;
+  endfunction
+
   assign lfsr_state = lfsr_offset ^ LFSR_SEED;
-  assign lfsr_advanced = {lfsr_state[0] ^ lfsr_state[2] ^ lfsr_state[3] ^ lfsr_state[5], lfsr_state[15:1]};
-  assign lfsr_shift = (next_cycle == 5'd0 && predict && calibrate && phase == '0)
-                      || (calibration && cycle < TRACK_END);
+  assign lfsr_advanced = lfsr_shift(lfsr_state);
   assign dither_bits = lfsr_state[4:0];
 
   always_comb begin
@@ -409,6 +413,8 @@ module whinchat_ctrl #(
         learning_late <= learning;
         if (predict)
           phase <= (phase == PERIOD_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
+        if (predict && calibrate && phase == '0)
+          lfsr_offset <= lfsr_advanced ^ LFSR_SEED;
 
         if (!calibrate || !calibrating) begin
           trim_code <= trim;
@@ -421,9 +427,6 @@ module whinchat_ctrl #(
 
       if (next_cycle == LAST && miss)
         phase <= '0;
-
-      if (lfsr_shift)
-        lfsr_offset <= lfsr_advanced ^ LFSR_SEED;
 
       if (start_full && calibration)
         learning <= 1'b1;
