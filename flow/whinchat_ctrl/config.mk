@@ -29,3 +29,9 @@ export BUFFER_PORTS_ARGS = -inputs
 # The platform holds resizing to cells of the same footprint, which leaves the
 # output paths about 0.1 ns slower at the slow corner.
 override export MATCH_CELL_FOOTPRINT = 0
+
+# CLOCK TREE
+# No dummy loads are added to balance the tree's leaves, and up to 40 flops
+# within 100 um share a leaf buffer. The stock tree took about 45 cells, and
+# this one 16 with more slack at both corners.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -sink_clustering_size 40 -sink_clustering_max_diameter 100
