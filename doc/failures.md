@@ -45,6 +45,15 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Clock-to-output of 1.8 to 2.5 ns against the 0.8 ns line.** At the slow Liberty corner (ss, 1.6 V, 100 C) the clock tree and a dfrtp_1 clock-to-Q alone take about 1.6 ns, and repair_timing never upsizes the flip-flops. The extracted drivers and array settle the MSB step in 7.18 ns at ss_cold, which leaves 3.2 ns of the high phase, so the control's share is 2.6 ns and the record benches now delay the control's outputs by the routed 2.51 ns.
 - **openroad crashed counting fanout violations.** sta::max_fanout_violation_count ends openroad with signal 11 unless report_check_types -max_fanout has run first in the session. The report script runs it first.
 - **Outputs 0.1 ns slower with footprint-matched resizing.** The platform's MATCH_CELL_FOOTPRINT = 1 holds resizing to cells of one footprint. The design's configuration overrides it.
+- **DAC outputs 0.27 ns late with the calibration mode.** The one preset mask flop now drove 16 output gates across a larger block, and the flow's output buffers added their own delay. The mask is held in four flops, one for each group of DAC outputs, and only the inputs are buffered, which gave +0.049 ns at the slow corner. The worst DAC output edge grew from 0.21 to 0.43 ns, inside the bridges' 0.35 ns ramp plus the record's margin.
+- **1,043 cells added by the calibration mode, against 600.** Every register reset to zero, so each enabled register mapped to a dfrtp and a mux. Measured part by part at synthesis, the LMS product path took about 300 cells, the trim decision 170, the activity window 110 and the pins and dither 150. The attempts, each routed with 0 violations:
+  - first cut, a serial LMS product over E's bits: 1,594 cells, slack +0.049 and +0.172 ns;
+  - one estimate adder for the step, the band comparison and the move, and the residual taken with g in steps of 2^-14 (in the model too): some tens of cells fewer at synthesis;
+  - no reset on the registers that are written before they are read (the product, E, the saved distance, the activity block and the calibration state that calibrate rising restarts), 119 of them as single enabled flops: 1,362 cells, slack -0.014 ns slow on an untouched sub path, then +0.028 ns with D(n-1) taken from dout;
+  - the dither LFSR shifted once a cycle in track: 47 cells more, reverted;
+  - a clock tree of up to 40 flops a leaf buffer without dummy loads: 1,330 cells, slack +0.073 and +0.197 ns.
+
+  The best is 779 cells added, 179 over. flow_cells stays open in signoff/pending.
 
 ## Error model
 
