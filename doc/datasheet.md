@@ -81,7 +81,7 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | gamma_untrimmed_mismatch | at most 4 % | 2.097 % | ff_hot sample 2 | extraction | gamma | met |
 | comparator_offset | -30 to 30 mV | -16.93 mV | tt sample 23 | extraction | comparator_offset | met |
 | comparator_offset_3sigma | -30 to 30 mV | 20.91 mV | tt, 3sigma of 30 samples | extraction | comparator_offset | met |
-| flow_cells | at most 1151 | | | | flow | not run |
+| flow_cells | at most 1151 | | | | flow | pending, not run |
 | calibration_settle | at most 400000 conversions | | | | model | not run |
 | calibration_gamma | at most 0.5 % | | | | model | not run |
 | calibration_estimate | at most 0.1 % | | | | model | not run |
