@@ -62,6 +62,7 @@ def main():
     print(f"calibration_settle_conversions = {worst['settle_conversions']}")
     print(f"calibration_gamma_error_pct = {worst['gamma_error_pct']:.4f}")
     print(f"calibration_estimate_error_pct = {worst['estimate_error_pct']:.4f}")
+    print(f"calibration_estimate_spread_pct = {worst['estimate_spread_pct']:.4f}")
     print(f"calibration_static_trim_moves = {worst['static_trim_moves']}")
     print(f"calibration_sndr_db = {worst['sndr_db']:.3f}")
     print(f"calibration_sfdr_db = {worst['sfdr_db']:.3f}")

@@ -281,7 +281,9 @@ figures come from the error model with its parameters from block runs on the ext
        gamma bench's ratio, and a 0.1% row against that ratio fails.
      - major
      - The estimate is judged against gamma_ls, the least-squares ratio of the bit-weight run's element
-       weights to their nominal weights over the E that updated it.
+       weights to their nominal weights over the E that updated it. The trim aims g at 1 - 0.19%, the
+       middle of the 0.09 to 0.29% that gamma_ls lies below the gamma bench's ratio, so that
+       calibration_gamma keeps half a step plus 0.10% in the worst case.
      - calibration_estimate at every corner and seed (0.1% at most). RUN_F2
    * - F3
      - With unequal trim steps, a fixed band of half a step made the trim hunt between codes 7 and 8.

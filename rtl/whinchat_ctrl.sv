@@ -8,7 +8,8 @@ module whinchat_ctrl #(
     parameter int TRACK_INTERVAL       = 2048,
     parameter int WINDOW               = 64,      // calibrations a block of the activity check
     parameter int BAND                 = 100663,  // 0.6% in units of 2^-24
-    parameter int STEP                 = 93952    // 0.56% in units of 2^-24
+    parameter int STEP                 = 93952,   // 0.56% in units of 2^-24
+    parameter int TARGET               = -31744   // g - 1 aimed at, -0.19% in units of 2^-24, a multiple of 2^10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -79,7 +80,7 @@ module whinchat_ctrl #(
   logic [15:0]           lfsr_offset;    // LFSR state XOR LFSR_SEED
   logic [3:0]            trim_decided;
   logic                  pending;        // trim_decided lands at the next track start
-  logic signed [21:0]    estimate;       // g - 1 in units of 2^-24
+  logic signed [21:0]    estimate;       // g - 1 - TARGET in units of 2^-24
   logic [5:0]            error_value;    // E of the calibration
   logic [25:0]           product;        // multiplier below bit 18, partial sum above
   logic                  booth_low;      // multiplier bit shifted out last
@@ -89,9 +90,9 @@ module whinchat_ctrl #(
   logic [COUNT_BITS-1:0] calibrations;   // modulo ACQUIRE_CALIBRATIONS
   logic                  tracking;
   logic [1:0]            stage;
-  logic [SAVED_BITS-1:0] saved;          // g - 1 before the neighbouring code was tried
+  logic [SAVED_BITS-1:0] saved;          // estimate before the neighbouring code was tried
   logic                  direction_up;   // direction of the tried code
-  logic                  outside;        // |g - 1| beyond the band
+  logic                  outside;        // |estimate| beyond the band
   logic                  move;
   logic                  move_up;
   logic [9:0]            block_first;    // first full-search code of the activity block
@@ -263,8 +264,10 @@ module whinchat_ctrl #(
   assign partial_total  = {product[25], product[25:18], 1'b1} + {partial_addend, partial_carry};
   assign partial_sum    = partial_total[9:1];
 
-  // 1 + g in units of 2^-14, for g - 1 within +-1/8
-  assign multiplier_first = {3'b000, !estimate[21], {3{estimate[21]}}, estimate[20:10]};
+  // g in units of 2^-14, for g - 1 - TARGET within +-1/8
+  localparam logic [17:0] ONE_AND_TARGET = 18'(16384 + TARGET / 1024);
+
+  assign multiplier_first = ONE_AND_TARGET + {{6{estimate[21]}}, estimate[21:10]};
 
   assign residue_ok  = difference[10:6] == 5'b00000 || difference[10:6] == 5'b11111;
   assign residual_ok = product[25:16] == 10'd0 || product[25:16] == 10'h3FF || product == 26'd1 << 16;
@@ -292,11 +295,11 @@ module whinchat_ctrl #(
   assign active      = active_before || moving;
 
   // ESTIMATE ADDER
-  // One adder takes the LMS step, compares |g - 1| with the band and with the
+  // One adder takes the LMS step, compares |estimate| with the band and with the
   // saved value, and moves g by the nominal step. Against the band it takes
-  // g - 1 - BAND - 1 or g - 1 + BAND by the estimate's sign, and against the
+  // estimate - BAND - 1 or estimate + BAND by the estimate's sign, and against the
   // saved value it subtracts when both have the same sign and adds otherwise,
-  // so in each case the sum keeps the estimate's sign exactly when |g - 1| is
+  // so in each case the sum keeps the estimate's sign exactly when |estimate| is
   // the larger (or, against the saved value, the sum is zero).
   logic [21:0] step_update;
   logic        same_sign;
@@ -493,7 +496,7 @@ module whinchat_ctrl #(
       outside <= estimate_sum[21] == estimate[21];
 
     // TRIM DECISION
-    // Acquisition moves towards g = 1 while |g - 1| is outside the band.
+    // Acquisition moves g towards its target while |estimate| is outside the band.
     // Tracking does too, and within the band tries the neighbouring code
     // once, keeps the better of the two and holds.
     if (learning_late && cycle == DECIDE) begin

@@ -84,13 +84,28 @@ class TrimMoves(unittest.TestCase):
                 calibration.trim_moves(trims, before)
 
 
+class EstimateStatistics(unittest.TestCase):
+    def test_mean_and_spread_of_g(self):
+        setting = model.Calibration()
+        step = 1 << 10
+        estimates = [-setting.target + step, -setting.target - step, -setting.target + 3 * step, -setting.target - 3 * step]
+        mean, spread = calibration.estimate_statistics(estimates, setting)
+        self.assertAlmostEqual(mean, 1.0, places=12)
+        self.assertAlmostEqual(spread, math.sqrt(5) * step / model.ONE, places=12)
+
+    def test_empty_or_garbled_stretch_fails(self):
+        for estimates in ([], None, ["x"], [float("nan")]):
+            with self.assertRaises(MeasurementError):
+                calibration.estimate_statistics(estimates)
+
+
 class Worst(unittest.TestCase):
-    first = {"settle_conversions": 150_000, "gamma_error_pct": 0.1, "estimate_error_pct": 0.02, "static_trim_moves": 0,
-             "sndr_db": 60.5, "sfdr_db": 80.0}
-    second = {"settle_conversions": 230_000, "gamma_error_pct": 0.3, "estimate_error_pct": 0.05, "static_trim_moves": 2,
-              "sndr_db": 59.0, "sfdr_db": 75.0}
+    first = {"settle_conversions": 150_000, "gamma_error_pct": 0.1, "estimate_error_pct": 0.02,
+             "estimate_spread_pct": 0.04, "static_trim_moves": 0, "sndr_db": 60.5, "sfdr_db": 80.0}
+    second = {"settle_conversions": 230_000, "gamma_error_pct": 0.3, "estimate_error_pct": 0.05,
+              "estimate_spread_pct": 0.01, "static_trim_moves": 2, "sndr_db": 59.0, "sfdr_db": 75.0}
     expected = {"settle_conversions": 230_000, "gamma_error_pct": 0.3, "estimate_error_pct": 0.05,
-                "static_trim_moves": 2, "sndr_db": 59.0, "sfdr_db": 75.0}
+                "estimate_spread_pct": 0.04, "static_trim_moves": 2, "sndr_db": 59.0, "sfdr_db": 75.0}
 
     def test_unequal_runs_in_both_orders(self):
         self.assertEqual(calibration.worst([self.first, self.second]), self.expected)
@@ -105,7 +120,7 @@ class Worst(unittest.TestCase):
 
 
 SHORT = model.Calibration(acquire_shift=12, track_shift=14, acquire_calibrations=128, acquire_interval=32,
-                          track_interval=64, window=8)
+                          track_interval=64, window=8, target=0)
 
 
 def ideal_part(gamma_at_mid=1.0125, inverse_step=0.0055):

@@ -82,6 +82,21 @@ class Collect(unittest.TestCase):
             with self.assertRaises(figures.FiguresError):
                 figures.collect([("floorplan", path)])
 
+    def test_rows_kept_from_an_earlier_file(self):
+        with tempfile.TemporaryDirectory() as root:
+            earlier = Path(root) / "figures.csv"
+            rows = [dict(configuration=label, bench="run", where="", name="commit", value=commit, unit="", netlist="")
+                    for label, commit in (("spectrum", "49d08ac"), ("power_sweep", "8b1dfbf"))]
+            rows.append(dict(configuration="spectrum", bench="spectrum", where="tt_chunk_0", name="code1", value="512",
+                             unit="", netlist=""))
+            figures.write(rows, earlier, "49d08ac")
+            kept = figures.collect([("spectrum", earlier)])
+            self.assertEqual([(row["name"], row["value"]) for row in kept], [("commit", "49d08ac"), ("code1", "512")])
+            with self.assertRaises(figures.FiguresError):
+                figures.collect([("floorplan", earlier)])
+            with self.assertRaises(figures.FiguresError):
+                figures.collect([("spectrum", Path(root) / "missing.csv")])
+
     def test_file_of_another_kind_fails(self):
         with tempfile.TemporaryDirectory() as root:
             path = Path(root) / "figures.csv"

@@ -99,7 +99,7 @@ def trimmed_gamma(at_mid, step=0.0056):
 
 
 SHORT = model.Calibration(acquire_shift=12, track_shift=14, acquire_calibrations=128, acquire_interval=32,
-                          track_interval=64, window=8)
+                          track_interval=64, window=8, target=0)
 
 
 def run(search, levels, gamma_at_trim, calibrate=True, trim=model.TRIM_MID):
@@ -230,6 +230,24 @@ class Calibration(unittest.TestCase):
         run(search, tone(5, 89.3), trimmed_gamma(1.02), calibrate=False, trim=3)
         conversion = run(search, tone(1, 89.3), trimmed_gamma(1.02), trim=6)[0]
         self.assertEqual((conversion.trim, search.estimate, search.calibrations), (6, 0, 0))
+
+    def test_target_moves_the_settled_code(self):
+        aimed = model.Calibration(acquire_shift=12, track_shift=14, acquire_calibrations=128, acquire_interval=32,
+                                  track_interval=64, window=8, target=-(74 << model.RESIDUAL_DROP))  # -0.45%
+        settled = {}
+        for setting in (SHORT, aimed):
+            search = model.Search(setting)
+            run(search, tone(8000, 89.3), trimmed_gamma(1.0))
+            settled[setting.target] = (search.trim_in_use, search.stage)
+        self.assertEqual(settled[0], (model.TRIM_MID, model.HOLD))
+        self.assertEqual(settled[aimed.target], (model.TRIM_MID + 1, model.HOLD))
+
+    def test_gain_adds_the_target(self):
+        setting = model.Calibration()
+        self.assertAlmostEqual(setting.gain(0), 1 - 31 / 2 ** 14)
+        self.assertAlmostEqual(setting.gain(-setting.target), 1.0)
+        with self.assertRaises(ValueError):
+            model.Calibration(target=100)
 
     def test_reversed_gamma_gives_an_estimate_below_one(self):
         search = model.Search(model.Calibration(acquire_calibrations=1 << 20, acquire_interval=1 << 20))

@@ -106,6 +106,19 @@ def gamma_ls(error_codes, element_weights, scale=1.0):
     return float(actual @ nominal / energy)
 
 
+def estimate_statistics(estimates, setting=model.Calibration()):
+    """Mean and standard deviation of g over a stretch of conversions, from the estimate register e.
+
+        g_i = 1 + (target + e_i) / 2^24,   mean = sum_i g_i / n,   spread = sqrt(sum_i (g_i - mean)^2 / n)
+    """
+    try:
+        values = measure._series(estimates, "estimates", 1)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"the estimates do not read as numbers: {error}") from None
+    gains = setting.gain(values)
+    return float(np.mean(gains)), float(np.std(gains))
+
+
 def trim_moves(trims, before):
     """Trim changes over a stretch whose conversion before it used code before.
 
@@ -116,8 +129,8 @@ def trim_moves(trims, before):
     return int(np.count_nonzero(np.diff(np.concatenate((start, codes)))))
 
 
-WORST = {"settle_conversions": max, "gamma_error_pct": max, "estimate_error_pct": max, "static_trim_moves": max,
-         "sndr_db": min, "sfdr_db": min}
+WORST = {"settle_conversions": max, "gamma_error_pct": max, "estimate_error_pct": max, "estimate_spread_pct": max,
+         "static_trim_moves": max, "sndr_db": min, "sfdr_db": min}
 
 
 def worst(runs):
@@ -215,7 +228,8 @@ def run(parameters, seed, trim_pins, nominal_frequency, record, setting=model.Ca
         first, end = found
         figures = {"settle_conversions": first}
 
-    # ESTIMATE AT THE END OF THE SETTLED STRETCH
+    # ESTIMATE OVER THE LAST TRACKING INTERVAL OF THE SETTLED STRETCH
+    # Its mean is judged against gamma_ls and its spread on its own, as the calibration budget splits them.
     code = trace.trims[end - 1]
     error_codes = [error for error, updated in zip(trace.error_codes[first:end], trace.updated[first:end]) if updated]
     if found is None and not error_codes:
@@ -223,9 +237,11 @@ def run(parameters, seed, trim_pins, nominal_frequency, record, setting=model.Ca
         error_codes = [error for error, updated in zip(trace.error_codes, trace.updated) if updated]
     ratio = gamma_ls(error_codes, parameters.error_weights,
                      parameters.gamma_at(code) / parameters.gamma_at(model.TRIM_MID))
-    estimate = 1 + trace.estimates[end - 1] / model.ONE
+    interval = setting.track_interval * setting.period
+    mean, spread = estimate_statistics(trace.estimates[max(first, end - interval):end], converter.calibration)
     figures.update(settled_code=code, gamma_error_pct=abs(parameters.gamma_at(code) - 1) * 100,
-                   estimate_error_pct=abs(estimate - ratio) / ratio * 100, estimate=estimate, gamma_ls=ratio)
+                   estimate_error_pct=abs(mean - ratio) / ratio * 100, estimate_spread_pct=spread / ratio * 100,
+                   estimate=mean, gamma_ls=ratio)
 
     # STATIC INPUT, THEN THE RECORD
     before = trace.trims[-1]

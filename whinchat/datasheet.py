@@ -234,7 +234,8 @@ def plots(curves, folder):
 CALIBRATION_FIGURES = (
     ("Conversions to a settled trim", "calibration_settle_conversions", lambda value: f"{value:,.0f}"),
     ("\\|gamma - 1\\| at the settled code, %", "calibration_gamma_error_pct", lambda value: f"{value:.2f}"),
-    ("Estimate against gamma_ls, %", "calibration_estimate_error_pct", lambda value: f"{value:.3f}"),
+    ("Mean estimate against gamma_ls, %", "calibration_estimate_error_pct", lambda value: f"{value:.3f}"),
+    ("Spread of the estimate, %", "calibration_estimate_spread_pct", lambda value: f"{value:.3f}"),
     ("Trim moves at a static input", "calibration_static_trim_moves", lambda value: f"{value:.0f}"),
     ("SNDR with calibrate high, dB", "calibration_sndr_db", lambda value: f"{value:.1f}"),
     ("SFDR with calibrate high, dB", "calibration_sfdr_db", lambda value: f"{value:.1f}"),
@@ -272,7 +273,7 @@ def calibration_curves(found):
         raise DatasheetError(f"the rebuilt model settles after {again} conversions at {where}, "
                              f"the run printed {printed[f'calibration_settle_{label}']:.0f}")
     return dict(where=where, trim=trim, frequency=frequency, settle=again,
-                estimate=1 + np.array(trace.estimates) / model.ONE, trims=np.array(trace.trims))
+                estimate=model.Calibration().gain(np.array(trace.estimates)), trims=np.array(trace.trims))
 
 
 def calibration_plot(curves, folder):

@@ -32,8 +32,21 @@ def printed(label, path):
     return rows
 
 
+def kept(label, path):
+    """The rows of label in an earlier figures file, for a long make target that was not run again."""
+    if not Path(path).is_file():
+        raise FiguresError(f"{path} is missing")
+    _, rows = read(path)
+    found = [row for row in rows if row["configuration"] == label]
+    if not found:
+        raise FiguresError(f"{path} holds no figures of {label}")
+    return found
+
+
 def collect(sources):
     """Rows of COLUMNS from each (label, folder) of a sign-off run or simulation, or (label, file) of figures.
+
+    A file ending in .csv is an earlier figures file, whose rows of that label are kept as they are.
 
     A folder holds spec/values.csv (each row's value at each corner and sample, and its netlist) and a
     command.log a bench run, in which a command bench prints its figures as `name = number`. A whole run also
@@ -45,6 +58,9 @@ def collect(sources):
         folder = Path(folder)
         if folder.suffix == ".txt":
             rows += printed(label, folder)
+            continue
+        if folder.suffix == ".csv":
+            rows += kept(label, folder)
             continue
         commit_path = folder / "commit.txt"
         if commit_path.is_file():

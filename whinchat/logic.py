@@ -31,7 +31,8 @@ SHORT = model.Calibration(period=4, acquire_shift=11, track_shift=13, acquire_ca
                           track_interval=32, window=8)
 PARAMETERS = {"PERIOD": SHORT.period, "ACQUIRE_SHIFT": SHORT.acquire_shift, "TRACK_SHIFT": SHORT.track_shift,
               "ACQUIRE_CALIBRATIONS": SHORT.acquire_calibrations, "ACQUIRE_INTERVAL": SHORT.acquire_interval,
-              "TRACK_INTERVAL": SHORT.track_interval, "WINDOW": SHORT.window, "BAND": SHORT.band, "STEP": SHORT.step}
+              "TRACK_INTERVAL": SHORT.track_interval, "WINDOW": SHORT.window, "BAND": SHORT.band, "STEP": SHORT.step,
+              "TARGET": SHORT.target}
 
 
 class BenchError(RuntimeError):

@@ -17,8 +17,9 @@ TRIM_MID = 8
 TRIM_HIGHEST = 15
 
 # CALIBRATION ARITHMETIC OF THE CONTROL
-# The estimate g is held as its distance from 1 in FRACTION_BITS fractional bits, so that it resets to zero.
-# The control keeps ESTIMATE_BITS of it in two's complement, so g - 1 lies within +-1/8 and wraps beyond.
+# The estimate g is held as its distance from the target, 1 + target, in FRACTION_BITS fractional bits, so that
+# it resets to zero. The control keeps ESTIMATE_BITS of it in two's complement, so it lies within +-1/8 of the
+# target and wraps beyond.
 FRACTION_BITS = 24
 ONE = 1 << FRACTION_BITS
 ESTIMATE_BITS = 22
@@ -54,7 +55,7 @@ def lfsr_next(state, steps=LFSR_STEPS):
 
 
 def wrap_estimate(value):
-    """g - 1 as the control's ESTIMATE_BITS-bit register holds it."""
+    """g - 1 - target as the control's ESTIMATE_BITS-bit register holds it."""
     half = 1 << (ESTIMATE_BITS - 1)
     return (value + half) % (2 * half) - half
 
@@ -86,8 +87,12 @@ class Calibration:
     acquire_interval: int = 512
     track_interval: int = 2048
     window: int = 64                  # calibrations a block of the activity check
-    band: int = round(0.006 * ONE)    # |g - 1| that starts a move, the largest trim step
+    band: int = round(0.006 * ONE)    # distance of g from its target that starts a move, the largest trim step
     step: int = round(0.0056 * ONE)   # nominal gamma step of one trim code, which g follows on a move
+    # The LMS weighs each error element by how often its E occurs, so g settles 0.09 to 0.29% below the gamma
+    # bench's ratio, most at 1 kHz and at ff (model bench on the extraction). The trim aims g at 1 - 0.19%, so
+    # that the ratio itself comes nearest 1.
+    target: int = -31 << RESIDUAL_DROP
 
     def __post_init__(self):
         counts = (self.acquire_calibrations, self.acquire_interval, self.track_interval, self.window)
@@ -100,6 +105,12 @@ class Calibration:
                              f"least {RESIDUAL_DROP} and the tracking shift 0, 2 or 4 above it")
         if not (0 < self.step < 1 << (ESTIMATE_BITS - 1) and 0 < self.band < 1 << (ESTIMATE_BITS - 1)):
             raise ValueError(f"step {self.step} and band {self.band} must be positive and within the estimate's range")
+        if self.target % (1 << RESIDUAL_DROP) or abs(self.target) >= 1 << (ESTIMATE_BITS - 2):
+            raise ValueError(f"target {self.target} must be a multiple of 2^{RESIDUAL_DROP} within the estimate's range")
+
+    def gain(self, estimate):
+        """g from the estimate register."""
+        return 1 + (estimate + self.target) / ONE
 
 
 # STAGES OF THE TRIM DECISION
@@ -117,7 +128,7 @@ class Conversion:
     calibration: bool = False   # a calibration conversion: dithered preset, then the full search
     error_code: int = 0         # error bits kept by the error search
     updated: bool = False       # the calibration stepped the estimate
-    estimate: int = 0           # g - 1 after this conversion, in units of 2^-FRACTION_BITS
+    estimate: int = 0           # g - 1 - target after this conversion, in units of 2^-FRACTION_BITS
 
 
 class Search:
@@ -140,7 +151,7 @@ class Search:
         self.restart(0)
 
     def restart(self, trim):
-        """Calibration from the start: g = 1, the trim at the pins, every count and the activity window."""
+        """Calibration from the start: g at its target, the trim at the pins, every count and the activity window."""
         self.estimate = 0
         self.trim_decided = trim
         self.pending = None     # trim decided, and the track starts still to pass before it is applied
@@ -227,8 +238,8 @@ class Search:
     def learn(self, error, residue, code, miss):
         """One calibration: the activity window, the LMS step on y = D_f - S against E, and the trim decision.
 
-        g <- g + 2^-K (y - g E) E, with g = 1 + estimate / 2^FRACTION_BITS and the product floored. The residual
-        y - g E takes g floored to a multiple of 2^(RESIDUAL_DROP - FRACTION_BITS).
+        g <- g + 2^-K (y - g E) E, with g = 1 + (target + estimate) / 2^FRACTION_BITS and the product floored.
+        The residual y - g E takes g floored to a multiple of 2^(RESIDUAL_DROP - FRACTION_BITS).
         """
         setting = self.calibration
         self.calibrations += 1
@@ -247,7 +258,7 @@ class Search:
             self.active_before = moving
 
         # LMS STEP
-        residual = residue * ONE - (ONE + (self.estimate >> RESIDUAL_DROP << RESIDUAL_DROP)) * error
+        residual = residue * ONE - (ONE + setting.target + (self.estimate >> RESIDUAL_DROP << RESIDUAL_DROP)) * error
         updated = (ERROR_USABLE[0] <= error <= ERROR_USABLE[1] and not miss and abs(residual) <= RESIDUAL_LIMIT
                    and active)
         if updated:
@@ -261,8 +272,9 @@ class Search:
         return updated
 
     def decide_trim(self, acquiring):
-        """Acquisition moves towards g = 1 while |g - 1| exceeds the band. Tracking does too, then within the
-        band tries the neighbouring code once, keeps the better of the two and holds until the band is left."""
+        """Acquisition moves g towards its target while their distance exceeds the band. Tracking does too, then
+        within the band tries the neighbouring code once, keeps the better of the two and holds until the band is
+        left. The estimate register holds that distance with its sign."""
         distance = abs(self.estimate)
         towards = 1 if self.estimate > 0 else -1  # a higher code lowers gamma
         outside = distance > self.calibration.band

@@ -103,11 +103,11 @@ With calibrate high the control estimates the bridge ratio gamma in the backgrou
 
 A calibration steps g only when E lies within 1 to 38, |y - g E| is 4 LSB or less, the full search landed within 300 codes of S, and the input is moving (the full-search codes of the current block of 64 calibrations, or of the block before it, span 2 codes or more). A static input would otherwise bias g by its fraction of an LSB.
 
-The trim follows g in two stages. In acquisition, the first 8,192 calibrations after reset or after calibrate rises, K is 16 and every 512 calibrations the trim moves one code towards g = 1 while |g - 1| exceeds 0.6%. In tracking, K is 20 and every 2,048 calibrations the trim moves while |g - 1| exceeds 0.6%. Within 0.6% it tries the neighbouring code once, keeps whichever gave the smaller |g - 1|, and holds until |g - 1| exceeds 0.6% again. g moves by the nominal step (0.56%) with every trim move. A decided trim is applied at the second track start after its calibration conversion, because the LMS arithmetic runs serially in the conversion between, and every change of trim, from g or from the pins, lands at the rising edge that starts track while the bridge nodes are held at their rails.
+The trim follows g in two stages, and aims it at 1 - 0.19% rather than 1. g settles at gamma_ls, the least-squares ratio of the error elements over the E that occur, which lies 0.09 to 0.29% below the gamma bench's ratio over the corners and seeds, so the target puts that ratio nearest 1 (see Design failures, Calibration). In acquisition, the first 8,192 calibrations after reset or after calibrate rises, K is 16 and every 512 calibrations the trim moves one code towards the target while g lies more than 0.6% from it. In tracking, K is 20 and every 2,048 calibrations the trim moves while g lies more than 0.6% from the target. Within 0.6% it tries the neighbouring code once, keeps whichever gave g nearer the target, and holds until g leaves the band again. g moves by the nominal step (0.56%) with every trim move. A decided trim is applied at the second track start after its calibration conversion, because the LMS arithmetic runs serially in the conversion between, and every change of trim, from g or from the pins, lands at the rising edge that starts track while the bridge nodes are held at their rails.
 
 | Mode change | Effect at the next track start |
 |---|---|
-| calibrate rises | g restarts at 1, the trim at trim[3:0], and the calibration count and the activity window restart |
+| calibrate rises | g restarts at its target, the trim at trim[3:0], and the calibration count and the activity window restart |
 | calibrate falls | the trim returns to trim[3:0] |
 | rst_n low | as calibrate rising, and the history and the LFSR restart too |
 

@@ -84,7 +84,8 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 | flow_cells | at most 1151 | | | | flow | pending, not run |
 | calibration_settle | at most 400000 conversions | | | | model | not run |
 | calibration_gamma | at most 0.5 % | | | | model | not run |
-| calibration_estimate | at most 0.1 % | | | | model | not run |
+| calibration_estimate | at most 0.1 % | | | | model | pending, not run |
+| calibration_spread | at most 0.05 % | | | | model | not run |
 | calibration_static_moves | at most 0 | | | | model | not run |
 | calibration_sndr | at least 57 dB | | | | model | not run |
 | calibration_sfdr | at least 68 dB | | | | model | not run |

@@ -60,6 +60,11 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 - **Comparator noise estimate 3.7 times too high with mismatch.** The noise deck ends its integration window at the drains' largest difference for a +0.3 mV input. With an offset of -6.8 mV (tt, sample 3) that difference reverses, the window ended 23 ps after the clock edge, and the estimate read 1165 uV against 319 uV, which pulled the model's SNDR to 56.9 dB. The model takes the estimate from the deck with device mismatch switched off, and the offset from its own deck with mismatch.
 - **Model against transistors 11 LSB apart at a mismatch seed.** In the first whole run the record printed model_error_lsb of 11, 5 and 3 LSB at its three seeds at tt, against 0 at the nominal corners. Each deck draws its own mismatch, so the comparator offset that the block run measured was not that of the record's comparator. The record bench compares the model at the nominal corners only, which is what model_agreement judges, and says so at a mismatch sample.
 
+## Calibration
+
+- **Trim settled 0.54 to 0.56% from gamma = 1 at ff, with g aimed at 1.** In the first whole run with the calibration mode (CI of 3234230) calibration_gamma read 0.538% at ff_cold, seed 3, and 0.562 and 0.528% at ff_hot, seeds 1 and 3, against 0.5%. The LMS weighs each error element by how often its E occurs, so g settles at gamma_ls, which lies 0.09 to 0.29% below the gamma bench's ratio over the fifteen corners and seeds (0.28% at ff_hot seed 1 with the 1 kHz tone, where the 16 L element reads 0.8% light against the rest). The trim then picks the code whose gamma_ls lies nearest 1, and at ff_hot seed 1 codes 5 and 6 stood 0.28% either side of 1 in gamma_ls, so the choice fell on code 5 with the gamma bench's 1.0056. The trim now aims g at 1 - 0.19%, the middle of that spread, with the target held in the control as a parameter: the estimate register holds g - 1 less the target, so the decision logic is unchanged, and the first product adds the target to 1 + g. The worst case is then half a step plus 0.10% of spread, against half a step plus 0.29% before.
+- **Mean estimate 0.119% from gamma_ls at ff_hot, seed 1, with the target.** Aimed at 1 - 0.19%, that part settles on code 6 in place of code 5, and there the estimate read 0.1004% from gamma_ls at the end of its settled stretch (model bench at ff_hot, three seeds, before the whole run), against 0.078% at worst with g aimed at 1 (CI of 3234230). The reading was one instant of g, so the bench now takes the mean of g over the last tracking interval of the settled stretch against gamma_ls, and its standard deviation on its own (calibration_spread, 0.05%), as the calibration budget splits them. The mean lay 0.119% away with a spread of 0.015%, so the distance is a bias and not noise. y = D_f - S carries the subtraction array's own steps between S and D_f, which gamma_ls, built from the error elements alone, leaves out. calibration_estimate is open in signoff/pending.
+
 ## Record bench
 
 - **Twenty minutes for one corner.** The transient's step of 20 ps also capped the largest step at 20 ps, so ngspice took 186,000 points for 3.2 us. The step is now 0.5 ns, which leaves the largest step to the truncation-error control, and the run takes under six minutes with the same four codes.
