@@ -208,11 +208,11 @@ figures come from the error model with its parameters from block runs on the ext
      - Cb was centred for about 3 Cu of bridge-node parasitics, and Cx had no budget.
      - major
      - whinchat/sizing.py reads Cp, Cx and every group's overlap from the C-only extraction (make sizing)
-       and re-chooses the bridge and the trim unit. It chose 58 units and a 1.45 um trim unit.
-     - Cp is 21.1 fF against 21.9 fF. Cx is 18.5 fF against 3 fF, over its line: it is met4 over met3
+       and re-chooses the bridge and the trim unit. With the binary trim (G3) it chose 60 units and a
+       1.59 um trim unit.
+     - Cp is 21.6 fF against 21.9 fF. Cx is 19.1 fF against 3 fF, over its line: it is met4 over met3
        inside the bridge units (0.32 fF a unit), which the sizing counts in the bridge. gamma_untrimmed
-       reads 2.09% at worst (ff_hot) and 2.14% with mismatch. The extraction centres gamma at 0.989
-       where the sizing puts 0.996.
+       reads 1.13% at worst (ss_cold) and 1.19% with mismatch in CI of 37fb3b4.
    * - W5
      - The bridge's met3 beside bit 9 made the MSB heavy, and a channel under the top plate made bits 0
        to 4 heavy, while a model with nominal weights would pass.
@@ -262,7 +262,9 @@ figures come from the error model with its parameters from block runs on the ext
        cap corner.
      - The gamma bench prints every code's step and the reach either side of code 8, with rows on each
        (trim_step_max, trim_step_min, trim_reach_up, trim_reach_down) at every corner and at the
-       crossed corners. RUN_G3. trim_reach_down is open in signoff/pending: with 1/gamma linear in the
+       crossed corners. In CI of 37fb3b4 every step lies within 0.520 to 0.587% at the five corners and 0.517 to
+       0.590% at the crossed corners, and the reach is 4.51% above code 8 at worst (ff_hot) and 3.64 to
+       3.78% below it (3.62% at ss_cold_passives_low). trim_reach_down is open in signoff/pending: with 1/gamma linear in the
        bridge node's capacitance, steps of at most 0.6% reach at most 3.87% in the seven codes below
        code 8. ``make trim-reach`` with 57 and 63 bridge units trims parts at gamma 0.965 and 1.039 at
        tt to 0.19% and 0.08%, and at ff_hot to 0.38% and 0.03%. With 63 units at ss_cold gamma is 1.049,
@@ -275,7 +277,8 @@ figures come from the error model with its parameters from block runs on the ext
        trim_code, dout). The record bench reads each code in its result cycle and fallback from comp_en
        in the full search's first cycle.
      - Every record bench runs on the 32-bit vector with the control's trim_code driving the core's
-       trim. RUN_F1
+       trim. In CI of 37fb3b4 the record agrees with the model within 1 LSB at every
+       corner.
    * - F2
      - The LMS weighs each error element by how often its E occurs, so g settles 0.09 to 0.19% below the
        gamma bench's ratio, and a 0.1% row against that ratio fails.
@@ -284,7 +287,9 @@ figures come from the error model with its parameters from block runs on the ext
        weights to their nominal weights over the E that updated it. The trim aims g at 1 - 0.19%, the
        middle of the 0.09 to 0.29% that gamma_ls lies below the gamma bench's ratio, so that
        calibration_gamma keeps half a step plus 0.10% in the worst case.
-     - calibration_estimate at every corner and seed (0.1% at most). RUN_F2
+     - calibration_estimate at every corner and seed (0.1% at most). In CI of 37fb3b4 the mean estimate lies within 0.091% of gamma_ls at
+       14 of the 15 corners and seeds and 0.119% at ff_hot seed 1, which is open in signoff/pending
+       (Design failures, Calibration). The spread is 0.025% at most (calibration_spread, 0.05%).
    * - F3
      - With unequal trim steps, a fixed band of half a step made the trim hunt between codes 7 and 8.
      - major
@@ -292,7 +297,9 @@ figures come from the error model with its parameters from block runs on the ext
        2^-16 and a move every 512 calibrations while |g - 1| exceeds 0.6%, then tracking with 2^-20 that
        moves while above 0.6%, tries the neighbouring code once within it, keeps the better and holds.
      - calibration_settle and calibration_gamma at every corner and seed, from trim pins 0 and 15 with
-       tones at 1, 60 and 95 kHz. RUN_F3 The logic bench runs the decision with a short setting through
+       tones at 1, 60 and 95 kHz. In CI of 37fb3b4 every part settles within 196,596 conversions and
+       |gamma - 1| at the settled code is 0.19% at worst, against 0.56% at ff_hot with g aimed at 1 in
+       CI of 3234230. The logic bench runs the decision with a short setting through
        moves, a return and a hold, bit for bit against the model.
    * - F4
      - The plan's calibration benches would have added about 50 CPU-minutes against a saving of about 20.
@@ -308,11 +315,12 @@ figures come from the error model with its parameters from block runs on the ext
      - The first predicted conversion after reset or a history clear is a calibration conversion, and the
        LFSR's seed (0xACE1) gives it a dither of -5.
      - record_calibrate at tt prints E, D_f and S of its third conversion, with rows on its code error and
-       on |y - gamma E| (2 LSB each). RUN_F5
+       on |y - gamma E| (2 LSB each). In CI of 37fb3b4: S = 868, E = 13, D_f = 881, |y - gamma E| = 0.017 LSB, and a code
+       error of 0.50 LSB.
    * - F6
      - A static input biases the estimate by its fraction of an LSB, by up to 1.6%.
      - major
      - The estimate steps only while the full-search codes of the current block of 64 calibrations, or of
        the block before it, span at least 2 codes.
      - calibration_static_moves (none) at every corner and seed, after settling, over 65,600 conversions of
-       a static input. The model's tests hold a static input's estimate at exactly 1. RUN_F6
+       a static input. The model's tests hold a static input's estimate at exactly 1. In CI of 37fb3b4 no part moved its trim.

@@ -24,47 +24,59 @@ The input is sampled on the top plates of a bridged charge-redistribution DAC. E
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 49d08ac with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml, signoff/crossings.toml and signoff/frontend.toml, and all four ended SIGNOFF PASS with every fault caught and signoff/pending empty. All four analog leaves are drawn: the benches simulate their C-only extraction, with the core's own wires as loads from its floorplan, and only the kit's interface cells (buffers, the clock gate and the control's clock tree cells) stay schematics. signoff labels each row "schematic" in its tables, though every run's cells.spice holds Magic's extraction of the drawn leaves; the column From below says what was simulated. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, the key parameters with min, typ and max, and the curves.
+Every figure below comes from one run of `bash .ci/run` in a clean clone of commit 37fb3b4 with an empty HOME, which ran `signoff run` on signoff/whinchat.toml, signoff/cdac.toml, signoff/crossings.toml and signoff/frontend.toml. cdac and frontend ended SIGNOFF PASS. whinchat and crossings ended SIGNOFF OPEN, because rows listed in signoff/pending are missed: trim_reach_down (both), flow_cells and calibration_estimate (whinchat). Every other row is met and every planted fault is caught. All four analog leaves are drawn: the benches simulate their C-only extraction, with the core's own wires as loads from its floorplan, and only the kit's interface cells (buffers, the clock gate and the control's clock tree cells) stay schematics. signoff labels each row "schematic" in its tables, though every run's cells.spice holds Magic's extraction of the drawn leaves; the column From below says what was simulated. Model figures come from the error model (whinchat/model.py), whose parameters come from block runs on that extraction at the same corner and mismatch sample. doc/datasheet.md, written by `make datasheet` from the same run, holds every row with its status, the key parameters with min, typ and max, and the curves.
 
 | Figure | Limit | Value | Where | Bench | From |
 |---|---|---|---|---|---|
-| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.28 LSB | tt | record | extraction |
-| Record code error (record_corners) | 4 LSB at most | 0.35 LSB worst | ff_hot, of 5 corners | record | extraction |
-| Model against transistors on every code of the record (model_agreement) | 1 LSB at most | 1 LSB | every one of 5 corners | record | model against extraction |
+| Record code error, offset and gain removed (record_typical) | 2 LSB at most | 0.50 LSB | tt | record | extraction |
+| Record code error (record_corners) | 4 LSB at most | 0.50 LSB worst | tt, of 5 corners | record | extraction |
+| Model against transistors on every code of the record (model_agreement) | 1 LSB at most | 1 LSB | tt, ff_cold and ff_hot; 0 at ss_cold and ss_hot | record | model against extraction |
 | Record code error with mismatch (record_mismatch) | 2 LSB at most | 0.50 LSB worst | tt, 3 seeds | record | extraction |
-| Mirrored record code error (mirror_record) | 2 LSB at most | 0.12 LSB | tt | record_mirror | extraction |
-| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 29.2 uW | tt, 1.8 V | record | extraction |
-| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 43.7 uW, stretch missed | tt, 1.8 V | record_mirror | extraction |
-| Analog power at the worst of 17 static levels | 60 uW at most | 54.5 uW at -0.18 V, code 450 | tt, 1.8 V | make power-sweep, run of 49d08ac | extraction |
-| Model SNDR, -1 dBFS at 94.97 kHz, after trim (model_sndr) | 57 dB at least, 60 stretch | 60.56 dB worst | ff_hot, 3 seeds a corner | model | model |
-| Model SNDR at tt without mismatch (model_sndr_typical) | 57 dB at least | 60.98 dB | tt | model | model |
-| Model SFDR, same record (model_sfdr) | 68 dB at least | 79.6 dB worst | ff_hot, 3 seeds a corner | model | model |
-| SNDR and SFDR on transistors, 128 samples of a -1 dBFS 78.125 kHz tone | none | 59.97 dB and 71.36 dB; the model on the same samples 60.49 and 70.01 dB, 128 of 128 codes within 1 LSB | tt | make spectrum, run of 49d08ac | extraction |
-| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.0128 LSB worst, 0.0135 with mismatch | ff_cold | switch | extraction |
-| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.9125 V, 1.9205 V with mismatch | ff_cold | switch | extraction |
+| Mirrored record code error (mirror_record) | 2 LSB at most | 0.50 LSB | tt | record_mirror | extraction |
+| Record with calibrate high, code error (record_calibrate_code) | 2 LSB at most | 0.50 LSB | tt | record_calibrate | extraction |
+| Calibration conversion's \|y - gamma E\| (record_calibrate_residual) | 2 LSB at most | 0.017 LSB (S = 868, E = 13, D_f = 881, gamma 1.0013) | tt | record_calibrate | extraction |
+| Analog power with reference current, upper half (analog_power) | 60 uW at most, 30 stretch | 29.1 uW | tt, 1.8 V | record | extraction |
+| Analog power, lower half (mirror_power) | 60 uW at most, 30 stretch | 43.8 uW, stretch missed | tt, 1.8 V | record_mirror | extraction |
+| Analog power at the worst of 17 static levels | 60 uW at most | 54.5 uW at -0.18 V, code 450 | tt, 1.8 V | make power-sweep, run of 49d08ac, before the trim was redrawn | extraction |
+| Model SNDR, -1 dBFS at 94.97 kHz, after trim (model_sndr) | 57 dB at least, 60 stretch | 60.58 dB worst | ff_hot, 3 seeds a corner | model | model |
+| Model SNDR at tt without mismatch (model_sndr_typical) | 57 dB at least | 61.01 dB | tt | model | model |
+| Model SFDR, same record (model_sfdr) | 68 dB at least | 79.0 dB worst | ff_cold, 3 seeds a corner | model | model |
+| SNDR and SFDR on transistors, 128 samples of a -1 dBFS 78.125 kHz tone | none | 59.97 dB and 71.36 dB; the model on the same samples 60.49 and 70.01 dB, 128 of 128 codes within 1 LSB | tt | make spectrum, run of 49d08ac, before the trim was redrawn | extraction |
+| Sampled-value nonlinearity, endpoint fit (switch_linearity) | 0.15 LSB at most | 0.0131 LSB worst, 0.0131 with mismatch | ff_cold | switch | extraction |
+| Largest device voltage over the whole run (switch_stress) | 1.95 V at most | 1.9125 V, 1.9204 V with mismatch | ff_cold | switch | extraction |
 | Drawn switch pair alone into 3.9 pF MIM loads (switch_alone_linearity, switch_alone_stress) | 0.15 LSB, 1.95 V at most | 0.011 LSB, 1.924 V | ff_hot, of 3 corners | switch_alone | extraction |
-| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 2.09% worst, 2.10% with mismatch | ff_hot | gamma | extraction |
-| Gamma error after the model's trim code (gamma_trimmed) | 0.5% at most | 0.20% worst | ff_hot | gamma | extraction |
-| Gamma of the array alone (gamma_array) | 4% at most | 2.10% worst | ff_hot, of 3 corners | array_gamma | extraction |
-| Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.109 LSB | ff_cold | bit_weight | extraction |
+| Untrimmed gamma error at code 8 (gamma_untrimmed) | 4% at most | 1.13% worst, 1.19% with mismatch | ss_cold | gamma | extraction |
+| Gamma error after the model's trim code (gamma_trimmed) | 0.5% at most | 0.13% worst | tt | gamma | extraction |
+| Trim step from each code to the next (trim_step_max, trim_step_min) | 0.45 to 0.6% | 0.520 to 0.587%, 0.517 to 0.590% at the crossed corners | ff_hot to ss_cold | gamma | extraction |
+| Trim reach above code 8 (trim_reach_up) | 4% at least | 4.51% worst, 4.48% at the crossed corners | ff_hot | gamma | extraction |
+| Trim reach below code 8 (trim_reach_down) | 4% at least | 3.64% worst, 3.62% at the crossed corners, missed and open | ff_hot | gamma | extraction |
+| Gamma of the array alone (gamma_array) | 4% at most | 1.14% worst | ff_hot, of 3 corners | array_gamma | extraction |
+| Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.111 LSB | ff_cold | bit_weight | extraction |
 | Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.009 LSB | ff_cold | bridge_leak | extraction |
 | MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extraction |
-| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.45 LSB worst | ss_cold, of 5 corners | fallback | extraction |
+| Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.42 LSB worst | ff_cold, of 5 corners | fallback | extraction |
 | Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extraction |
 | Comparator decision for 0.3 mV (comparator_decision, comparator_alone_decision) | 6 ns at most | 1.84 ns, 1.85 ns alone | ss_cold | comparator, comparator_alone | extraction |
 | Comparator noise, estimate from .noise (comparator_noise) | 450 uV at most | 372 uV | ff_hot | comparator_noise | extraction |
 | Comparator offset with mismatch (comparator_offset) | ±30 mV every seed | -16.9 to 15.8 mV | tt, 30 seeds | comparator_offset | extraction |
 | Comparator offset, mean ± 3 sigma (comparator_offset_3sigma) | ±30 mV | -22.7 to 20.9 mV (mean -0.9, sigma 7.3) | tt, 30 seeds | comparator_offset | extraction |
-| Control against the model's search (logic_bench, logic_conversions) | 0 failures, 1000 conversions at least | 0 failures in 1180 conversions | RTL | logic | RTL |
+| Conversions from reset to a settled trim (calibration_settle) | 400,000 at most | 196,596 worst, 163,828 at best | 5 corners, 3 seeds each, 6 parts a seed | model | model |
+| \|gamma - 1\| at the settled trim code (calibration_gamma) | 0.5% at most | 0.19% worst | tt, seed 1 | model | model |
+| Mean estimate against gamma_ls (calibration_estimate) | 0.1% at most | 0.119% worst, missed and open; 0.091% at every other corner and seed | ff_hot, seed 1 | model | model |
+| Spread of the estimate (calibration_spread) | 0.05% at most | 0.025% worst | ff_hot, seed 2 | model | model |
+| Trim moves at a static input after settling (calibration_static_moves) | 0 | 0 | every corner and seed | model | model |
+| SNDR and SFDR with calibrate high, 95 kHz (calibration_sndr, calibration_sfdr) | 57 dB and 68 dB at least | 60.65 dB and 81.4 dB worst | ff_hot and ff_cold, seed 1 | model | model |
+| Control against the model's search (logic_bench, logic_conversions) | 0 failures, 1000 conversions at least | 0 failures in 3,196 conversions, 1,876 with calibrate high | RTL | logic | RTL |
 | Unknown outputs in the reset test (logic_reset) | 0 | 0 | RTL | logic | RTL |
-| Setup and hold slack with a 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns at least | 0.091 ns slow, 0.285 ns fast | ss 1.6 V 100 C, ff 1.95 V -40 C | flow | routed layout |
+| Setup and hold slack with a 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns at least | 0.087 ns slow, 0.132 ns fast | ss 1.6 V 100 C, ff 1.95 V -40 C | flow | routed layout |
 | Router and electrical violations (flow_violations) | 0 | 0 | routed | flow | routed layout |
+| Standard cells of the routed control (flow_cells) | 1,151 at most (551 and 600 added) | 1,341 (790 added), missed and open | routed | flow | routed layout |
 
-The record's four codes at tt are 737, 814, 881 and 934 (fallback on the first two), and those of the mirrored record are 286, 209, 143 and 90. The mirrored record draws more, because a code below mid clears the MSB that track set. A static input draws more still just below mid: in `make power-sweep` on 49d08ac the worst of 17 levels, -0.18 V at code 450, draws 54.5 uW, within the specification's 60 uW, while the upper half stays between 26.8 and 28.4 uW (see the datasheet's curve). The record's first two conversions are full searches, so the figure includes them as the records' does. The top plates stay between 0.130 and 1.592 V in the 60 kHz record at every corner and between 0.069 and 1.582 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
+The record's four codes at tt are 737, 815, 881 and 934 (fallback on the first two), and those of the mirrored record are 286, 208, 142 and 89. The mirrored record draws more, because a code below mid clears the MSB that track set. A static input draws more still just below mid: in `make power-sweep` on 49d08ac, before the trim was redrawn, the worst of 17 levels, -0.18 V at code 450, drew 54.5 uW, within the specification's 60 uW, while the upper half stayed between 26.8 and 28.4 uW (see the datasheet's curve). The record's first two conversions are full searches, so the figure includes them as the records' does. The top plates stay between 0.130 and 1.592 V in the 60 kHz record at every corner and between 0.069 and 1.584 V in the fallback record, and vdd stays above 1.79 V at tt and 1.694 V at the slow corners with the drivers' decoupling.
 
-The model agrees with the transistors within 1 LSB on all four codes at every corner, and differs by 1 LSB on one code at each: at tt the transistors give 881 where the model gives 880 on the third sample. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (7.3 mV sigma, about 2.5 LSB). The record bench leaves the model out at a mismatch sample.
+The model agrees with the transistors within 1 LSB on all four codes at every corner, and differs by 1 LSB on one code at tt, ff_cold and ff_hot: at tt the transistors give 815 where the model gives 814 on the second sample. The comparison is made at the nominal corners only. Each deck draws its own mismatch, so at a mismatch sample the model's block runs measure another comparator offset than the record's (7.3 mV sigma, about 2.5 LSB). The record bench leaves the model out at a mismatch sample.
 
-The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row on the extraction: switch stress 1.921 V at worst (ss at 1.9 V and -40 C with passives high), gamma 2.11% (ss at 1.7 V and -40 C with passives low), comparator decision 1.76 ns (fs at -40 C) and noise estimate 361 uV.
+The crossed corners (fast and hot at 1.7 V, slow and cold at 1.9 V, passives against transistors, sf and fs) hold every block row on the extraction but trim_reach_down: switch stress 1.921 V at worst (ss at 1.9 V and -40 C with passives high), gamma 1.16% (ff at 1.9 V and 85 C with passives high), comparator decision 1.76 ns (fs at -40 C) and noise estimate 361 uV.
 
 ## Input range
 
@@ -72,10 +84,10 @@ The converter's own full scale is a x 3.2 Vpp, where a is the share of the top p
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a | 0.933 | 0.938 | 0.938 | 0.929 | 0.929 |
-| Clip level, differential | 2.98 Vpp | 3.00 Vpp | 3.00 Vpp | 2.97 Vpp | 2.97 Vpp |
+| a | 0.934 | 0.938 | 0.938 | 0.928 | 0.928 |
+| Clip level, differential | 2.99 Vpp | 3.00 Vpp | 3.00 Vpp | 2.97 Vpp | 2.97 Vpp |
 
-A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 21 to 1005 in the model's 95 kHz records at every corner and seed, so it stays within the codes. A larger input clips at the level above.
+A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 20 to 1006 in the model's 95 kHz records at every corner and seed, so it stays within the codes. A larger input clips at the level above.
 
 ## Ports
 
@@ -113,7 +125,9 @@ The trim follows g in two stages, and aims it at 1 - 0.19% rather than 1. g sett
 
 A host reads what calibration chose on trim_code[3:0]. Once the trim has settled the code can be stored and applied on trim[3:0] with calibrate low, or calibrate can stay high to follow temperature. With calibrate low the converter behaves exactly as it did without the calibration mode, and every record of the specification runs that way.
 
-CALIBRATION_FIGURES
+In CI of 37fb3b4 the model bench ran the calibration from reset at every corner with three mismatch seeds, six parts a seed (Error model). Every part settled within 196,596 conversions (98 ms at 2 MS/s), on a code whose gamma from the gamma runs lies within 0.19% of 1, and held that code through 65,600 conversions of a static input. The spread of g once settled is 0.025% at most. Its mean lies within 0.091% of gamma_ls at every corner and seed but one (0.119% at ff_hot, seed 1), so calibration_estimate is open in signoff/pending. The datasheet plots g and the trim code from reset for the slowest part.
+
+On transistors, the record with calibrate high (record_calibrate, extracted leaves at tt) converts its third conversion as a calibration conversion: S = 868, E = 13 and D_f = 881, so |y - gamma E| is 0.017 LSB with gamma 1.0013 from the gamma run. It draws 35.96 uW against 29.14 uW for the same record with calibrate low, because that conversion also runs the full search. With one calibration conversion in 16, calibration mode adds about (35.96 - 29.14) x 4 / 16 = 1.7 uW at tt.
 
 ## Blocks
 
@@ -124,7 +138,7 @@ CALIBRATION_FIGURES
 | dac_drivers | cells/dac_drivers.spice | an inverter chain for each bit line of each side, last stage from vrefp to vrefn, 40.7 pF of reference decoupling and 10.9 pF on vdd; drawn |
 | comparator | cells/comparator.spice | StrongARM latch with an nfet_01v8_lvt input pair and a NAND set-reset latch; drawn |
 | whinchat_core | cells/whinchat_core.spice | wires the four blocks, with its own wires as loads from the floorplan |
-| whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor and fallback; 551 sky130_fd_sc_hd cells (5,115 um2) through the stock OpenROAD flow (flow/) |
+| whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor, fallback and calibration; 1,341 sky130_fd_sc_hd cells (13,886 um2) through the stock OpenROAD flow (flow/), 551 of them before the calibration mode |
 
 The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py. `make sizing` extracts the drawn array and prints them with the bridge node's parasitics. The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
 
@@ -143,7 +157,7 @@ All four analog leaves are drawn with the kit's MOS generator and hand-drawn MIM
 | cdac_array | 26,048 um2 | 0 errors | match | signoff/cdac.toml |
 | dac_drivers | 33,966 um2 | 0 errors | match | signoff/cdac.toml |
 
-The core, with its route channels, covers 288.4 x 307.5 um, 0.0887 mm2 (88,682 um2, from `make picture`). Its wires, from the floorplan, load topp and topn with 1.55 fF each (20 um of met4 down to the array's sheet), comp_clk with 42.3 fF and dec with 41.2 fF (about 490 um of met3 each from the core's lower edge), and sample with 57.7 fF (674 um of met3 to both switches and the array's bridge reset).
+The core, with its route channels, covers 288.6 x 307.5 um, 0.0888 mm2 (88,768 um2, from `make picture` on 37fb3b4). Its wires, from the floorplan, load topp and topn with 1.55 fF each (20 um of met4 down to the array's sheet), comp_clk with 42.3 fF and dec with 41.2 fF (about 490 um of met3 each from the core's lower edge), and sample with 57.7 fF (674 um of met3 to both switches and the array's bridge reset).
 
 The switch's boosted gate runs in the channel between its two device rows, a row away from vin and the top plate, and the boost capacitor's four plates sit beside the devices. The comparator's input pair is one common-centroid ABBA row with a dummy at each end, the integration capacitors sit side by side on its axis, and the latch and outputs are mirrored about it; topp and topn enter from its lower edge over risers of 5.0 and 5.6 um. Each half of the array is common-centroid, with the n half mirrored, and the bridge, error array and trim sit at the outer edge with a vss dummy column on each side of the bridge. The 1.2 um unit is drawn by the script, which checks its size, because the kit's generator raises a MIM under 2 um to 2 um. The drivers sit in one row a side, and both decoupling capacitors are MIM plates below the rows.
 
@@ -168,7 +182,7 @@ flow/whinchat_ctrl holds the design's configuration and SDC for the stock OpenRO
 
 whinchat/model.py runs the control's search exactly as the RTL does, over sampled inputs, with the switch's transfer and aperture delay, kT/C, the weight of every subtraction bit and error element, gamma at every trim code, the comparator's offset and its noise (an estimate from .noise). The model bench (benches/model.py) measures these on the extraction at its corner and mismatch sample, chooses the trim code whose gamma lies nearest 1, and converts 8192 samples of a -1 dBFS tone at 94.97 kHz (389 cycles). whinchat/spectrum.py computes SNDR and SFDR. The datasheet rebuilds the model from the printed parameters for its plots.
 
-The same bench then runs the control's calibration from reset with the same parameters (whinchat/calibration.py). Six parts start from trim pins 0 and 15, each with a -1 dBFS tone of about 1, 60 or 95 kHz, and run until the stage has held one trim code for two tracking intervals (65,536 conversions), or until 465,536 conversions have run. Each part then converts 65,600 samples of a static input and the 95 kHz record with calibrate high. The calibration rows take the worst of the six parts: the conversions from reset to the last trim change, |gamma - 1| at that code, the estimate at the end of the held stretch against gamma_ls, the trim moves at the static input, and SNDR and SFDR. gamma_ls is the least-squares ratio of the bit-weight run's error elements, scaled to the code in use, to their nominal weights over the E that updated the estimate. The runs convert about two million samples. In `signoff sim` of the model bench at tt on commit ebcf8c2, on a shared machine, they took 44 to 47 s of CPU a run (calibration_cpu_s) at 43,000 to 46,000 samples a second (model_samples_per_s), and the whole bench 201 to 238 s.
+The same bench then runs the control's calibration from reset with the same parameters (whinchat/calibration.py). Six parts start from trim pins 0 and 15, each with a -1 dBFS tone of about 1, 60 or 95 kHz, and run until the stage has held one trim code for two tracking intervals (65,536 conversions), or until 465,536 conversions have run. Each part then converts 65,600 samples of a static input and the 95 kHz record with calibrate high. The calibration rows take the worst of the six parts: the conversions from reset to the last trim change, |gamma - 1| at that code, the mean of g over the last tracking interval of the held stretch against gamma_ls and its standard deviation, the trim moves at the static input, and SNDR and SFDR. gamma_ls is the least-squares ratio of the bit-weight run's error elements, scaled to the code in use, to their nominal weights over the E that updated the estimate. The runs convert about two million samples. In CI of 37fb3b4 they took 52 to 61 s of CPU a run (calibration_cpu_s) at 32,900 to 39,100 samples a second on one thread (model_samples_per_s), and the whole bench 287 to 352 s against 195 to 269 s before.
 
 ## Using it
 
@@ -210,7 +224,7 @@ Run the tests of the product code (the command that .ci/run calls before `signof
 
 `bash .ci/run` builds everything and runs the tests and `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
-After a whole run, `make figures` keeps the run's figures in doc/figures.csv and `make datasheet` writes doc/datasheet.md and its plots from them. `make trim-reach` redraws the bridge in a copy with 57 and 63 units, for gamma of about 0.96 and 1.04 at code 8 at tt, and runs the gamma bench with the model's trim choice at three corners. Its results are in the datasheet, and `make figures` reads them from build/trim_reach.
+After a whole run, `make figures` keeps the run's figures in doc/figures.csv and `make datasheet` writes doc/datasheet.md and its plots from them. `make trim-reach` redraws the bridge in a copy with 57 and 63 units, for gamma of about 0.96 and 1.04 at code 8 at tt, and runs the gamma bench with the model's trim choice at three corners. Its results are in the datasheet, and `make figures` reads them from build/trim_reach. A source of FIGURE_SOURCES that names a figures file (LABEL=doc/figures.csv) keeps that label's rows from it, so that the spectrum and the power sweep need not run again after every whole run. The datasheet names the commit of each.
 
 ## Run time
 
