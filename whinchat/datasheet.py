@@ -322,8 +322,9 @@ def calibration_section(found, commit):
         "With calibrate high, the control estimates gamma in the background and sets the trim itself. Every 16th "
         "predicted conversion is a calibration conversion, whose dithered preset spreads the error E across the "
         "window and whose full search gives D_f, and an LMS fit of y = D_f - S against E gives the estimate g. "
-        "The trim follows g towards 1, first in an acquisition stage and then in a tracking stage that tries the "
-        "neighbouring code once and holds the better.",
+        "The trim follows g towards its target of 1 - 0.19%, where the bridge ratio of the gamma bench comes "
+        "nearest 1, first in an acquisition stage and then in a tracking stage that tries the neighbouring code "
+        "once and holds the better.",
         "",
     ]
     slowest = slowest_calibration(found)

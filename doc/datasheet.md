@@ -4,7 +4,7 @@
 
 whinchat is a 10-bit, 2 MS/s differential predictive SAR ADC on SKY130. Each conversion presets a 10-bit subtraction array to 2D(n-1) - D(n-2), resolves the prediction error with six decisions on an error array behind a bridge capacitor, and falls back to a full ten-step search when the error leaves the window of ±20 codes. A 4-bit trim on each bridge node sets the bridge ratio gamma, and the error model chooses the trim code from gamma measured on the extracted array.
 
-Every figure below comes from one sign-off run of commit 49d08ac482cf: `signoff run` on signoff/whinchat.toml (PASS), signoff/cdac.toml (PASS), signoff/crossings.toml (PASS), signoff/frontend.toml (PASS), whose figures are kept in doc/figures.csv, or from the make target that the section names. The column From says whether a figure comes from the model, a schematic or the extraction. Extraction means the C-only extraction of all four drawn analog leaves (sampling switches, DAC array, DAC drivers and comparator), with the core's own wires estimated from its floorplan and the kit's interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
+Every figure below comes from one sign-off run of commit 37fb3b4b00ef: `signoff run` on signoff/whinchat.toml (OPEN), signoff/cdac.toml (PASS), signoff/crossings.toml (OPEN), signoff/frontend.toml (PASS), whose figures are kept in doc/figures.csv, or from the make target that the section names. The column From says whether a figure comes from the model, a schematic or the extraction. Extraction means the C-only extraction of all four drawn analog leaves (sampling switches, DAC array, DAC drivers and comparator), with the core's own wires estimated from its floorplan and the kit's interface cells as schematics. The model figures come from the error model with its parameters from block runs on that extraction at the same corner and mismatch sample.
 
 ## Key parameters
 
@@ -17,16 +17,16 @@ Min and max are over every corner and mismatch sample that the figure names; typ
 | Analog supply vdd | 1.7 | 1.8 | 1.9 | V | the specification's 5 corners | specification |
 | Temperature | -40 | 27 | 85 | °C |  | specification |
 | Full scale, differential |  | 3.2 |  | Vpp | 2 x vrefp, nominal | design |
-| Clip level, differential | 2.97 | 2.98 | 3.00 | Vpp | a x 3.2 Vpp from the record's gain, 5 corners | extraction |
-| Analog power, upper half | 25.4 | 29.2 | 33.6 | uW | record, 60 kHz at -1 dBFS, 5 corners | extraction |
-| Analog power, lower half |  | 43.7 |  | uW | mirrored record, tt | extraction |
+| Clip level, differential | 2.97 | 2.99 | 3.00 | Vpp | a x 3.2 Vpp from the record's gain, 5 corners | extraction |
+| Analog power, upper half | 25.6 | 29.1 | 33.6 | uW | record, 60 kHz at -1 dBFS, 5 corners | extraction |
+| Analog power, lower half |  | 43.8 |  | uW | mirrored record, tt | extraction |
 | Analog power, worst static level |  | 54.5 |  | uW | tt, -0.18 V (code 450) of 17 levels | extraction |
-| SNDR, model | 60.6 | 61.0 | 61.2 | dB | -1 dBFS at 94.97 kHz after trim, 16 runs over 5 corners and their seeds | model |
+| SNDR, model | 60.6 | 61.0 | 61.3 | dB | -1 dBFS at 94.97 kHz after trim, 16 runs over 5 corners and their seeds | model |
 | SNDR, transistors |  | 60.0 |  | dB | tt, 128 samples at -1 dBFS, 78.12 kHz | extraction |
-| SFDR, model | 79.6 | 83.5 | 87.0 | dB | as SNDR, model | model |
+| SFDR, model | 79.0 | 85.1 | 85.9 | dB | as SNDR, model | model |
 | SFDR, transistors |  | 71.4 |  | dB | as SNDR, transistors | extraction |
 | Comparator offset | -16.9 | -0.9 | 15.8 | mV | tt, 30 seeds, sigma 7.3 mV | extraction |
-| Core area |  | 0.0887 |  | mm² | the four analog leaves as placed in the floorplan | layout |
+| Core area |  | 0.0888 |  | mm² | the four analog leaves as placed in the floorplan | layout |
 
 ## Specification
 
@@ -34,22 +34,22 @@ Rows of the specification, worst over every corner and mismatch sample that the 
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| record_typical | at most 2 LSB | 0.2789 LSB | tt | extraction | record | met |
-| record_corners | at most 4 LSB | 0.3472 LSB | ff_hot | extraction | record | met |
+| record_typical | at most 2 LSB | 0.5024 LSB | tt | extraction | record | met |
+| record_corners | at most 4 LSB | 0.5024 LSB | tt | extraction | record | met |
 | model_agreement | at most 1 LSB | 1 LSB | tt | model against extraction | record | met |
-| analog_power | at most 60 uW | 29.17 uW | tt | extraction | record | met |
-| analog_power_stretch | at most 30 uW | 29.17 uW | tt | extraction | record | stretch, met |
-| switch_linearity | at most 0.15 LSB | 0.0128 LSB | ff_cold | extraction | switch | met |
-| gamma_untrimmed | at most 4 % | 2.09 % | ff_hot | extraction | gamma | met |
-| gamma_trimmed | at most 0.5 % | 0.1979 % | ff_hot | extraction | gamma | met |
-| model_sndr | at least 57 dB | 60.55 dB | ff_hot sample 1 | model | model | met |
-| model_sfdr | at least 68 dB | 79.65 dB | ff_hot sample 1 | model | model | met |
-| model_sndr_stretch | at least 60 dB | 60.55 dB | ff_hot sample 1 | model | model | stretch, met |
+| analog_power | at most 60 uW | 29.14 uW | tt | extraction | record | met |
+| analog_power_stretch | at most 30 uW | 29.14 uW | tt | extraction | record | stretch, met |
+| switch_linearity | at most 0.15 LSB | 0.0131 LSB | ff_cold | extraction | switch | met |
+| gamma_untrimmed | at most 4 % | 1.135 % | ss_cold | extraction | gamma | met |
+| gamma_trimmed | at most 0.5 % | 0.1277 % | tt | extraction | gamma | met |
+| model_sndr | at least 57 dB | 60.58 dB | ff_hot sample 1 | model | model | met |
+| model_sfdr | at least 68 dB | 79.03 dB | ff_cold sample 1 | model | model | met |
+| model_sndr_stretch | at least 60 dB | 60.58 dB | ff_hot sample 1 | model | model | stretch, met |
 | logic_bench | at most 0 | 0 | tt | RTL | logic | met |
-| logic_conversions | at least 1000 | 1180 | tt | RTL | logic | met |
+| logic_conversions | at least 1000 | 3196 | tt | RTL | logic | met |
 | logic_reset | at most 0 | 0 | tt | RTL | logic | met |
-| flow_slack_slow | at least 0 ns | 0.0914 ns | tt | routed layout | flow | met |
-| flow_slack_fast | at least 0 ns | 0.2849 ns | tt | routed layout | flow | met |
+| flow_slack_slow | at least 0 ns | 0.0869 ns | tt | routed layout | flow | met |
+| flow_slack_fast | at least 0 ns | 0.1324 ns | tt | routed layout | flow | met |
 | flow_violations | at most 0 | 0 | tt | routed layout | flow | met |
 
 ## Project rows
@@ -58,57 +58,57 @@ Rows that the project holds beside the specification's, on the blocks, the mirro
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| fallback_record | at most 2 LSB | 0.4452 LSB | ss_cold | extraction | fallback | met |
+| fallback_record | at most 2 LSB | 0.4153 LSB | ff_cold | extraction | fallback | met |
 | fallback_exercised | at least 2 | 2 | tt | extraction | fallback | met |
-| mirror_record | at most 2 LSB | 0.1224 LSB | tt | extraction | record_mirror | met |
-| mirror_power | at most 60 uW | 43.73 uW | tt | extraction | record_mirror | met |
-| mirror_power_stretch | at most 30 uW | 43.73 uW | tt | extraction | record_mirror | stretch, missed |
-| record_calibrate_code | at most 2 LSB | | | | record_calibrate | not run |
-| record_calibrate_residual | at most 2 LSB | | | | record_calibrate | not run |
-| record_mismatch | at most 2 LSB | 0.5029 LSB | tt sample 1 | extraction | record | met |
-| bit_weight | at most 0.25 LSB | 0.1094 LSB | ff_cold | extraction | bit_weight | met |
-| bridge_leak | at most 0.1 LSB | 0.00884 LSB | ff_cold | extraction | bridge_leak | met |
-| trim_step_max | at most 0.6 % | | | | gamma | not run |
-| trim_step_min | at least 0.45 % | | | | gamma | not run |
-| trim_reach_up | at least 4 % | | | | gamma | not run |
-| trim_reach_down | at least 4 % | | | | gamma | pending, not run |
-| switch_stress | at most 1.95 V | 1.913 V | ff_cold | extraction | switch | met |
+| mirror_record | at most 2 LSB | 0.5022 LSB | tt | extraction | record_mirror | met |
+| mirror_power | at most 60 uW | 43.76 uW | tt | extraction | record_mirror | met |
+| mirror_power_stretch | at most 30 uW | 43.76 uW | tt | extraction | record_mirror | stretch, missed |
+| record_calibrate_code | at most 2 LSB | 0.5023 LSB | tt | extraction | record_calibrate | met |
+| record_calibrate_residual | at most 2 LSB | 0.0166 LSB | tt | extraction | record_calibrate | met |
+| record_mismatch | at most 2 LSB | 0.503 LSB | tt sample 3 | extraction | record | met |
+| bit_weight | at most 0.25 LSB | 0.1112 LSB | ff_cold | extraction | bit_weight | met |
+| bridge_leak | at most 0.1 LSB | 0.00883 LSB | ff_cold | extraction | bridge_leak | met |
+| trim_step_max | at most 0.6 % | 0.587 % | ss_cold | extraction | gamma | met |
+| trim_step_min | at least 0.45 % | 0.5198 % | ff_hot | extraction | gamma | met |
+| trim_reach_up | at least 4 % | 4.511 % | ff_hot | extraction | gamma | met |
+| trim_reach_down | at least 4 % | 3.638 % | ff_hot | extraction | gamma | missed, pending |
+| switch_stress | at most 1.95 V | 1.912 V | ff_cold | extraction | switch | met |
 | comparator_decision | at most 6 ns | 1.838 ns | ss_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | tt | extraction | comparator | met |
 | comparator_noise | at most 450 uV | 372.2 uV | ff_hot | extraction | comparator_noise | met |
-| switch_linearity_mismatch | at most 0.15 LSB | 0.0135 LSB | ff_cold sample 1 | extraction | switch | met |
-| switch_stress_mismatch | at most 1.95 V | 1.921 V | ff_cold sample 1 | extraction | switch | met |
-| gamma_untrimmed_mismatch | at most 4 % | 2.097 % | ff_hot sample 2 | extraction | gamma | met |
+| switch_linearity_mismatch | at most 0.15 LSB | 0.0131 LSB | ff_cold sample 1 | extraction | switch | met |
+| switch_stress_mismatch | at most 1.95 V | 1.92 V | ff_cold sample 1 | extraction | switch | met |
+| gamma_untrimmed_mismatch | at most 4 % | 1.193 % | ss_cold sample 1 | extraction | gamma | met |
 | comparator_offset | -30 to 30 mV | -16.93 mV | tt sample 23 | extraction | comparator_offset | met |
 | comparator_offset_3sigma | -30 to 30 mV | 20.91 mV | tt, 3sigma of 30 samples | extraction | comparator_offset | met |
-| flow_cells | at most 1151 | | | | flow | pending, not run |
-| calibration_settle | at most 400000 conversions | | | | model | not run |
-| calibration_gamma | at most 0.5 % | | | | model | not run |
-| calibration_estimate | at most 0.1 % | | | | model | pending, not run |
-| calibration_spread | at most 0.05 % | | | | model | not run |
-| calibration_static_moves | at most 0 | | | | model | not run |
-| calibration_sndr | at least 57 dB | | | | model | not run |
-| calibration_sfdr | at least 68 dB | | | | model | not run |
-| model_sndr_typical | at least 57 dB | 60.98 dB | tt | model | model | met |
+| flow_cells | at most 1151 | 1341 | tt | routed layout | flow | missed, pending |
+| calibration_settle | at most 400000 conversions | 1.966e+05 conversions | tt sample 1 | model | model | met |
+| calibration_gamma | at most 0.5 % | 0.188 % | tt sample 1 | model | model | met |
+| calibration_estimate | at most 0.1 % | 0.1191 % | ff_hot sample 1 | model | model | missed, pending |
+| calibration_spread | at most 0.05 % | 0.0252 % | ff_hot sample 2 | model | model | met |
+| calibration_static_moves | at most 0 | 0 | tt sample 1 | model | model | met |
+| calibration_sndr | at least 57 dB | 60.65 dB | ff_hot sample 1 | model | model | met |
+| calibration_sfdr | at least 68 dB | 81.36 dB | ff_cold sample 1 | model | model | met |
+| model_sndr_typical | at least 57 dB | 61.01 dB | tt | model | model | met |
 
 The drawn cells alone, in signoff/cdac.toml:
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| gamma_array | at most 4 % | 2.099 % | ff_hot | extraction | array_gamma | met |
+| gamma_array | at most 4 % | 1.135 % | ff_hot | extraction | array_gamma | met |
 | msb_settling | at most 8.5 ns | 7.184 ns | ss_cold | extraction | driver_settling | met |
 
 The block benches at the crossed corners, in signoff/crossings.toml:
 
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
-| switch_linearity | at most 0.15 LSB | 0.0094 LSB | ss_cold_passives_low | extraction | switch | met |
+| switch_linearity | at most 0.15 LSB | 0.0099 LSB | ss_cold_passives_low | extraction | switch | met |
 | switch_stress | at most 1.95 V | 1.921 V | ss_cold_high_supply | extraction | switch | met |
-| gamma_untrimmed | at most 4 % | 2.107 % | ss_cold_passives_low | extraction | gamma | met |
-| trim_step_max | at most 0.6 % | | | | gamma | not run |
-| trim_step_min | at least 0.45 % | | | | gamma | not run |
-| trim_reach_up | at least 4 % | | | | gamma | not run |
-| trim_reach_down | at least 4 % | | | | gamma | pending, not run |
+| gamma_untrimmed | at most 4 % | 1.155 % | ff_hot_passives_high | extraction | gamma | met |
+| trim_step_max | at most 0.6 % | 0.59 % | ff_hot_passives_high | extraction | gamma | met |
+| trim_step_min | at least 0.45 % | 0.5167 % | ss_cold_passives_low | extraction | gamma | met |
+| trim_reach_up | at least 4 % | 4.483 % | ss_cold_passives_low | extraction | gamma | met |
+| trim_reach_down | at least 4 % | 3.616 % | ss_cold_passives_low | extraction | gamma | missed, pending |
 | comparator_decision | at most 6 ns | 1.761 ns | fs_cold | extraction | comparator | met |
 | comparator_wrong_decisions | at most 0 | 0 | ff_hot_low_supply | extraction | comparator | met |
 | comparator_noise | at most 450 uV | 361.4 uV | ff_hot_low_supply | extraction | comparator_noise | met |
@@ -127,11 +127,11 @@ The converter's own full scale is a x 3.2 Vpp differential, where a is the subtr
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a, record | 0.933 | 0.938 | 0.938 | 0.929 | 0.929 |
-| a, model block runs | 0.935 | 0.940 | 0.940 | 0.929 | 0.929 |
-| Clip level, Vpp | 2.98 | 3.00 | 3.00 | 2.97 | 2.97 |
-| Lowest model code | 24 to 26 | 26 to 29 | 26 to 29 | 21 to 23 | 21 to 23 |
-| Highest model code | 999 to 1002 | 997 to 1000 | 997 to 1000 | 1003 to 1005 | 1003 to 1005 |
+| a, record | 0.934 | 0.938 | 0.938 | 0.928 | 0.928 |
+| a, model block runs | 0.934 | 0.939 | 0.939 | 0.928 | 0.928 |
+| Clip level, Vpp | 2.99 | 3.00 | 3.00 | 2.97 | 2.97 |
+| Lowest model code | 23 to 26 | 25 to 28 | 26 to 28 | 20 to 22 | 20 to 22 |
+| Highest model code | 1000 to 1003 | 997 to 1000 | 998 to 1000 | 1003 to 1006 | 1004 to 1006 |
 
 The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level gives code 0 or 1023.
 
@@ -141,10 +141,10 @@ Analog supply and reference power at tt and 1.8 V over 96 cycles of the 60 kHz r
 
 | Half of the range | Bench | Codes | Power |
 |---|---|---|---|
-| Upper | record | 737, 814, 881, 934 | 29.2 uW |
-| Lower | record_mirror | 286, 209, 143, 90 | 43.7 uW |
+| Upper | record | 737, 815, 881, 934 | 29.1 uW |
+| Lower | record_mirror | 286, 208, 142, 89 | 43.8 uW |
 
-The converter draws 43.7 uW on the records, against the specification's 60 uW and its 30 uW stretch.
+The converter draws 43.8 uW on the records, against the specification's 60 uW and its 30 uW stretch.
 
 `make power-sweep` ran the record with static inputs at 17 levels across the range at tt on commit 49d08ac482cf (extraction). Each figure is the analog supply and reference power over the record's four conversions, the first two of which are full searches.
 
@@ -178,53 +178,69 @@ gamma is measured on the extracted array at code 8, the model chooses the trim c
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gamma at code 8 | 0.9900 to 0.9908 | 0.9986 to 0.9994 | 0.9986 to 0.9994 | 0.9791 to 0.9799 | 0.9790 to 0.9799 |
-| Trim code, gamma bench | 7 | 8 | 8 | 5 | 5 |
-| gamma after trim | 0.9981 to 0.9989 | 0.9986 to 0.9994 | 0.9986 to 0.9994 | 0.9980 to 0.9988 | 0.9980 to 0.9988 |
-| Trim code, model bench | 7 | 8 | 8 | 5 | 5 |
-| Reach of code 0 | +4.8% | +4.8% | +4.8% | +4.8% | +4.8% |
-| Reach of code 15 | -3.6% | -3.7% | -3.7% | -3.6% | -3.6% |
+| gamma at code 8 | 1.0009 to 1.0019 | 1.0110 to 1.0119 | 1.0109 to 1.0119 | 0.9885 to 0.9894 | 0.9884 to 0.9894 |
+| Trim code, gamma bench | 8 | 10 | 10 | 6 | 6 |
+| gamma after trim | 1.0009 to 1.0019 | 0.9997 to 1.0006 | 0.9997 to 1.0006 | 0.9993 to 1.0002 | 0.9992 to 1.0001 |
+| Trim code, model bench | 8 | 10 | 10 | 6 | 6 |
+| Reach of code 0 | +4.6% | +4.7% | +4.7% | +4.5% | +4.5% |
+| Reach of code 15 | -3.7% | -3.8% | -3.8% | -3.6% | -3.6% |
 
-Mismatch samples show a range. The reach is gamma at code 0 or 15 against gamma at code 8, from the measured codes 0, 1, 2, 4 and 8, because 1/gamma is linear in the trim capacitance. A trim step lowers gamma by about 0.52% at tt.
+Mismatch samples show a range. The reach is gamma at code 0 or 15 against gamma at code 8, from the measured codes 0, 1, 2, 4 and 8, because 1/gamma is linear in the trim capacitance. A trim step lowers gamma by about 0.58% at tt.
 
-Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge with 56 and 62 units in a copy and runs the gamma bench on each extraction (run on commit cc37b29565d6 with uncommitted changes and de31e7b45980):
+Design review R8 asks whether the trim reaches far enough. `make trim-reach` redraws the bridge with 57 and 63 units in a copy and runs the gamma bench on each extraction (run on commit 37fb3b4b00ef):
 
 | Bridge units | Corner | gamma at code 8 | Trim code | gamma after trim | Error after trim |
 |---|---|---|---|---|---|
-| 56 | tt | 0.9642 | 2 | 0.9998 | 0.02% |
-| 56 | ss_cold | 0.9727 | 3 | 1.0030 | 0.30% |
-| 56 | ff_hot | 0.9535 | 0 | 0.9997 | 0.03% |
-| 62 | tt | 1.0401 | 15 | 1.0031 | 0.31% |
-| 62 | ss_cold | 1.0491 | 15 | 1.0116 | 1.16% |
-| 62 | ff_hot | 1.0286 | 13 | 1.0022 | 0.22% |
+| 57 | tt | 0.9646 | 2 | 0.9981 | 0.19% |
+| 57 | ss_cold | 0.9741 | 3 | 1.0026 | 0.26% |
+| 57 | ff_hot | 0.9527 | 0 | 0.9962 | 0.38% |
+| 63 | tt | 1.0390 | 15 | 1.0008 | 0.08% |
+| 63 | ss_cold | 1.0492 | 15 | 1.0099 | 0.99% |
+| 63 | ff_hot | 1.0264 | 13 | 0.9997 | 0.03% |
 
-The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with 62 units at ss_cold (gamma 1.049 at code 8, 1.16% left at code 15).
+The trim misses 0.5% only where gamma at code 8 lies beyond its reach, with 63 units at ss_cold (gamma 1.049 at code 8, 0.99% left at code 15).
 
 ## Calibration
 
-With calibrate high, the control estimates gamma in the background and sets the trim itself. Every 16th predicted conversion is a calibration conversion, whose dithered preset spreads the error E across the window and whose full search gives D_f, and an LMS fit of y = D_f - S against E gives the estimate g. The trim follows g towards 1, first in an acquisition stage and then in a tracking stage that tries the neighbouring code once and holds the better.
+With calibrate high, the control estimates gamma in the background and sets the trim itself. Every 16th predicted conversion is a calibration conversion, whose dithered preset spreads the error E across the window and whose full search gives D_f, and an LMS fit of y = D_f - S against E gives the estimate g. The trim follows g towards its target of 1 - 0.19%, where the bridge ratio of the gamma bench comes nearest 1, first in an acquisition stage and then in a tracking stage that tries the neighbouring code once and holds the better.
 
-The run of commit 49d08ac482cf predates the model bench's calibration runs and printed none of their figures, so this section gives the trim's steps alone.
+The model bench runs the calibration from reset at every corner and mismatch sample after its own record: trim pins at 0 and at 15, each with a -1 dBFS tone at 1, 60 and 95 kHz until the trim has held through two tracking intervals, then 65,600 conversions of a static input, then the 95 kHz record with calibrate high. Each figure is the worst of the six runs (model).
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Conversions to a settled trim | 196,596 | 196,596 | 196,596 | 196,596 | 196,596 |
+| \|gamma - 1\| at the settled code, % | 0.09 to 0.19 | 0.02 to 0.07 | 0.03 to 0.06 | 0.01 to 0.07 | 0.01 to 0.08 |
+| Mean estimate against gamma_ls, % | 0.031 to 0.066 | 0.042 to 0.054 | 0.034 to 0.067 | 0.035 to 0.091 | 0.049 to 0.119 |
+| Spread of the estimate, % | 0.015 to 0.023 | 0.010 to 0.025 | 0.009 to 0.018 | 0.010 to 0.018 | 0.010 to 0.025 |
+| Trim moves at a static input | 0 | 0 | 0 | 0 | 0 |
+| SNDR with calibrate high, dB | 61.0 to 61.1 | 61.2 to 61.3 | 60.9 to 61.0 | 61.0 to 61.1 | 60.6 to 60.7 |
+| SFDR with calibrate high, dB | 81.8 to 85.5 | 84.2 to 85.3 | 82.5 to 85.1 | 81.4 to 84.9 | 82.6 to 84.3 |
+
+The settle count runs from reset to the last trim change. The estimate is judged against gamma_ls, the least-squares ratio of the bit-weight run's error elements to their nominal weights over the E that updated g, because the LMS weighs each element by how often it is kept and so settles below the gamma runs' ratio (design review F2).
+
+The plot rebuilds the model from the figures that the model bench printed at the sample with the longest settle (ff_cold_sample_1) and repeats its slowest run, from trim pins 0 with the 1 kHz tone. The dotted line marks the last trim change.
+
+![Estimate and trim code from reset](calibration.png)
 
 The trim's step from each code to the next, in % of gamma at the lower code, comes from gamma at codes 0, 1, 2, 4 and 8 of the model bench's gamma runs (extraction), because 1/gamma is linear in the trim capacitance. Mismatch samples show a range.
 
 | Codes | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 to 1 | 0.52 | 0.53 | 0.53 | 0.51 | 0.51 |
-| 1 to 2 | 0.58 | 0.58 | 0.58 | 0.57 | 0.57 |
-| 2 to 3 | 0.51 to 0.52 | 0.52 | 0.52 | 0.50 | 0.50 |
-| 3 to 4 | 0.69 | 0.67 | 0.67 to 0.68 | 0.70 to 0.71 | 0.71 |
-| 4 to 5 | 0.51 | 0.52 | 0.52 | 0.50 | 0.50 |
-| 5 to 6 | 0.56 to 0.57 | 0.56 to 0.57 | 0.56 to 0.57 | 0.56 | 0.56 |
-| 6 to 7 | 0.50 | 0.51 | 0.51 | 0.49 | 0.49 |
-| 7 to 8 | 0.79 to 0.81 | 0.76 to 0.77 | 0.76 to 0.77 | 0.83 to 0.84 | 0.83 to 0.85 |
-| 8 to 9 | 0.50 | 0.50 to 0.51 | 0.50 to 0.51 | 0.49 | 0.49 |
-| 9 to 10 | 0.55 | 0.55 | 0.55 | 0.54 to 0.55 | 0.54 to 0.55 |
-| 10 to 11 | 0.49 | 0.50 | 0.50 | 0.48 | 0.48 |
-| 11 to 12 | 0.66 | 0.64 | 0.64 to 0.65 | 0.67 to 0.68 | 0.67 to 0.68 |
-| 12 to 13 | 0.49 | 0.49 | 0.49 | 0.48 | 0.47 to 0.48 |
-| 13 to 14 | 0.54 | 0.54 | 0.54 | 0.53 to 0.54 | 0.53 to 0.54 |
-| 14 to 15 | 0.48 | 0.49 | 0.49 | 0.47 | 0.47 |
+| 0 to 1 | 0.58 | 0.59 | 0.58 to 0.59 | 0.56 | 0.56 |
+| 1 to 2 | 0.57 | 0.58 | 0.58 | 0.55 to 0.56 | 0.55 to 0.56 |
+| 2 to 3 | 0.57 | 0.58 | 0.58 | 0.56 | 0.56 |
+| 3 to 4 | 0.56 | 0.57 | 0.57 | 0.54 to 0.55 | 0.54 to 0.55 |
+| 4 to 5 | 0.56 | 0.57 | 0.57 | 0.55 | 0.55 |
+| 5 to 6 | 0.56 | 0.57 | 0.57 | 0.54 to 0.55 | 0.54 to 0.55 |
+| 6 to 7 | 0.56 | 0.57 | 0.56 to 0.57 | 0.54 | 0.54 |
+| 7 to 8 | 0.55 to 0.56 | 0.56 to 0.57 | 0.56 to 0.57 | 0.54 to 0.55 | 0.54 |
+| 8 to 9 | 0.55 | 0.56 | 0.56 | 0.54 | 0.54 |
+| 9 to 10 | 0.54 to 0.55 | 0.55 to 0.56 | 0.55 to 0.56 | 0.53 | 0.53 |
+| 10 to 11 | 0.54 to 0.55 | 0.55 | 0.55 | 0.53 | 0.53 |
+| 11 to 12 | 0.53 to 0.54 | 0.54 to 0.55 | 0.54 to 0.55 | 0.52 to 0.53 | 0.52 to 0.53 |
+| 12 to 13 | 0.54 | 0.55 | 0.55 | 0.53 | 0.53 |
+| 13 to 14 | 0.53 to 0.54 | 0.54 | 0.54 | 0.52 | 0.52 |
+| 14 to 15 | 0.53 | 0.54 | 0.54 | 0.52 | 0.52 |
 
 ## Error model
 
@@ -232,8 +248,8 @@ The model runs the control's search over the sampled input, with the switch's tr
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, dB | 60.9 to 61.0 | 61.1 to 61.2 | 60.9 to 61.0 | 61.0 to 61.1 | 60.6 |
-| SFDR, dB | 81.9 to 84.9 | 81.5 to 87.0 | 82.5 to 85.1 | 79.9 to 82.6 | 79.6 to 82.6 |
+| SNDR, dB | 61.0 to 61.1 | 61.2 to 61.3 | 60.9 to 61.0 | 61.0 to 61.1 | 60.6 to 60.8 |
+| SFDR, dB | 79.8 to 85.9 | 84.6 to 85.7 | 82.4 to 85.4 | 79.0 to 85.0 | 80.5 to 84.7 |
 | Comparator noise estimate, uV | 279 | 196 | 292 | 255 | 372 |
 | kT/C, uV | 43 | 34 | 42 | 43 | 53 |
 
@@ -243,7 +259,7 @@ The model runs the control's search over the sampled input, with the switch's tr
 
 ![SNDR against frequency and level](model_sndr.png)
 
-DNL lies within ±0.20 LSB and INL within ±0.20 LSB at that sample. Above the clip level SNDR falls, because the codes saturate.
+DNL lies within ±0.22 LSB and INL within ±0.18 LSB at that sample. Above the clip level SNDR falls, because the codes saturate.
 
 ## Spectrum on transistors
 
@@ -270,16 +286,16 @@ All four analog leaves are drawn, and each passes DRC (KLayout's deck and Magic'
 |---|---|---|
 | sampling_switch | frontend | 1,100 um² |
 | comparator | frontend | 201 um² |
-| cdac_array | cdac | 26,048 um² |
+| cdac_array | cdac | 26,074 um² |
 | dac_drivers | cdac | 33,966 um² |
-| core, with route channels | floorplan | 88,682 um² (288.4 x 307.5 um) |
+| core, with route channels | floorplan | 88,768 um² (288.6 x 307.5 um) |
 
 | Core wire | Length | Capacitance to vss |
 |---|---|---|
 | topp | 20.4 um | 1.55 fF |
 | topn | 20.4 um | 1.55 fF |
-| comp_clk | 493.9 um | 42.32 fF |
-| dec | 480.7 um | 41.19 fF |
-| sample | 673.7 um | 57.73 fF |
+| comp_clk | 494.0 um | 42.34 fF |
+| dec | 480.8 um | 41.20 fF |
+| sample | 674.0 um | 57.76 fF |
 
 ![The four leaves placed as in the floorplan](core_layout.png)
