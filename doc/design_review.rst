@@ -307,7 +307,10 @@ figures come from the error model with its parameters from block runs on the ext
      - No trim-step record. The calibration runs sit in the model bench, which already makes the block runs
        that they need, the calibration record runs at tt only, and the logic bench runs the control with
        a short setting of its parameters.
-     - CI's CPU-minutes against the run of c37d361 on the same machine. RUN_F4
+     - CI's CPU-minutes against the run of c37d361 on the same machine type (436 CPU-minutes, shared and
+       with three record time-outs). CI of 3234230 took 383.3 CPU-minutes and CI of 37fb3b4 433.5, on
+       the 8-core machine of the README's run times. A rerun of c37d361 on that machine beside other work
+       passed its record time-outs again, and its .ci/run prints no CPU-minutes.
    * - F5
      - The first calibration could have come at conversion 18, and the record's prediction errors of 10
        to 14 codes saturate E for a dither of -6 or less.

@@ -228,16 +228,18 @@ After a whole run, `make figures` keeps the run's figures in doc/figures.csv and
 
 ## Run time
 
-These are benchmarks of the CI run above, not timed tests. The record runs 3.2 us of the whole core with the control in Verilator. With all four leaves extracted it took 316 to 505 s of CPU a run on one thread (cpu_s, fourteen runs of record, record_mirror and fallback), and 475 to 555 s with the model's block runs, with up to eight runs side by side on 8 cores, against an aim of 5 minutes. Before the switches and comparator were drawn it took 261 to 322 s; drawn, 741 s at tt with ngspice's default step control, which the co-simulated control's bridges tighten (see Design failures, Record bench), and keeping that control's tolerance halved it. The model bench took 195 to 269 s a run and the flow 475 s of CPU (312 s of wall time) on four threads.
+These are benchmarks of the CI run above, not timed tests. The record runs 3.2 us of the whole core with the control in Verilator. With all four leaves extracted it took 316 to 505 s of CPU a run on one thread in earlier runs, against an aim of 5 minutes. Before the switches and comparator were drawn it took 261 to 322 s; drawn, 741 s at tt with ngspice's default step control, which the co-simulated control's bridges tighten (see Design failures, Record bench), and keeping that control's tolerance halved it. The model bench took 287 to 352 s a run in the run of 37fb3b4 with its calibration runs (52 to 61 s of them), against 195 to 269 s before, and the logic bench 22 to 32 s.
 
 | CI run | Machine | Wall minutes | CPU-minutes | Verdicts |
 |---|---|---|---|---|
-| 49d08ac, this state | 8 cores (Xeon at 2.0 GHz, one thread a core) | 62.4 | 383.7 | four SIGNOFF PASS, every fault caught |
-| aaea7a0, the same circuit with this datasheet, alone on the machine | the same machine | 55.2 | 337.0 | four SIGNOFF PASS, every fault caught |
+| 37fb3b4, this state | 8 cores (Xeon at 2.0 GHz, one thread a core) | 73.1 | 433.5 | cdac and frontend SIGNOFF PASS, whinchat and crossings SIGNOFF OPEN on the rows in signoff/pending, every fault caught |
+| 3234230, the calibration with g aimed at 1 | the same machine | 62.2 | 383.3 | whinchat SIGNOFF FAIL on calibration_gamma (0.562% at ff_hot, seed 1), every fault caught |
+| 49d08ac, the drawn front end | the same machine | 62.4 | 383.7 | four SIGNOFF PASS, every fault caught |
+| aaea7a0, the same circuit with its datasheet, alone on the machine | the same machine | 55.2 | 337.0 | four SIGNOFF PASS, every fault caught |
 | c37d361, before the front end was drawn | the same machine, shared with other simulations | 107.5 | 436 | whinchat SIGNOFF FAIL: three record runs passed their 20-minute time-out on the shared machine |
 | 381f700, the first whole run | another 8-core machine | 33 | 185 | three SIGNOFF PASS (the configurations of that time) |
 
-The run of 49d08ac shared the machine with `make spectrum` at the lowest scheduling priority (nice 19) and, in its first half hour, with three gamma runs of `make trim-reach` (nice 15) and one `signoff run` of signoff/frontend.toml (nice 10). The run of c37d361 shared the machine with this project's other simulations, up to twelve runs on eight cores, so its wall time and its three time-outs say little about a quiet machine, and its CPU-minutes, counted by the shell's `times`, are those of the runs that it made. The record and fallback benches now allow 30 minutes a run. The aim is 30 minutes of wall time on 8 cores, against a hard limit of 120.
+The run of 37fb3b4 shared the machine for its first half hour with `make trim-reach` (six gamma runs and two layout builds, nice 10) and `make picture`, and the run of 3234230 with one model bench at ff_hot and one flow in its last half hour. The run of 49d08ac shared the machine with `make spectrum` at the lowest scheduling priority (nice 19) and, in its first half hour, with three gamma runs of `make trim-reach` (nice 15) and one `signoff run` of signoff/frontend.toml (nice 10). The run of c37d361 shared the machine with this project's other simulations, up to twelve runs on eight cores, so its wall time and its three time-outs say little about a quiet machine, and its CPU-minutes, counted by the shell's `times`, are those of the runs that it made. c37d361 was run again beside other work on the machine of 37fb3b4, and three of its record runs passed their time-out again; its .ci/run prints no CPU-minutes. The record and fallback benches allow 30 minutes a run. The aim is 30 minutes of wall time on 8 cores, against a hard limit of 120.
 
 ## Documents
 
