@@ -239,7 +239,7 @@ These are benchmarks of the CI run above, not timed tests. The record runs 3.2 u
 | c37d361, before the front end was drawn | the same machine, shared with other simulations | 107.5 | 436 | whinchat SIGNOFF FAIL: three record runs passed their 20-minute time-out on the shared machine |
 | 381f700, the first whole run | another 8-core machine | 33 | 185 | three SIGNOFF PASS (the configurations of that time) |
 
-The run of 37fb3b4 shared the machine for its first half hour with `make trim-reach` (six gamma runs and two layout builds, nice 10) and `make picture`, and the run of 3234230 with one model bench at ff_hot and one flow in its last half hour. The run of 49d08ac shared the machine with `make spectrum` at the lowest scheduling priority (nice 19) and, in its first half hour, with three gamma runs of `make trim-reach` (nice 15) and one `signoff run` of signoff/frontend.toml (nice 10). The run of c37d361 shared the machine with this project's other simulations, up to twelve runs on eight cores, so its wall time and its three time-outs say little about a quiet machine, and its CPU-minutes, counted by the shell's `times`, are those of the runs that it made. c37d361 was run again beside other work on the machine of 37fb3b4, and three of its record runs passed their time-out again; its .ci/run prints no CPU-minutes. The record and fallback benches allow 30 minutes a run. The aim is 30 minutes of wall time on 8 cores, against a hard limit of 120.
+The run of 37fb3b4 shared the machine for its first half hour with `make trim-reach` (six gamma runs and two layout builds, nice 10) and `make picture`, and the run of 3234230 with one model bench at ff_hot and one flow in its last half hour. The run of 49d08ac shared the machine with `make spectrum` at the lowest scheduling priority (nice 19) and, in its first half hour, with three gamma runs of `make trim-reach` (nice 15) and one `signoff run` of signoff/frontend.toml (nice 10). The run of c37d361 shared the machine with this project's other simulations, up to twelve runs on eight cores, so its wall time and its three time-outs say little about a quiet machine, and its CPU-minutes, counted by the shell's `times`, are those of the runs that it made. c37d361 was run again beside other work on the machine of 37fb3b4, its record and fallback runs passed their 20-minute time-out again, and its .ci/run prints no CPU-minutes. The record and fallback benches allow 30 minutes a run. The aim is 30 minutes of wall time on 8 cores, against a hard limit of 120.
 
 ## Documents
 
