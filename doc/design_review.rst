@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
 reading of the plan and the specification added cases S1 and S2. The first landing was then read with its waveforms
 (cases V1 to V7), and the plan for the drawn core against the kit's rule decks and generators (cases W1 to
 W5). The converter that landed with every row met was read again and measured (cases G1 to G4), and the plan for the calibration mode was read
-with behavioural scripts of the control's search (cases F1 to F6). Each row gives the failing case, its severity, the fix that the design
+with behavioural scripts of the control's search (cases F1 to F6), and the documents against the extracted core (case D1). Each row gives the failing case, its severity, the fix that the design
 carries, and the bench or run that covers it in this project. Rows R1 to W5 quote one run of CI from a clean clone
 of 381f700, on the extracted array and drivers with the switches and comparator as schematics. Rows G1, G2 and G4 quote
 the run of CI of 49d08ac, with all four analog leaves extracted, and the make targets that they name. Model
@@ -124,7 +124,7 @@ figures come from the error model with its parameters from block runs on the ext
      - major
      - The SDC times the DAC outputs from the rising edge and the preset mask from the falling edge,
        and takes the decision 6 ns after the falling edge. The control's share of the high phase is
-       2.6 ns, since the drivers and array settle in 7.18 ns. The miss is judged one cycle later.
+       2.6 ns, which leaves the DAC 7.8 ns before the decision. The miss is judged one cycle later.
        The record benches delay the control's outputs by the routed 2.51 ns.
      - flow_slack_slow 0.091 ns and flow_slack_fast 0.285 ns with a 5% derate, flow_violations 0. The
        record and the fallback record at every corner with the routed delays (0.37 LSB at worst).
@@ -327,3 +327,8 @@ figures come from the error model with its parameters from block runs on the ext
        the block before it, span at least 2 codes.
      - calibration_static_moves (none) at every corner and seed, after settling, over 65,600 conversions of
        a static input. The model's tests hold a static input's estimate at exactly 1. In CI of 37fb3b4 no part moved its trim.
+   * - D1
+     - The documents called the conversion after a large step, and the DAC's settling before the decision, correct.
+     - minor
+     - The README and datasheet state both limits.
+     - No bench steps the input on transistors or measures the drawn array's settling.

@@ -23,7 +23,9 @@ FREQUENCIES_KHZ = (10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
 AMPLITUDES_DBFS = (-60, -50, -40, -30, -20, -10, -6, -3, -1, -0.5, 0)
 RAMP_STEPS_PER_LSB = 64
 
-SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout"}
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed layout", "driver_settling": "extracted drivers"}
+# The load of a row whose bench drives a stand-in for the drawn array, written after its corners
+LOADS = {"msb_settling": "extracted drivers into 512 ideal units against AC ground"}
 HEADER = ("<!-- Written by whinchat/datasheet.py (make datasheet) from doc/figures.csv and the error model; "
           "do not edit. -->\n")
 
@@ -97,6 +99,19 @@ def source_of(row, bench, drawn):
     return "extraction" if bench in drawn else "schematic"
 
 
+def corners_run(values):
+    """The corners that a row's values come from, and those of CORNERS that it never ran."""
+    run = [corner for corner in CORNERS if any(where == corner or where.startswith(corner + "_sample")
+                                               for where in values)]
+    missing = [corner for corner in CORNERS if corner not in run]
+    text = f"of {words(run)}"
+    return f"{text}, not run at {words(missing)}" if missing else text
+
+
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def row_line(found, configuration, row, pending, drawn):
     bench = row["figure"].split(".")[0]
     try:
@@ -105,6 +120,8 @@ def row_line(found, configuration, row, pending, drawn):
         status = "pending, not run" if f"{configuration}:spec:{row['name']}" in pending else "not run"
         return f"| {row['name']} | {limit_text(row)} | | | | {bench} | {status} |"
     where, value = worst(row, values)
+    if row["name"] in LOADS:
+        where = f"{where}, {corners_run(values)}; {LOADS[row['name']]}"
     source = source_of(row, bench, drawn)
     if all(met(row, entry) for entry in values.values()):
         status = "stretch, met" if row.get("stretch") else "met"
@@ -683,6 +700,11 @@ def render(commit, found, curves, root=ROOT):
         "The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level "
         "gives code 0 or 1023.",
         "",
+        "An input step that leaves the input more than about 550 codes from its preset gives one wrong code. The "
+        "preset then drives a top plate beyond the rails, where the off sampling switch conducts, and the "
+        "comparator's input pair and the switch see more than 1.95 V until the full search starts. Tones below "
+        "100 kHz within full scale stay far from this.",
+        "",
         "## Power",
         "",
         "Analog supply and reference power at tt and 1.8 V over 96 cycles of the 60 kHz record, control logic "
@@ -723,8 +745,8 @@ def render(commit, found, curves, root=ROOT):
         "",
         "The model runs the control's search over the sampled input, with the switch's transfer and aperture, "
         "kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and "
-        "noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise "
-        "analysis. The model is compared with the transistors on the record's own samples at the nominal "
+        "noise. The model leaves the DAC's settling out. The comparator noise is an estimate from .noise, "
+        "because ngspice has no periodic noise analysis. The model is compared with the transistors on the record's own samples at the nominal "
         "corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other "
         "mismatch than the record, so no comparison is made there. The plots below rebuild the model from "
         f"the figures that the model bench printed at the sample of the lowest SNDR ({curves['where']}).",

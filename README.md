@@ -53,7 +53,7 @@ Every figure below comes from one run of `bash .ci/run` in a clean clone of comm
 | Gamma of the array alone (gamma_array) | 4% at most | 1.14% worst | ff_hot, of 3 corners | array_gamma | extraction |
 | Largest bit-weight deviation (bit_weight) | 0.25 LSB at most | 0.111 LSB | ff_cold | bit_weight | extraction |
 | Charge lost by the n bridge node in a conversion (bridge_leak) | 0.1 LSB at most | 0.009 LSB | ff_cold | bridge_leak | extraction |
-| MSB line settling to 0.5 LSB (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of 3 corners | driver_settling | extraction |
+| MSB line settling to 0.5 LSB, extracted drivers into 512 ideal units against AC ground (msb_settling) | 8.5 ns at most | 7.18 ns | ss_cold, of tt, ss_cold and ff_hot, not run at ss_hot and ff_cold | driver_settling | extracted drivers |
 | Saturated predictions and their fallback, code error (fallback_record) | 2 LSB at most | 0.42 LSB worst | ff_cold, of 5 corners | fallback | extraction |
 | Predicted conversions that fell back (fallback_exercised) | 2 at least | 2 | every corner | fallback | extraction |
 | Comparator decision for 0.3 mV (comparator_decision, comparator_alone_decision) | 6 ns at most | 1.84 ns, 1.85 ns alone | ss_cold | comparator, comparator_alone | extraction |
@@ -105,7 +105,7 @@ A -1 dBFS tone of the nominal 3.2 Vpp full scale reaches codes 20 to 1006 in the
 | fallback | out | the code came from a full search |
 | trim_code[3:0] | out | the trim code in use, which the core sees |
 
-A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, and 10 more for a full search when one is needed. dout changes and dvalid is high in cycle 22. The first two conversions after reset, and the two after an input step of more than 300 codes, are full searches.
+A conversion takes 24 clock cycles: 5 to track, 1 to preset, 6 error decisions, and 10 more for a full search when one is needed. dout changes and dvalid is high in cycle 22. The first two conversions after reset, and the two after an input step of more than 300 codes, are full searches. An input step that leaves the input more than about 550 codes from its preset gives one wrong code. The preset then drives a top plate beyond the rails, where the off sampling switch conducts, and the comparator's input pair and the switch see more than 1.95 V until the full search starts. Tones below 100 kHz within full scale stay far from this.
 
 ## Calibration
 
@@ -176,11 +176,11 @@ Each trim bit b has 2^b units, a switch 2^b times as wide as bit 0's (0.42 um) a
 
 ## Control timing
 
-flow/whinchat_ctrl holds the design's configuration and SDC for the stock OpenROAD flow (sky130hd), and `make flow` runs it through routing into build/flow, with CORNERS slow (ss, 1.6 V, 100 C) and fast (ff, 1.95 V, -40 C) and a 5% derate. The SDC times every DAC output (sample, comp_en, sub and err) against 2.6 ns from its launching edge, the rising edge or, for the preset mask of sub and err, the falling edge. It also takes the comparator's decision 6 ns after the falling edge. The 2.6 ns are the control's share of the 10.42 ns high phase, since the extracted drivers and array settle the MSB step in 7.18 ns at ss_cold. The routed outputs arrive 2.04 to 2.51 ns after clk at the slow corner, and the record benches delay the co-simulated control's outputs by the latest of them (2.51 ns) with 0.35 ns edges.
+flow/whinchat_ctrl holds the design's configuration and SDC for the stock OpenROAD flow (sky130hd), and `make flow` runs it through routing into build/flow, with CORNERS slow (ss, 1.6 V, 100 C) and fast (ff, 1.95 V, -40 C) and a 5% derate. The SDC times every DAC output (sample, comp_en, sub and err) against 2.6 ns from its launching edge, the rising edge or, for the preset mask of sub and err, the falling edge. It also takes the comparator's decision 6 ns after the falling edge. The 2.6 ns are the control's share of the 10.42 ns high phase, which leaves the DAC 7.8 ns before the decision. In that time the extracted drivers and array do not settle a large step, such as the MSB step, to 0.5 LSB at ss_cold and ss_hot, so a full-search decision near its threshold can go the wrong way at the slow corners. Every record holds with it. The routed outputs arrive 2.04 to 2.51 ns after clk at the slow corner, and the record benches delay the co-simulated control's outputs by the latest of them (2.51 ns) with 0.35 ns edges.
 
 ## Error model
 
-whinchat/model.py runs the control's search exactly as the RTL does, over sampled inputs, with the switch's transfer and aperture delay, kT/C, the weight of every subtraction bit and error element, gamma at every trim code, the comparator's offset and its noise (an estimate from .noise). The model bench (benches/model.py) measures these on the extraction at its corner and mismatch sample, chooses the trim code whose gamma lies nearest 1, and converts 8192 samples of a -1 dBFS tone at 94.97 kHz (389 cycles). whinchat/spectrum.py computes SNDR and SFDR. The datasheet rebuilds the model from the printed parameters for its plots.
+whinchat/model.py runs the control's search exactly as the RTL does, over sampled inputs, with the switch's transfer and aperture delay, kT/C, the weight of every subtraction bit and error element, gamma at every trim code, the comparator's offset and its noise (an estimate from .noise). The model leaves the DAC's settling out. The model bench (benches/model.py) measures these on the extraction at its corner and mismatch sample, chooses the trim code whose gamma lies nearest 1, and converts 8192 samples of a -1 dBFS tone at 94.97 kHz (389 cycles). whinchat/spectrum.py computes SNDR and SFDR. The datasheet rebuilds the model from the printed parameters for its plots.
 
 The same bench then runs the control's calibration from reset with the same parameters (whinchat/calibration.py). Six parts start from trim pins 0 and 15, each with a -1 dBFS tone of about 1, 60 or 95 kHz, and run until the stage has held one trim code for two tracking intervals (65,536 conversions), or until 465,536 conversions have run. Each part then converts 65,600 samples of a static input and the 95 kHz record with calibrate high. The calibration rows take the worst of the six parts: the conversions from reset to the last trim change, |gamma - 1| at that code, the mean of g over the last tracking interval of the held stretch against gamma_ls and its standard deviation, the trim moves at the static input, and SNDR and SFDR. gamma_ls is the least-squares ratio of the bit-weight run's error elements, scaled to the code in use, to their nominal weights over the E that updated the estimate. The runs convert about two million samples. In CI of 37fb3b4 they took 52 to 61 s of CPU a run (calibration_cpu_s) at 32,900 to 39,100 samples a second on one thread (model_samples_per_s), and the whole bench 287 to 352 s against 195 to 269 s before.
 

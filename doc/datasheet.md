@@ -96,7 +96,7 @@ The drawn cells alone, in signoff/cdac.toml:
 | Row | Limit | Worst value | Where | From | Bench | Status |
 |---|---|---|---|---|---|---|
 | gamma_array | at most 4 % | 1.135 % | ff_hot | extraction | array_gamma | met |
-| msb_settling | at most 8.5 ns | 7.184 ns | ss_cold | extraction | driver_settling | met |
+| msb_settling | at most 8.5 ns | 7.184 ns | ss_cold, of tt, ss_cold and ff_hot, not run at ss_hot and ff_cold; extracted drivers into 512 ideal units against AC ground | extracted drivers | driver_settling | met |
 
 The block benches at the crossed corners, in signoff/crossings.toml:
 
@@ -134,6 +134,8 @@ The converter's own full scale is a x 3.2 Vpp differential, where a is the subtr
 | Highest model code | 1000 to 1003 | 997 to 1000 | 998 to 1000 | 1003 to 1006 | 1004 to 1006 |
 
 The model's codes are the lowest and the highest of the 95 kHz record. An input beyond the clip level gives code 0 or 1023.
+
+An input step that leaves the input more than about 550 codes from its preset gives one wrong code. The preset then drives a top plate beyond the rails, where the off sampling switch conducts, and the comparator's input pair and the switch see more than 1.95 V until the full search starts. Tones below 100 kHz within full scale stay far from this.
 
 ## Power
 
@@ -244,7 +246,7 @@ The trim's step from each code to the next, in % of gamma at the lower code, com
 
 ## Error model
 
-The model runs the control's search over the sampled input, with the switch's transfer and aperture, kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and noise. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model is compared with the transistors on the record's own samples at the nominal corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other mismatch than the record, so no comparison is made there. The plots below rebuild the model from the figures that the model bench printed at the sample of the lowest SNDR (ff_hot_sample_1).
+The model runs the control's search over the sampled input, with the switch's transfer and aperture, kT/C, each bit's and error element's weight, gamma at the trim code, and the comparator's offset and noise. The model leaves the DAC's settling out. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model is compared with the transistors on the record's own samples at the nominal corners (model_agreement). At a mismatch sample the block runs, being decks of their own, draw other mismatch than the record, so no comparison is made there. The plots below rebuild the model from the figures that the model bench printed at the sample of the lowest SNDR (ff_hot_sample_1).
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
