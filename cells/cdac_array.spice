@@ -1,12 +1,3 @@
-* cdac_array: both sides of the bridged capacitor DAC: subtraction arrays, error arrays, bridges, bridge-node
-* resets and the 4-bit trim.
-* topp, topn                  inout  top plates, sampled input in track, 0 to 1.6 V
-* bp9..bp0, ep5..ep0          in     p-side bottom-plate lines of the subtraction and error arrays, vrefn or vrefp
-* bn9..bn0, en5..en0          in     n-side bottom-plate lines, vrefn or vrefp
-* sample                      in     track when high; resets the bridge nodes
-* trim3..trim0                in     trim code, static, 0 or vdd
-* vrefp                       in     1.6 V, the p bridge node's reset level
-* vdd, vss                    in     analog supply, 1.7 to 1.9 V, and ground
 .subckt cdac_array topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 ep5 ep4 ep3 ep2 ep1 ep0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 en5 en4 en3 en2 en1 en0 sample trim3 trim2 trim1 trim0 vrefp vdd vss
 

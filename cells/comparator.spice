@@ -1,8 +1,3 @@
-* comparator: StrongARM comparator with a NAND set-reset latch on its outputs.
-* inp, inn  in   top plates, 0 to 1.6 V
-* clk       in   decides while high, resets while low, 48 MHz from the kit's clock gate
-* dec       out  decision, high when inp is above inn, held from one decision to the next
-* vdd, vss  in   analog supply, 1.7 to 1.9 V, and ground
 .subckt comparator inp inn clk dec vdd vss
 
 * TAIL AND INPUT PAIR

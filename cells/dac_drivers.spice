@@ -1,10 +1,3 @@
-* dac_drivers: an inverter chain for every bottom-plate line of both sides, with the reference and vdd
-* decoupling.
-* sub9..sub0, err5..err0      in     code bits from the interface cells, 0 or vdd
-* bp9..bp0, ep5..ep0          out    p-side bottom-plate lines, vrefn or vrefp
-* bn9..bn0, en5..en0          out    n-side bottom-plate lines, the complement
-* vrefp, vrefn                in     DAC references, 1.6 V and 0 V
-* vdd, vss                    in     analog supply, 1.7 to 1.9 V, and ground
 .subckt dac_drivers sub9 sub8 sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0 err5 err4 err3 err2 err1 err0
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 ep5 ep4 ep3 ep2 ep1 ep0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 en5 en4 en3 en2 en1 en0 vrefp vrefn vdd vss

@@ -1,8 +1,3 @@
-* sampling_switch: bootstrapped NMOS sampling switch, one side of the differential input.
-* vin       in   analog input, 0 to 1.6 V
-* top       out  top plate of the capacitor array, holds vin at the falling edge of sample
-* sample    in   track when high, 0 or vdd
-* vdd, vss  in   analog supply, 1.7 to 1.9 V, and ground
 .subckt sampling_switch vin top sample vdd vss
 
 * SWITCH

@@ -1,14 +1,3 @@
-* whinchat_core: the converter's analog core, two sampling switches, the DAC drivers, the capacitor array
-* and the comparator, placed as in the core's floorplan.
-* vinp, vinn      in   analog input, 0 to 1.6 V each, 0.8 V common mode, 3.2 Vpp differential full scale
-* vrefp, vrefn    in   DAC references, 1.6 V and 0 V
-* vdd, vss        in   analog supply, 1.7 to 1.9 V, and ground
-* sample          in   track when high, from the control through a buf_2
-* comp_clk        in   comparator clock, from the kit's clock gate; decides while high, resets while low
-* sub9..sub0      in   main-search code bits; a bit high moves topp down and topn up by its weight
-* err5..err0      in   error-search code bits, the same way
-* trim3..trim0    in   bridge trim code, static
-* dec             out  comparator decision, high when topp is above topn (the bit is kept)
 .subckt whinchat_core vinp vinn vrefp vrefn vdd vss sample comp_clk sub9 sub8 sub7 sub6 sub5 sub4 sub3 sub2 sub1 sub0
 + err5 err4 err3 err2 err1 err0 trim3 trim2 trim1 trim0 dec
 

@@ -99,10 +99,14 @@ def source_of(row, bench, drawn):
     return "extraction" if bench in drawn else "schematic"
 
 
+def at_corner(where, corner):
+    """Whether a figure's place is the corner itself or one of its mismatch samples."""
+    return where == corner or where.startswith(corner + "_sample")
+
+
 def corners_run(values):
     """The corners that a row's values come from, and those of CORNERS that it never ran."""
-    run = [corner for corner in CORNERS if any(where == corner or where.startswith(corner + "_sample")
-                                               for where in values)]
+    run = [corner for corner in CORNERS if any(at_corner(where, corner) for where in values)]
     missing = [corner for corner in CORNERS if corner not in run]
     text = f"of {words(run)}"
     return f"{text}, not run at {words(missing)}" if missing else text
@@ -614,7 +618,7 @@ def by_corner(values, text):
     """Per corner, the text of its nominal value, or of the range over its mismatch samples."""
     cells = {}
     for corner in CORNERS:
-        found = [value for where, value in values.items() if where == corner or where.startswith(corner + "_sample")]
+        found = [value for where, value in values.items() if at_corner(where, corner)]
         if found:
             low, high = text(min(found)), text(max(found))
             cells[corner] = low if low == high else f"{low} to {high}"

@@ -2,8 +2,8 @@ set period 20.833
 set half [expr {$period / 2}]
 # The control's share of the 10.42 ns high phase. At the slow Liberty corner the clock tree and a dfrtp_1
 # clock-to-Q alone take about 1.6 ns, so the control's first 0.8 ns line became 2.6 ns. That leaves the DAC
-# 7.8 ns before the decision, in which the extracted drivers and array do not settle a large step to 0.5 LSB
-# at ss_cold and ss_hot; every record holds with it.
+# 7.8 ns before the decision, too short to settle a large step to 0.5 LSB at ss_cold and ss_hot (README,
+# Control timing).
 set dac_budget 2.6
 
 # CLOCKS

@@ -140,6 +140,34 @@ On transistors, the record with calibrate high (record_calibrate, extracted leav
 | whinchat_core | cells/whinchat_core.spice | wires the four blocks, with its own wires as loads from the floorplan |
 | whinchat_ctrl | rtl/whinchat_ctrl.sv | conversion control, predictor, fallback and calibration; 1,341 sky130_fd_sc_hd cells (13,886 um2) through the stock OpenROAD flow (flow/), 551 of them before the calibration mode |
 
+The pins of each block (vinp, vinn, vrefp, vrefn, vdd and vss of whinchat_core are the Ports above):
+
+| Block | Pin | Direction | Range and use |
+|---|---|---|---|
+| sampling_switch | vin | in | analog input, 0 to 1.6 V |
+| sampling_switch | top | out | top plate of the capacitor array, holds vin at the falling edge of sample |
+| sampling_switch | sample | in | track when high, 0 or vdd |
+| sampling_switch, comparator, cdac_array, dac_drivers | vdd, vss | in | analog supply, 1.7 to 1.9 V, and ground |
+| cdac_array | topp, topn | inout | top plates, sampled input in track, 0 to 1.6 V |
+| cdac_array | bp9..bp0, ep5..ep0 | in | p-side bottom-plate lines of the subtraction and error arrays, vrefn or vrefp |
+| cdac_array | bn9..bn0, en5..en0 | in | n-side bottom-plate lines, vrefn or vrefp |
+| cdac_array | sample | in | track when high; resets the bridge nodes |
+| cdac_array | trim3..trim0 | in | trim code, static, 0 or vdd |
+| cdac_array | vrefp | in | 1.6 V, the p bridge node's reset level |
+| dac_drivers | sub9..sub0, err5..err0 | in | code bits from the interface cells, 0 or vdd |
+| dac_drivers | bp9..bp0, ep5..ep0 | out | p-side bottom-plate lines, vrefn or vrefp |
+| dac_drivers | bn9..bn0, en5..en0 | out | n-side bottom-plate lines, the complement |
+| dac_drivers | vrefp, vrefn | in | DAC references, 1.6 V and 0 V |
+| comparator | inp, inn | in | top plates, 0 to 1.6 V |
+| comparator | clk | in | decides while high, resets while low, 48 MHz from the kit's clock gate |
+| comparator | dec | out | decision, high when inp is above inn, held from one decision to the next |
+| whinchat_core | sample | in | track when high, from the control through a buf_2 |
+| whinchat_core | comp_clk | in | comparator clock, from the kit's clock gate; decides while high, resets while low |
+| whinchat_core | sub9..sub0 | in | main-search code bits; a bit high moves topp down and topn up by its weight |
+| whinchat_core | err5..err0 | in | error-search code bits, the same way |
+| whinchat_core | trim3..trim0 | in | bridge trim code, static |
+| whinchat_core | dec | out | comparator decision, high when topp is above topn (the bit is kept) |
+
 The unit capacitor, L, the bridge, the trim unit and the driver resistances are derived in whinchat/sizing.py. `make sizing` extracts the drawn array and prints them with the bridge node's parasitics. The p bridge node is reset to vrefp and the n bridge node to vss, because error trials pull the p-side error plates down from vrefp and the n-side ones up from vrefn.
 
 There is no feedback amplifier and no self-biased block in the design, so no stability or start-up row applies.

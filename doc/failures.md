@@ -42,7 +42,7 @@ Each entry is a failure met while the blocks were built, with its cause and the 
 
 ## Control flow
 
-- **Clock-to-output of 1.8 to 2.5 ns against the 0.8 ns line.** At the slow Liberty corner (ss, 1.6 V, 100 C) the clock tree and a dfrtp_1 clock-to-Q alone take about 1.6 ns, and repair_timing never upsizes the flip-flops. The control's share of the 10.42 ns high phase is now 2.6 ns, which leaves the DAC 7.8 ns before the decision, and the record benches delay the control's outputs by the routed 2.51 ns. In those 7.8 ns the extracted drivers and array do not settle a large step, such as the MSB step, to 0.5 LSB at ss_cold and ss_hot, so a full-search decision near its threshold can go the wrong way at the slow corners. Every record holds with it.
+- **Clock-to-output of 1.8 to 2.5 ns against the 0.8 ns line.** At the slow Liberty corner (ss, 1.6 V, 100 C) the clock tree and a dfrtp_1 clock-to-Q alone take about 1.6 ns, and repair_timing never upsizes the flip-flops. The control's share of the 10.42 ns high phase is now 2.6 ns, which leaves the DAC 7.8 ns before the decision, and the record benches delay the control's outputs by the routed 2.51 ns. What those 7.8 ns leave unsettled at the slow corners stands in the README, Control timing.
 - **openroad crashed counting fanout violations.** sta::max_fanout_violation_count ends openroad with signal 11 unless report_check_types -max_fanout has run first in the session. The report script runs it first.
 - **Outputs 0.1 ns slower with footprint-matched resizing.** The platform's MATCH_CELL_FOOTPRINT = 1 holds resizing to cells of one footprint. The design's configuration overrides it.
 - **DAC outputs 0.27 ns late with the calibration mode.** The one preset mask flop now drove 16 output gates across a larger block, and the flow's output buffers added their own delay. The mask is held in four flops, one for each group of DAC outputs, and only the inputs are buffered, which gave +0.049 ns at the slow corner. The worst DAC output edge grew from 0.21 to 0.43 ns, inside the bridges' 0.35 ns ramp plus the record's margin.
